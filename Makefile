@@ -1,0 +1,51 @@
+# clivern: the designer's verbs. Everything built goes to build/ (never committed).
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
+CONFIG     := signoff/clivern.toml
+
+.PHONY: all netlists rtl python test test-all signoff sim conv clean
+
+all: netlists rtl
+
+# Leaf schematics to SPICE. xschem wants a $HOME/.xschem of its own and the IHP kit named in PDK.
+netlists: $(NETLISTS)
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && PDK=ihp-sg13g2 xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o ../build/xschem $(notdir $<) >/dev/null
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	@! grep -n MISSING $@ || { echo "$@: a symbol is missing (is PDK=ihp-sg13g2?)"; exit 1; }
+
+# The encoder compiled for Icarus; the cosim wrapper (first, for its timescale) is what d_cosim loads.
+rtl: build/rtl/tdc_enc.vvp build/rtl/tdc_enc_cosim.vvp
+build/rtl/tdc_enc.vvp: rtl/tdc_enc.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+build/rtl/tdc_enc_cosim.vvp: benches/tdc_enc_cosim.sv rtl/tdc_enc.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s tdc_enc_cosim -o $@ $^
+
+python:
+	python3 -m pip install -q -e .
+
+test:
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+# The README's test command: pytest, then the sign-off, whole, on each configuration in signoff/;
+# the pending list is printed first. Only a last line SIGNOFF PASS is signed off.
+test-all: all
+	python3 -m pytest -q tests
+	@echo "== signoff/pending: rows, cells and faults not met or not built yet =="; cat signoff/pending
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+
+# One bench at typical while designing: make sim BENCH=lsb
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,36 @@
+"""arb bench: one arbiter's threshold in one mismatch sample (rows arbiter_offset, arbiter_hysteresis_mismatch).
+
+A three-stage slice (driver stage, stage under test, load stage) at the mid trim code, which does not act
+on the arbiters. The stop launch is bisected to 0.012 ps twice side by side: the threshold after a
+previous 0 and after a previous 1 (issue 4, case 1). Prints, for the stage under test:
+    offset_ps      mean of the two thresholds, as the pin skew tp - ts at which q turns to 1 (t_su)
+    hyst_ps        |threshold after a 1 - threshold after a 0|
+    resolve_ns     settle time of q (CLK 50% to within 10% of a rail) at threshold +- 0.012 ps, the worse side
+The sign-off's samples give each run its own mismatch draw; the row takes the sigma of offset_ps.
+"""
+
+import sys
+
+from clivern import slice as slice_, spicerun
+
+MID = 8
+
+
+def main():
+    _, vdd, _ = spicerun.corner()
+    guess = slice_.stage_delays(MID, MID, vdd)[2]
+    found = slice_.thresholds(MID, MID, vdd, guess=guess)
+    print(f"offset_ps = {(found['after0'] + found['after1']) / 2 * 1e12:.4f}")
+    print(f"tsu_after0_ps = {found['after0'] * 1e12:.4f}")
+    print(f"tsu_after1_ps = {found['after1'] * 1e12:.4f}")
+    print(f"hyst_ps = {abs(found['after1'] - found['after0']) * 1e12:.4f}")
+    print(f"resolve_ns = {max(found['resolve0'], found['resolve1']) * 1e9:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spicerun.SimulationError, ValueError) as error:
+        print(f"error: {error}")
+        sys.exit(1)

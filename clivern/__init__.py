@@ -1,0 +1,1 @@
+"""clivern: measurements for the vernier time-to-digital converter (edge timing, linearity)."""

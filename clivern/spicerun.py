@@ -1,0 +1,149 @@
+"""Writing and running ngspice decks from a command bench, and reading what they leave.
+
+A command bench of the sign-off gets the corner's model header in $SIGNOFF_HEADER, the netlists of its
+cells in $SIGNOFF_NETLIST and a run folder in $SIGNOFF_DIR. Every deck written here includes the first
+two, then the project's SPICE levels (spice/), then its own body. A simulation that fails raises
+SimulationError: a figure is never taken from a run that did not finish cleanly.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICE = ROOT / "spice"
+
+# Lines of an ngspice log that make its results worthless.
+_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                    r"no such command|Unable to open|^Too (few|many) parameters|could not find a valid modelname", re.M)
+_FAILED = re.compile(r"^\s*(\w+)\s*=\s*failed|measure\s+(\S+).*failed", re.M | re.I)
+_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or a measure that a figure needs found nothing."""
+
+
+def environment():
+    """The sign-off's files for this run: (header, netlist, folder). Outside a sign-off run there are none."""
+    try:
+        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set: run this bench through 'signoff sim' or 'signoff run'") from None
+
+
+def corner():
+    """Name, supply (V) and temperature (C) of the corner this run is at."""
+    return os.environ.get("SIGNOFF_CORNER", "?"), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+
+
+def deck(title, body, levels=("tdc_core.spice",)):
+    """A whole deck: title, the sign-off's header and cells, the SPICE levels named, the body and .end."""
+    header, netlist, _ = environment()
+    lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"']
+    lines += [f'.include "{SPICE / name}"' for name in levels]
+    return "\n".join(lines + [body.strip(), ".end", ""])
+
+
+def _start(name, text, folder, raw):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    argv = ["ngspice", "-b"] + (["-r", raw] if raw else []) + [path.name]
+    log = open(folder / f"{name}.log", "w")
+    return subprocess.Popen(argv, cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL), log
+
+
+def _finish(name, process, log, folder, minutes):
+    try:
+        process.wait(timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        raise SimulationError(f"{folder / name}.sp: ngspice had not finished after {minutes} minutes") from None
+    finally:
+        log.close()
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    where = folder / f"{name}.log"
+    if process.returncode != 0 or (error := _ERROR.search(text)):
+        found = _ERROR.search(text)
+        raise SimulationError(f"{folder / name}.sp: ngspice " + (f"said: {found.group(0).strip()}" if found else
+                                                                   f"exited with {process.returncode}") + f"; see {where}")
+    if failed := [a or b for a, b in _FAILED.findall(text)]:
+        raise SimulationError(f"{folder / name}.sp: the measure {failed[0]} found nothing; see {where}")
+    return {key.lower(): float(value) for key, value in _VALUE.findall(text)}, text
+
+
+def run(name, text, folder=None, minutes=20, raw=None):
+    """Run one deck in batch mode in the folder; returns (printed values {name: float}, log text).
+
+    raw names a binary raw file for the saved vectors (ngspice -r). Any error line, a non-zero exit, a
+    measure that failed or a time-out raises SimulationError.
+    """
+    folder = Path(folder or environment()[2])
+    return _finish(name, *_start(name, text, folder, raw), folder, minutes)
+
+
+def run_many(jobs, folder=None, minutes=20):
+    """Run several decks side by side, one ngspice process (one thread) each: jobs is [(name, text, raw)].
+    Returns their (values, log) in order; the first failure raises once all have ended."""
+    folder = Path(folder or environment()[2])
+    started = [(name, *_start(name, text, folder, raw)) for name, text, raw in jobs]
+    results, failure = [], None
+    for name, process, log in started:
+        try:
+            results.append(_finish(name, process, log, folder, minutes))
+        except SimulationError as error:
+            failure = failure or error
+    if failure:
+        raise failure
+    return results
+
+
+def read_raw(path):
+    """{vector name in lower case: numpy array} from an ngspice binary raw file of one real transient."""
+    blob = Path(path).read_bytes()
+    head, marker, body = blob.partition(b"Binary:\n")
+    if not marker:
+        raise SimulationError(f"{path}: not a binary ngspice raw file")
+    text = head.decode(errors="replace")
+    count = int(re.search(r"No\. Variables:\s*(\d+)", text)[1])
+    points = int(re.search(r"No\. Points:\s*(\d+)", text)[1])
+    if "complex" in re.search(r"Flags:\s*(.*)", text)[1]:
+        raise SimulationError(f"{path}: complex data; only a transient is read here")
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+", text.split("\nVariables:", 1)[1], re.M)[:count]
+    data = np.frombuffer(body[: points * count * 8], dtype="<f8")
+    if data.size != points * count:
+        raise SimulationError(f"{path}: cut short ({data.size} of {points * count} numbers)")
+    data = data.reshape(points, count)
+    # ngspice may write a time point twice at a breakpoint: keep the later of each pair.
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    return {name.lower(): data[keep, k] for k, name in enumerate(names)}
+
+
+def pwl_edges(rises, falls, vdd, edge=30e-12, start_low=True):
+    """A PWL list (text) for a square wave that rises at each time of rises and falls at each of falls, edge 0-100%."""
+    events = sorted([(t, 1) for t in rises] + [(t, 0) for t in falls])
+    level, points = (0 if start_low else 1), ["0 " + ("0" if start_low else f"{vdd}")]
+    for time, new in events:
+        if new == level:
+            continue
+        points.append(f"{time:.15g} {vdd if level else 0}")
+        points.append(f"{time + edge:.15g} {vdd if new else 0}")
+        level = new
+    return " ".join(points)
+
+
+def trim_sources(trim_s, trim_p, vdd, prefix=""):
+    """DC sources for the 4-bit trim pins at vdda levels: trim_s[3:0] and trim_p[3:0]."""
+    lines = []
+    for name, code in (("trim_s", trim_s), ("trim_p", trim_p)):
+        if not 0 <= code <= 15:
+            raise ValueError(f"{name} = {code} is not a 4-bit code")
+        lines += [f"v{prefix}{name}{bit} {prefix}{name}[{bit}] 0 {vdd if code >> bit & 1 else 0}" for bit in range(4)]
+    return "\n".join(lines)
+
+
+def trim_pins(prefix=""):
+    return " ".join(f"{prefix}trim_s[{bit}]" for bit in (3, 2, 1, 0)) + " " + " ".join(f"{prefix}trim_p[{bit}]" for bit in (3, 2, 1, 0))

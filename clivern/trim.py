@@ -1,0 +1,129 @@
+"""The trim search and the array check, run by every bench that works "after trim" (architecture, Trim).
+
+    LSB(cs, cp) = t1(cs) - t2(cp)                 t1 from the start chain at coarse code cs,
+                                                  t2 from the stop chain at fine code cp (slice runs)
+    best pair: at tt, the least predicted worst |code(T) - T/12 ps| over the 25 intervals, with the
+               mid-tread thresholds (k - 1/2) * LSB; elsewhere the LSB nearest 12 ps
+    array:     T_k = t_su + (ts_k - tp_k) + 1000 ps  (stop launched 1000 ps late: D first everywhere)
+               lsb = (T_40 - T_1) / 39,   fs = T_40
+"""
+
+import numpy as np
+
+from . import slice as slice_, spicerun
+
+LSB = 12e-12
+STAGES = 40
+CODES = range(16)
+INTERVALS = np.linspace(0, 420e-12, 25)
+CELLS = slice_.CELLS
+
+
+def predicted_codes(lsb, intervals=INTERVALS):
+    """Codes of a perfect mid-tread vernier of this LSB: the count of thresholds (k - 1/2) * lsb below T."""
+    levels = (np.arange(1, STAGES + 1) - 0.5) * lsb
+    return np.array([int(np.sum(interval > levels)) for interval in intervals])
+
+
+def code_error(codes, intervals, lsb=LSB):
+    """Worst |code - T / LSB| in LSB."""
+    return float(np.max(np.abs(np.asarray(codes) - np.asarray(intervals) / lsb)))
+
+
+def choose_pair(t1, t2, typical, levels=None, pair=None):
+    """(cs, cp) from the per-code delays: see the module's docstring.
+
+    Once the array has been measured at one pair (levels: its thresholds T_k), each candidate's thresholds
+    are predicted from them, T_k + k * (LSB(candidate) - LSB(measured)), with the array's LSB in place of
+    the slice's: this carries the array's own offset and its difference from the slice into the choice.
+    """
+    stages = np.arange(1, STAGES + 1)
+    if levels is None:
+        base, measured = (stages - 0.5) * LSB, None
+    else:
+        base, measured = np.asarray(levels), t1[pair[0]] - t2[pair[1]]
+    array_lsb = (base[-1] - base[0]) / (STAGES - 1)
+
+    def score(candidate):
+        slice_lsb = t1[candidate[0]] - t2[candidate[1]]
+        if measured is None:
+            lsb, predicted = slice_lsb, (stages - 0.5) * slice_lsb
+        else:
+            lsb = array_lsb + slice_lsb - measured
+            predicted = base + stages * (slice_lsb - measured)
+        nearness = abs(lsb - LSB)
+        if not typical:
+            return (nearness,)
+        codes = [int(np.sum(interval > predicted)) for interval in INTERVALS]
+        return (code_error(codes, INTERVALS), nearness)
+    return min(((cs, cp) for cs in CODES for cp in CODES), key=score)
+
+
+def grid_step(t1, t2, around=1e-12):
+    """Largest gap between neighbouring pair LSBs within +-around of 12 ps (the trim resolution)."""
+    values = np.sort([t1[cs] - t2[cp] for cs in CODES for cp in CODES])
+    near = values[np.abs(values - LSB) <= around]
+    if near.size < 2:
+        return float("inf")
+    return float(np.max(np.diff(near)))
+
+
+def array_body(trim_s, trim_p, vdd, delay=slice_.TAPS, stop_ns=6):
+    """tdc_core from 50 ohm sources, stop launched `delay` after start, every q loaded by the encoder's first cell."""
+    launch = 0.2e-9
+    taps = " ".join(f"v(xcore.xarray.s{k}) v(xcore.xarray.p{k})" for k in range(1, STAGES + 1))
+    loads = "\n".join(f"xload_{k} ql{k} q{k} vddd 0 sg13g2_buf_1" for k in range(1, STAGES + 1))
+    qs = " ".join(f"q{k}" for k in range(STAGES, 0, -1))
+    return f"""
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vdd}
+iiref vdda iref dc 10u
+{spicerun.trim_sources(trim_s, trim_p, vdd)}
+vstart start_src 0 pwl({spicerun.pwl_edges([launch], [], vdd, slice_.EDGE)})
+rstart start_src start 50
+vstop stop_src 0 pwl({spicerun.pwl_edges([launch + delay], [], vdd, slice_.EDGE)})
+rstop stop_src stop 50
+xcore start stop iref {spicerun.trim_pins()} {qs} vdda 0 tdc_core
+{loads}
+.save {taps} v(start) v(stop)
+.tran 50p {stop_ns}n
+"""
+
+
+def array_taps(trim_s, trim_p, vdd, delay=slice_.TAPS):
+    """(ts, tp): 50% rising crossings at each stage's start and stop taps, stages 1..40, seconds."""
+    name = f"array_{trim_s}_{trim_p}_{delay * 1e12:.0f}ps"
+    spicerun.run(name, spicerun.deck("clivern array check", array_body(trim_s, trim_p, vdd, delay)), raw=name + ".raw")
+    raw = spicerun.read_raw(spicerun.environment()[2] / (name + ".raw"))
+    t = raw["time"]
+    ts = np.array([slice_.rising(t, raw[f"v(xcore.xarray.s{k})"], vdd / 2) for k in range(1, STAGES + 1)])
+    tp = np.array([slice_.rising(t, raw[f"v(xcore.xarray.p{k})"], vdd / 2) for k in range(1, STAGES + 1)])
+    return ts, tp
+
+
+def calibrate(vdd, typical, say=print):
+    """Trim search on the slice, the arbiter's mean threshold there, then the array: measured at the slice's
+    choice, the pair chosen again from the array's thresholds, and measured again where that pair differs.
+
+    Returns a dict: t1, t2 (per code), pair, tsu, hysteresis, thresholds T_k (seconds), lsb, fs, reach, grid.
+    """
+    t1, t2 = np.zeros(16), np.zeros(16)
+    for code in CODES:
+        t1[code], t2[code], _ = slice_.stage_delays(code, code, vdd)
+    first = choose_pair(t1, t2, typical)
+    found = slice_.thresholds(*first, vdd, guess=slice_.stage_delays(*first, vdd)[2])
+    tsu = (found["after0"] + found["after1"]) / 2
+    ts, tp = array_taps(*first, vdd)
+    levels = tsu + (ts - tp) + slice_.TAPS
+    pair = choose_pair(t1, t2, typical, levels, first)
+    say(f"slice_pair_lsb_ps = {(t1[first[0]] - t2[first[1]]) * 1e12:.4f}")
+    say(f"slice_pair_array_lsb_ps = {(levels[-1] - levels[0]) / (STAGES - 1) * 1e12:.4f}")
+    if pair != first:
+        ts, tp = array_taps(*pair, vdd)
+        levels = tsu + (ts - tp) + slice_.TAPS
+    say(f"trim_s = {pair[0]}")
+    say(f"trim_p = {pair[1]}")
+    return {"t1": t1, "t2": t2, "pair": pair, "tsu": tsu, "hysteresis": found["after1"] - found["after0"],
+            "resolve": max(found["resolve0"], found["resolve1"]),
+            "thresholds": levels, "lsb": (levels[-1] - levels[0]) / (STAGES - 1), "fs": levels[-1],
+            "reach_max": t1[0] - t2[15], "reach_min": t1[15] - t2[0], "grid": grid_step(t1, t2)}

@@ -1,0 +1,91 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tdc_inbuf: input buffer of the two delay lines. Two non-inverting buffers of the same devices, side by side:
+start -> sm -> s0 (start chain) and stop -> pm -> p0 (stop chain). Only rising edges are timed.
+The lead L = LSB/2 + t_su of the start path over the stop path makes the transfer mid-tread. vdl_arb's
+t_su is negative (the start tap may lag the stop tap), so L is negative: the start path is the slower one.
+The delay is made by MIM capacitor C1 on the start path's middle node, not by resizing: both paths keep the
+same transistors, and s0 and p0 are driven by identical second inverters into identical loads, so their
+edges have the same shape. Mismatch: first-stage N (which times the rising s0/p0 edge through the slow
+middle node) W*L = 1.8 um2, second-stage P W*L = 1.6 um2, for a lead sigma of a few tenths of a ps.
+C2-C5: estimated wire loads.} -420 -900 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -400 -520 0 0 {name=p1 lab=start}
+C {devices/ipin.sym} -400 -490 0 0 {name=p2 lab=stop}
+C {devices/opin.sym} -300 -520 0 0 {name=p3 lab=s0}
+C {devices/opin.sym} -300 -490 0 0 {name=p4 lab=p0}
+C {devices/iopin.sym} -400 -460 0 0 {name=p5 lab=vdda}
+C {devices/iopin.sym} -400 -430 0 0 {name=p6 lab=vss}
+T {Start path} -40 -380 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M1 l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -330 0 0 {name=p10 lab=vdda}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=p11 lab=start}
+C {devices/lab_pin.sym} 20 -270 0 0 {name=p12 lab=sm}
+C {devices/lab_pin.sym} 20 -300 0 0 {name=p13 lab=vdda}
+T {untimed falling edge; same size as M2 (equal input load, about 30 fF)} 60 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M2 l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -230 0 0 {name=p14 lab=sm}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=p15 lab=start}
+C {devices/lab_pin.sym} 20 -170 0 0 {name=p16 lab=vss}
+C {devices/lab_pin.sym} 20 -200 0 0 {name=p17 lab=vss}
+T {times the rising s0 edge: W*L = 1.8 um2 (sigma Vt 2.9 mV); drives C1} 60 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 150 -100 0 0 {name=C1 model=cap_cmim w=6u l=6.2u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 150 -130 0 0 {name=p18 lab=sm}
+C {devices/lab_pin.sym} 150 -70 0 0 {name=p19 lab=vss}
+T {about 56 fF: delays the start path by -L = 27.7 ps at tt; a MIM cap matches well} 170 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 -100 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 300 -130 0 0 {name=p20 lab=sm}
+C {devices/lab_pin.sym} 300 -70 0 0 {name=p21 lab=vss}
+T {wire sm} 320 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=M3 l=0.2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 -330 0 0 {name=p22 lab=vdda}
+C {devices/lab_pin.sym} 480 -300 0 0 {name=p23 lab=sm}
+C {devices/lab_pin.sym} 520 -270 0 0 {name=p24 lab=s0}
+C {devices/lab_pin.sym} 520 -300 0 0 {name=p25 lab=vdda}
+T {drives the chain's first cell (about 20 fF) with a 50-60 ps rise; W*L = 1.6 um2} 560 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -200 0 0 {name=M4 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 -230 0 0 {name=p26 lab=s0}
+C {devices/lab_pin.sym} 480 -200 0 0 {name=p27 lab=sm}
+C {devices/lab_pin.sym} 520 -170 0 0 {name=p28 lab=vss}
+C {devices/lab_pin.sym} 520 -200 0 0 {name=p29 lab=vss}
+T {half of M3: a mid-rail trip for a symmetric output} 560 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 650 -100 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 650 -130 0 0 {name=p30 lab=s0}
+C {devices/lab_pin.sym} 650 -70 0 0 {name=p31 lab=vss}
+T {wire s0 to the start chain: 2 fF} 670 -110 0 0 0.2 0.2 {}
+T {Stop path: the same devices, no delay capacitor} -40 20 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=M5 l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 70 0 0 {name=p40 lab=vdda}
+C {devices/lab_pin.sym} -20 100 0 0 {name=p41 lab=stop}
+C {devices/lab_pin.sym} 20 130 0 0 {name=p42 lab=pm}
+C {devices/lab_pin.sym} 20 100 0 0 {name=p43 lab=vdda}
+T {as M1} 60 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M6 l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 170 0 0 {name=p44 lab=pm}
+C {devices/lab_pin.sym} -20 200 0 0 {name=p45 lab=stop}
+C {devices/lab_pin.sym} 20 230 0 0 {name=p46 lab=vss}
+C {devices/lab_pin.sym} 20 200 0 0 {name=p47 lab=vss}
+T {as M2: same device, so the two inputs load their sources alike} 60 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 300 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 300 270 0 0 {name=p48 lab=pm}
+C {devices/lab_pin.sym} 300 330 0 0 {name=p49 lab=vss}
+T {wire pm} 320 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 100 0 0 {name=M7 l=0.2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 70 0 0 {name=p50 lab=vdda}
+C {devices/lab_pin.sym} 480 100 0 0 {name=p51 lab=pm}
+C {devices/lab_pin.sym} 520 130 0 0 {name=p52 lab=p0}
+C {devices/lab_pin.sym} 520 100 0 0 {name=p53 lab=vdda}
+T {as M3: p0's edge has the shape of s0's} 560 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=M8 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 170 0 0 {name=p54 lab=p0}
+C {devices/lab_pin.sym} 480 200 0 0 {name=p55 lab=pm}
+C {devices/lab_pin.sym} 520 230 0 0 {name=p56 lab=vss}
+C {devices/lab_pin.sym} 520 200 0 0 {name=p57 lab=vss}
+T {as M4} 560 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 650 300 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 650 270 0 0 {name=p58 lab=p0}
+C {devices/lab_pin.sym} 650 330 0 0 {name=p59 lab=vss}
+T {wire p0 to the stop chain: 2 fF} 670 290 0 0 0.2 0.2 {}

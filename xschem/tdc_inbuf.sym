@@ -1,0 +1,33 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 60 -60 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -60 {}
+L 4 -80 -20 -60 -20 {}
+L 4 -80 20 -60 20 {}
+L 4 60 -20 80 -20 {}
+L 4 60 20 80 20 {}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=start dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=stop dir=in}
+B 5 77.5 -22.5 82.5 -17.5 {name=s0 dir=out}
+B 5 77.5 17.5 82.5 22.5 {name=p0 dir=out}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdda dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+T {start} -55 -27 0 0 0.2 0.2 {}
+T {stop} -55 13 0 0 0.2 0.2 {}
+T {s0} 35 -27 0 0 0.2 0.2 {}
+T {p0} 35 13 0 0 0.2 0.2 {}
+T {vdda} 5 -55 0 0 0.2 0.2 {}
+T {vss} 5 40 0 0 0.2 0.2 {}
+T {@symname} -40 -90 0 0 0.2 0.2 {}
+T {@name} 65 -80 0 0 0.2 0.2 {}

@@ -1,0 +1,95 @@
+# Design failures
+
+Each failure met while designing clivern: symptom, cause, fix, and the run that showed it. Figures are
+from schematic simulations (no block is drawn yet) unless a line says otherwise.
+
+## F1. Symmetric delay cell too slow
+- Symptom: the first vdl_cell, symmetric and starved on both sides, gave about 99 ps per cell at tt with
+  its starvers fully on: t1 = 70 ps was out of reach.
+- Cause: with a cmim of at least 5 um2 on each node (R7), a symmetric inverter pair cannot charge the
+  load fast enough at the currents a starver of W*L >= 4 um2 passes at the bias levels.
+- Fix: an asymmetric cell: the timed switching devices (inverter 1's NMOS, inverter 2's PMOS) are large,
+  the untimed ones are at the R7 minimum. t1 = 70.2 ps, t2 = 58.2 ps at mid trim.
+- Run: `signoff sim signoff/clivern.toml cell --corner tt` (benches/cell.sp), first and second cut.
+
+## F2. vbn from a PMOS mirror of vbp has no headroom
+- Symptom: in tdc_bias's first plan the NMOS diode for vbn was fed by a PMOS mirror gated by vbp; that
+  mirror device fell out of saturation at ss_cold.
+- Cause: both diodes sit at 0.65 to 0.75 V of gate drive, 0.74 + 0.72 V > 1.08 V.
+- Fix: each chain has two identical NMOS DACs from the one reference: DAC A sinks from the vbp diode,
+  DAC B from a low-overdrive PMOS diode whose 1:1 mirror feeds the vbn diode. The NMOS mirrors use a
+  long L (no cascode: vbp_p is 0.25 V at ss_cold, room for one Vdsat and 50 mV).
+- Run: `signoff sim signoff/clivern.toml bias_op --corner ss_cold`: smallest Vds - Vdsat 0.109 V.
+
+## F3. xschem bus pins broke the port map of tdc_bias
+- Symptom: with pins `trim_s[3:0]`, every port of tdc_bias after vbn_s came out unconnected in ngspice.
+- Cause: xschem writes a bus pin on the .subckt line as a comma list, which ngspice reads as one name.
+- Fix: eight single-bit pins named trim_s[3] .. trim_p[0]; the netlist line is the architecture's order.
+- Run: a small deck of the tdc_bias netlist, first cut.
+
+## F4. Arbiter threshold depended on the previous bit (issue 4, case 1)
+- Symptom: the arbiter's threshold after a previous 1 and after a previous 0 differed by 1.4 to 1.8 ps.
+- Cause: not the decision node: stage 3's clocked devices, driven from the clk pin, toggled qb while clk
+  rose, and so loaded the clk pin differently after a 0, slowing its edge.
+- Fix: a local clock buffer (two inverters) drives stage 3; the decision node's latch is reset every
+  cycle. Hysteresis 0.045 ps at tt, 0.055 ps at ss_cold; 0.12 to 0.38 ps after the second round.
+- Run: `python3 benches/arb_dev.py` at tt and ss_cold (bisection after a previous 0 and a previous 1).
+
+## F5. Arbiter resolution misses its 0.5 ns budget
+- Symptom: at threshold +-0.01 ps q settled 2.66 ns after clk at ss_cold (0.68 ns at tt); the budget is
+  0.5 ns at ss_cold (architecture, arbiter resolution), inside the 6 ns valid_time row.
+- Cause: the regenerative pair on the decision node balances where its devices barely conduct at
+  1.08 V and -40 C (y ~ 0.57 V, yb ~ 0.49 V): a time constant of 100 to 250 ps; and y moves only about
+  15 mV per ps of skew, so 0.01 ps starts the latch 0.1 to 0.2 mV off balance.
+- Fix, second round: a strong latch engaged after the race by delayed clocks and reset every cycle:
+  2.06 ns at ss_cold, 0.59 ns at tt. Not yet within budget; see F7 for the third round.
+- Run: `python3 benches/arb_dev.py` at all five corners.
+
+## F6. Tap times depended on the simulator's step limit
+- Symptom: the same slice gave t2 = 61.76 ps with a 1 ps step limit and 62.01 ps with 5 ps
+  (t1 72.43 and 72.55 ps): 0.13 ps of LSB, one percent, from numerics alone.
+- Cause: ngspice's truncation-error control with its default trtol = 7 lets the step grow on the edges.
+- Fix: trtol = 1 for every bench ([spice] options): 10 ps and 50 ps step limits then agree within
+  0.03 ps; with reltol 1e-3 in place of 1e-4 the array's LSB moves 0.1 ps and runs 2.2 times faster,
+  which the whole-circuit bench needs (an array transient of 7 ns took 114 s at reltol 1e-4).
+- Run: the taps deck of `signoff sim signoff/clivern.toml lsb --corner tt`, rerun by hand with each step
+  limit; the array deck likewise with each option set.
+
+## F7. The stop chain slowed where the start edge was near: arbiter pin load depends on its state
+- Symptom: the array's LSB (11.67 ps) was 0.33 ps below the slice's (12.00 ps) at the same trim. Per
+  stage, t2 rose from 60.9 ps to 62.1 ps over the last stages, where the start edge led the stop edge by
+  less than about 150 ps; with stop launched 250 ps late, t2 was 0.85 ps slower on the stages where the
+  stop edge came first, and t1 moved by 0.3 ps.
+- Cause: the arbiter's clk and d pins load the chains differently with its internal state (the clocked
+  foot and precharge devices see node n2 and y at other levels). With stop 500 ps late the top stages
+  saw the start edge only ~50 ps ahead, so R8's launch was not late enough for 40 stages; and in a
+  conversion every threshold carries the slowing of the stages just below it.
+- Fix: tap times with stop launched 1000 ps late (t2 flat at 60.88 ps on all 40 stages, LSB 11.97 ps
+  against the slice's 12.02); the pair is chosen again from the array's own thresholds; the arbiter's
+  inputs are buffered inside vdl_arb so each pin sees one inverter's gate (third round).
+- Run: the array deck of `signoff sim signoff/clivern.toml lsb --corner tt` at trim (7, 11), rerun by
+  hand with stop launched 250, 500 and 1000 ps late.
+
+## F8. Bias: long vbp diodes broke the tracking over corners; short ones mismatch
+- Symptom: vbp diodes at L = 1 to 4.2 um (for sigma(Vt) near 1 mV) moved the t1/t2 ratio at mid trim
+  by 13 to 17% at ss_cold against tt, and the trim reach failed there (LSB(15,0) = 13.7 ps > 9.8 ps).
+- Cause: the long diode's threshold and temperature behaviour differ from the 0.13 um starvers it biases.
+- Fix, partial: the vbn diodes, DACs and mirrors are now long and matched (ratio sigma ~0.39% by
+  Pelgrom estimate); the vbp diodes stay at 0.13 um, ~5% current sigma each by estimate, over the 0.5%
+  ratio budget. A series stack of short devices held the ratio shift to ~2% in one scratch run; its
+  sizing is not done. Open in signoff/pending.
+- Run: `signoff sim signoff/clivern.toml cell --corner ss_cold` and `--corner ff_hot` with each diode.
+
+## F9. The encoder's d_cosim input lost its upper bits
+- Symptom: with one 42-bit input port the encoder gave code 0 for every pattern.
+- Cause: ngspice 45's Icarus shim keeps each port's value in one 32-bit word.
+- Fix: the wrapper benches/tdc_enc_cosim.sv takes two 21-bit ports; the SPICE side keeps one
+  42-node vector.
+- Run: `signoff sim signoff/clivern.toml enc_cosim --corner tt`: all eleven codes as expected.
+
+## F10. Bracketed node names in XSPICE ports and in ngspice's control language
+- Symptom: 'Arrays of arrays not allowed' on the dac_bridge of code[5:0]; 'vector q is not available'
+  on `write ... v(q[1])`.
+- Cause: XSPICE port lists and the control language both read brackets as their own syntax.
+- Fix: the SPICE levels name the buses q40..q1 and code5..code0 (the architecture's q[40:1], code[5:0]).
+- Run: the whole-circuit deck of benches/conv.py, first try.
