@@ -9,8 +9,6 @@ previous 0 and after a previous 1 (issue 4, case 1). Prints, for the stage under
 The sign-off's samples give each run its own mismatch draw; the row takes the sigma of offset_ps.
 """
 
-import sys
-
 from clivern import slice as slice_, spicerun
 
 MID = 8
@@ -29,8 +27,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spicerun.SimulationError, ValueError) as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    spicerun.bench_main(main)

@@ -3,21 +3,22 @@
 At the sign-off's corner: the trim search and array check (clivern.trim), then the whole circuit, clivern
 (tdc_core as transistors, each q into the kit's sg13g2_buf_1, the encoder RTL in d_cosim), from 50 ohm
 sources with 30 ps edges at 40 MS/s: start rises at 1 ns of each 25 ns period, stop T later, both fall
-at 13.5 ns, when clk rises and the encoder registers the code. Period 0 runs under reset; then the 25
+at 13.5 ns, when clk rises and the encoder registers the code; rst_n is released at 5 ns. The 25
 intervals spread evenly from 0 to 420 ps, then three intervals set 0.01 ps beside thresholds that the
-array check predicts (R1; how near they land is printed as near_skew_ps, pin skew less t_su).
+array check predicts (R1; how near they land is printed as near_K_skew_ps, pin skew less t_su), run
+as four decks side by side (one ngspice thread each), each from an operating point whose arbiters all
+hold one defined state (clivern.trim.nodesets).
 Prints:
     code_err_lsb   worst |code - T / 12 ps| over the 25 intervals
     fit_err_lsb    worst |code - ((T - T_1) / LSB_c + 1/2)| against the corner's own end-point line
                    (T_1, LSB_c from the array check), over the 25 intervals within full scale
     valid_ns       stop edge at its pin (50%) to the last q within 10% of its rail, worst conversion;
                    a q that never settles fails the bench
-    power_mw       mean vdda power (buffer, bias with iref, chains, arbiters), after the reset period
+    power_mw       mean vdda power (buffer, bias with iref, chains, arbiters) over each deck's periods
+                   after its first, averaged over the decks
     iref_pin_v, iref_headroom_v   the iref pin's voltage, and vdda less it
 and each conversion's T and code. Figures are the schematic's (no cell is drawn yet).
 """
-
-import sys
 
 import numpy as np
 
@@ -29,7 +30,8 @@ HIGH = 12.5e-9         # start and stop high this long; clk rises as they fall
 EDGE = 30e-12
 NEAR = ((6, -0.01e-12), (18, 0.01e-12), (33, -0.01e-12))   # (stage k, offset from T_k)
 VVP = "build/rtl/tdc_enc_cosim.vvp"
-GROUPS = 4             # decks run side by side (one ngspice thread each), each with its own reset period
+GROUPS = 4             # decks run side by side, one ngspice thread each
+RELEASE = 5e-9         # rst_n rises here, before the first clk edge: every conversion of a deck is read
 
 
 def body(pair, vdd, intervals, model):
@@ -53,13 +55,12 @@ vstop stop_src 0 pwl({spicerun.pwl_edges(stops, falls, vdd, EDGE)})
 rstop stop_src stop 50
 vclk clk_src 0 pwl({spicerun.pwl_edges(falls, [t + HIGH for t in falls], vdd, EDGE)})
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 {PERIOD * 0.8:.6g} 0 {PERIOD * 0.8 + EDGE:.6g} {vdd})
+vrst rst_src 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + EDGE:.6g} {vdd})
 rrst rst_src rst_n 50
 xtop start stop iref {spicerun.trim_pins()} clk rst_n code5 code4 code3 code2 code1 code0 vdda vddd 0 clivern
+{trim.nodesets(*pair, vdd, "xtop.xcore")}
 .save {saved} i(vvdda)
-.tran 50p {end * 1e9:.6g}n
-.meas tran i_vdda avg i(vvdda) from={PERIOD:.6g} to={end:.6g}
-.meas tran v_iref avg v(iref) from={PERIOD:.6g} to={end:.6g}
+.tran 200p {end * 1e9:.6g}n
 """
 
 
@@ -74,17 +75,21 @@ def settle_time(t, v, begin, end, vdd):
 
 
 def groups(intervals, count=GROUPS):
-    """The conversions split into decks run side by side; each deck begins with its own period under reset."""
+    """The conversions split into decks run side by side."""
     size = -(-len(intervals) // count)
     return [intervals[at:at + size] for at in range(0, len(intervals), size)]
 
 
+def mean(t, v, begin, end):
+    """Time average of v over [begin, end] (trapezoids on the simulator's own points)."""
+    keep = (t >= begin) & (t <= end)
+    return float(np.trapezoid(v[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
+
+
 def read_conversions(raw, intervals, vdd):
-    """[(T, code, worst q settle after the stop pin's 50% crossing)] of every conversion after the reset period."""
+    """[(T, code, worst q settle after the stop pin's 50% crossing, n)] of each conversion of one deck."""
     t, found = raw["time"], []
     for n, interval in enumerate(intervals):
-        if n == 0:
-            continue
         begin = n * PERIOD + FIRST
         read = begin + HIGH + 6e-9
         bits = [float(np.interp(read, t, raw[f"v(code{bit})"])) for bit in range(6)]
@@ -114,18 +119,20 @@ def main():
     decks = groups(wanted)
     jobs = []
     for number, group in enumerate(decks):
-        intervals = [trim.INTERVALS[-1]] + list(group)
+        intervals = list(group)
         jobs.append((f"conv_{number}", spicerun.deck(f"clivern whole circuit, 40 MS/s, deck {number}",
                                                      body(found["pair"], vdd, intervals, "./" + model.name),
                                                      levels=("clivern.spice",)), f"conv_{number}.raw"))
-    outcomes = spicerun.run_many(jobs, minutes=40)
+    spicerun.run_many(jobs, minutes=100)
     results, power, iref = [], [], []
-    for (values, _), (deck, _, raw), group in zip(outcomes, jobs, decks):
+    for (deck, _, raw), group in zip(jobs, decks):
         data = spicerun.read_raw(folder / raw)
-        for interval, code, settle, n in read_conversions(data, [trim.INTERVALS[-1]] + list(group), vdd):
+        for interval, code, settle, n in read_conversions(data, list(group), vdd):
             results.append((interval, code, settle, deck, n, data))
-        power.append(-vdd * values["i_vdda"] * 1e3)
-        iref.append(values["v_iref"])
+        # whole periods after the first, whose start is the operating point's
+        span = (PERIOD, len(group) * PERIOD)
+        power.append(-vdd * mean(data["time"], data["i(vvdda)"], *span) * 1e3)
+        iref.append(mean(data["time"], data["v(iref)"], *span))
     for number, (interval, code, settle, *_) in enumerate(results):
         print(f"conversion_{number}_t_ps = {interval * 1e12:.4f}")
         print(f"conversion_{number}_code = {code}")
@@ -153,8 +160,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spicerun.SimulationError, ValueError) as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    spicerun.bench_main(main)

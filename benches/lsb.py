@@ -8,8 +8,6 @@ with start and stop launched together, to show what the late launch changes (R8)
 Run by `signoff sim signoff/clivern.toml lsb --corner tt`; figures are the schematic's.
 """
 
-import sys
-
 from clivern import spicerun, trim
 
 
@@ -17,6 +15,9 @@ def main():
     name, vdd, _ = spicerun.corner()
     found = trim.calibrate(vdd, typical=name == "tt")
     ps = 1e12
+    print("t1 by trim_s code 0..15 (ps): " + " ".join(f"{value * ps:.3f}" for value in found["t1"]))
+    print("t2 by trim_p code 0..15 (ps): " + " ".join(f"{value * ps:.3f}" for value in found["t2"]))
+    print("thresholds T_1..T_40 (ps): " + " ".join(f"{value * ps:.2f}" for value in found["thresholds"]))
     print(f"t1_ps = {found['t1'][found['pair'][0]] * ps:.4f}")
     print(f"t2_ps = {found['t2'][found['pair'][1]] * ps:.4f}")
     print(f"tsu_ps = {found['tsu'] * ps:.4f}")
@@ -36,8 +37,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spicerun.SimulationError, ValueError) as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    spicerun.bench_main(main)

@@ -16,10 +16,11 @@ of the same circuit. Per source:
     arbiter   the arbiter's input inverters on d and clk, at their trip points
     buffer    the input buffer's two nodes on each side
     total     the root sum of squares; jitter_lsb = total / 12 ps.
+The estimate is pessimistic by construction: a node frozen at its trip point carries its inverter's noise
+times the inverter's intrinsic gain, where a switching node gathers noise only while it moves, and the
+second node of a cell counts the first inverter's noise again, amplified by the second.
 Each part is printed (noise_cell_ps ...). At the mid trim code. Figures are the schematic's.
 """
-
-import sys
 
 import numpy as np
 
@@ -109,13 +110,12 @@ def main():
     parts = {}
     # cells: inverter 1 (node x) and inverter 2 (node out) of a start cell and a stop cell
     cell_sq = 0.0
-    slope = slews(vdd, ["xstage_2.xstart.x", "xstage_2.xstart.out", "xstage_2.xstop.x", "xstage_2.xstop.out"])
-    for chain, lines in (("start", "vbn_s vbp_s"), ("stop", "vbn_p vbp_p")):
+    slope = slews(vdd, ["xstage_2.xstart.x", "s2", "xstage_2.xstop.x", "p2"])
+    for chain, lines, tap in (("start", "vbn_s vbp_s", "s2"), ("stop", "vbn_p vbp_p", "p2")):
         instance = f"xdut in out {lines} vdda 0 vdl_cell\nxload out load {lines} vdda 0 vdl_cell"
-        for node in ("xdut.x", "out"):
+        for node, key in (("xdut.x", f"xstage_2.x{chain}.x"), ("out", tap)):
             level = trip_point(vdd, instance, node)
             noise = sigma_v(vdd, instance, node, level, 1e6, 1e11)
-            key = f"xstage_2.x{chain}.{'x' if node == 'xdut.x' else 'out'}"
             cell_sq += STAGES * (noise / slope[key]) ** 2
     parts["cell"] = np.sqrt(cell_sq)
     # bias lines: slow noise moves a whole chain
@@ -152,8 +152,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spicerun.SimulationError, ValueError, KeyError) as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    spicerun.bench_main(main)

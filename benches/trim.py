@@ -9,8 +9,6 @@ of the replica current from one code to the next, in percent of the current at t
 and the mean step of each chain (coarse start, fine stop). Figures are the schematic's.
 """
 
-import sys
-
 from clivern import spicerun
 
 CODES = range(16)
@@ -57,8 +55,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spicerun.SimulationError, ValueError) as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    spicerun.bench_main(main)

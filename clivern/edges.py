@@ -52,10 +52,13 @@ def read_wrdata(
     if not text.endswith("\n"):
         raise WaveformError(f"{path}: the file ends mid-line (truncated record)")
 
-    rows = [line.split() for line in text.splitlines()]
+    lines = text.splitlines()
     first = 0
-    if rows and rows[0] and not any(_is_number(field) for field in rows[0]):
-        first = 1  # the header that 'set wr_vecnames' writes
+    while first < len(lines) and lines[first].lstrip().startswith(("*", "#")):
+        first += 1  # comment lines at the top, such as a generated file's note of its generator
+    rows = [line.split() for line in lines]
+    if first < len(rows) and rows[first] and not any(_is_number(field) for field in rows[first]):
+        first += 1  # the header that 'set wr_vecnames' writes
     rows = rows[first:]
     if len(rows) < 2:
         raise WaveformError(f"{path}: {len(rows)} data rows; a waveform needs at least 2")

@@ -16,17 +16,53 @@ a clear 0, a trial after that 0, a clear 1, a trial after that 1, so the thresho
 0 and after a previous 1 are bisected side by side (issue 4, case 1).
 """
 
+import functools
+import re
+
 import numpy as np
 
 from . import spicerun
 from .edges import crossing
 
-PERIOD = 4e-9          # one conversion of the slice: 2 ns high, 2 ns low; three stages settle well within it
+PERIOD = 8e-9          # one conversion of the slice: 4 ns high, 4 ns low; an arbiter near balance may take 2 ns at ss_cold
 TAPS = 1000e-12        # stop launched this late for the tap times: D far ahead at every arbiter
 LAUNCH = 0.5e-9        # start of each conversion within its period
 EDGE = 30e-12          # 0-100% edge of the 50 ohm sources
 
 CELLS = ["tdc_inbuf", "vdl_cell", "vdl_arb", "tdc_bias", "sg13g2_buf_1"]
+
+
+@functools.lru_cache(maxsize=None)
+def bias_point(trim_s, trim_p, vdd):
+    """{node: volts} of tdc_bias alone at rest (its lines, iref and its inner nodes xbias.*).
+
+    At ss_cold neither the slice's nor the array's operating point converges from nothing ('trouble with
+    node iref'); the bias alone does, and its solution given as .nodeset lets them converge (docs/failures.md).
+    """
+    text = f"""
+vvdda vdda 0 {vdd}
+iiref vdda iref dc 10u
+{spicerun.trim_sources(trim_s, trim_p, vdd)}
+xbias iref {spicerun.trim_pins()} vbn_s vbp_s vbn_p vbp_p vdda 0 tdc_bias
+.control
+op
+print all
+.endc
+"""
+    _, log = spicerun.run(f"bias_{trim_s}_{trim_p}", spicerun.deck("clivern bias at rest", text, levels=()))
+    found = {name: float(value) for name, value in re.findall(r"(?m)^\s*([\w.\[\]]+)\s*=\s*([-+\d.eE]+)\s*$", log)}
+    wanted = {name: value for name, value in found.items()
+              if name in ("iref", "vbn_s", "vbp_s", "vbn_p", "vbp_p") or name.startswith("xbias.")}
+    if len(wanted) < 5:
+        raise spicerun.SimulationError("the bias's operating point printed no bias line")
+    return wanted
+
+
+def bias_nodesets(trim_s, trim_p, vdd, core=""):
+    """.nodeset lines for the bias inside `core` (a subcircuit path such as xcore, or "" at the top)."""
+    inside = core + "." if core else ""
+    return "\n".join(f".nodeset v({'' if name == 'iref' else inside}{name})={value}"
+                     for name, value in bias_point(trim_s, trim_p, vdd).items())
 
 
 def body(trim_s, trim_p, vdd, delays, stop_ns=None):
@@ -49,11 +85,12 @@ xbias iref {spicerun.trim_pins()} vbn_s vbp_s vbn_p vbp_p vdda 0 tdc_bias
 xstage_1 s0 p0 s1 p1 q1 vbn_s vbp_s vbn_p vbp_p vdda 0 vdl_stage
 xstage_2 s1 p1 s2 p2 q2 vbn_s vbp_s vbn_p vbp_p vdda 0 vdl_stage
 xstage_3 s2 p2 s3 p3 q3 vbn_s vbp_s vbn_p vbp_p vdda 0 vdl_stage
+{bias_nodesets(trim_s, trim_p, vdd)}
 xload_1 ql1 q1 vddd 0 sg13g2_buf_1
 xload_2 ql2 q2 vddd 0 sg13g2_buf_1
 xload_3 ql3 q3 vddd 0 sg13g2_buf_1
 .save v(s1) v(s2) v(p1) v(p2) v(q2)
-.tran 50p {stop_ns:.6g}n
+.tran 200p {stop_ns:.6g}n
 """
 
 

@@ -7,6 +7,7 @@ SimulationError: a figure is never taken from a run that did not finish cleanly.
 """
 
 import os
+import sys
 import re
 import subprocess
 from pathlib import Path
@@ -147,3 +148,14 @@ def trim_sources(trim_s, trim_p, vdd, prefix=""):
 
 def trim_pins(prefix=""):
     return " ".join(f"{prefix}trim_s[{bit}]" for bit in (3, 2, 1, 0)) + " " + " ".join(f"{prefix}trim_p[{bit}]" for bit in (3, 2, 1, 0))
+
+
+def bench_main(main):
+    """Run a command bench's main(); a failed simulation or a missing figure prints 'error: ...' and exits 1,
+    so the sign-off takes the run as failed, never as a figure."""
+    try:
+        code = main()
+    except (SimulationError, ValueError, KeyError) as error:
+        print(f"error: {error}")
+        code = 1
+    sys.exit(code)

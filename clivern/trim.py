@@ -8,6 +8,8 @@
                lsb = (T_40 - T_1) / 39,   fs = T_40
 """
 
+import re
+
 import numpy as np
 
 from . import slice as slice_, spicerun
@@ -68,6 +70,38 @@ def grid_step(t1, t2, around=1e-12):
     return float(np.max(np.diff(near)))
 
 
+def nodesets(trim_s, trim_p, vdd, core):
+    """.nodeset lines for every stage of the array under `core` (xcore, xtop.xcore) and its bias lines.
+
+    The array's operating point does not converge by itself (42 bistable keepers and their floating
+    clocked nodes: docs/failures.md), so it starts from the operating point of one stage with both
+    inputs low, found on a one-stage slice, copied to each stage, and from the bias's own.
+    """
+    text = f"""
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vdd}
+iiref vdda iref dc 10u
+{spicerun.trim_sources(trim_s, trim_p, vdd)}
+xbias iref {spicerun.trim_pins()} vbn_s vbp_s vbn_p vbp_p vdda 0 tdc_bias
+xstage_1 0 0 s1 p1 q1 vbn_s vbp_s vbn_p vbp_p vdda 0 vdl_stage
+xload_1 ql1 q1 vddd 0 sg13g2_buf_1
+{slice_.bias_nodesets(trim_s, trim_p, vdd)}
+.control
+op
+print all
+.endc
+"""
+    _, log = spicerun.run(f"nodes_{trim_s}_{trim_p}", spicerun.deck("clivern one stage at rest", text, levels=("vdl_stage.spice",)))
+    found = dict(re.findall(r"(?m)^\s*([\w.\[\]]+)\s*=\s*([-+\d.eE]+)\s*$", log))
+    lines = [slice_.bias_nodesets(trim_s, trim_p, vdd, core)]
+    inner = {name.split(".", 1)[1]: value for name, value in found.items() if name.startswith("xstage_1.")}
+    if not inner:
+        raise spicerun.SimulationError("the one-stage operating point printed no inner node of the stage")
+    for stage in [f"xstage_{k}" for k in range(1, STAGES + 1)] + ["xdummy_head", "xdummy_tail"]:
+        lines += [f".nodeset v({core}.xarray.{stage}.{name})={value}" for name, value in inner.items()]
+    return "\n".join(lines)
+
+
 def array_body(trim_s, trim_p, vdd, delay=slice_.TAPS, stop_ns=6):
     """tdc_core from 50 ohm sources, stop launched `delay` after start, every q loaded by the encoder's first cell."""
     launch = 0.2e-9
@@ -85,8 +119,9 @@ vstop stop_src 0 pwl({spicerun.pwl_edges([launch + delay], [], vdd, slice_.EDGE)
 rstop stop_src stop 50
 xcore start stop iref {spicerun.trim_pins()} {qs} vdda 0 tdc_core
 {loads}
+{nodesets(trim_s, trim_p, vdd, "xcore")}
 .save {taps} v(start) v(stop)
-.tran 50p {stop_ns}n
+.tran 200p {stop_ns}n
 """
 
 

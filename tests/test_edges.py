@@ -153,9 +153,9 @@ def test_wrdata_single_scale_and_header(tmp_path):
     "name, message",
     [
         ("start_stop_cut.txt", "ends mid-line"),
-        ("start_stop_garbled.txt", "line 30, column 2: '1.2000O00000e\\+00' is not a number"),
+        ("start_stop_garbled.txt", "line 31, column 2: '1.2000O00000e\\+00' is not a number"),
         ("start_stop_backwards.txt", "time does not increase"),
-        ("start_stop_narrow.txt", "line 50 has 3 columns, expected 4"),
+        ("start_stop_narrow.txt", "line 51 has 3 columns, expected 4"),
     ],
 )
 def test_broken_wrdata_raises(name, message):
@@ -171,9 +171,9 @@ def test_short_record_reads_but_has_no_stop_edge():
 
 
 def test_fewer_vectors_than_named_raises():
-    with pytest.raises(WaveformError, match="line 1 has 4 columns, expected 6"):
+    with pytest.raises(WaveformError, match="line 2 has 4 columns, expected 6"):
         read_wrdata(CASES / "start_stop.txt", ["v(a)", "v(b)", "v(c)"])
-    with pytest.raises(WaveformError, match="line 1 has 4 columns, expected 2"):
+    with pytest.raises(WaveformError, match="line 2 has 4 columns, expected 2"):
         read_wrdata(CASES / "start_stop.txt", ["v(a)"])
 
 

@@ -32,10 +32,10 @@ C {devices/lab_pin.sym} -20 -200 0 0 {name=p15 lab=start}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=p16 lab=vss}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=p17 lab=vss}
 T {times the rising s0 edge: W*L = 1.8 um2 (sigma Vt 2.9 mV); drives C1} 60 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 150 -100 0 0 {name=C1 model=cap_cmim w=6u l=6.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 150 -100 0 0 {name=C1 model=cap_cmim w=6.9u l=6.9u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 -130 0 0 {name=p18 lab=sm}
 C {devices/lab_pin.sym} 150 -70 0 0 {name=p19 lab=vss}
-T {about 56 fF: delays the start path by -L = 27.7 ps at tt; a MIM cap matches well} 170 -110 0 0 0.2 0.2 {}
+T {about 71 fF: the start path lags by -L = -(LSB/2 + t_su), t_su about -36 ps in the array at tt, so the first threshold lands at LSB/2; a MIM cap matches well} 170 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 300 -100 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 300 -130 0 0 {name=p20 lab=sm}
 C {devices/lab_pin.sym} 300 -70 0 0 {name=p21 lab=vss}

@@ -93,3 +93,26 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
 - Cause: XSPICE port lists and the control language both read brackets as their own syntax.
 - Fix: the SPICE levels name the buses q40..q1 and code5..code0 (the architecture's q[40:1], code[5:0]).
 - Run: the whole-circuit deck of benches/conv.py, first try.
+
+## F11. Operating points that did not converge: the whole array, and everything at ss_cold
+- Symptom: the array's transient ('Transient op failed, timestep too small') after the third arbiter;
+  at ss_cold even the three-stage slice stopped at its first point, 'trouble with node iref', with
+  gmin and source stepping both failed; reltol 1e-4, more stepping or more iterations did not help.
+- Cause: 42 bistable output keepers and their clocked inner nodes, which float while the clock is low,
+  give the Newton iteration no unique solution to walk to; at ss_cold the bias's reference node, fed by
+  an ideal 10 uA source into a diode, came out of the stepping with no solution.
+- Fix: rshunt = 1e12 (1 pA/V at each node, far below any current in the circuit) in the project's
+  simulator options, and the array starts from .nodeset values: the bias's own operating point and one
+  stage's operating point with both inputs low, copied to every stage (clivern/trim.py, nodesets).
+- Run: the array and taps decks of `signoff sim signoff/clivern.toml lsb --corner tt` and
+  `--corner ss_cold`, rerun by hand with each option.
+
+## F12. The whole-circuit bench is too slow for a 30-minute CI
+- Symptom: one conversion of the whole circuit costs about 130 s of ngspice time (about 1,600 time
+  points of 80 ms each); 28 conversions at five corners are about 300 core-minutes, so CI runs about an
+  hour on 8 cores against the plan's 30 minutes (R10).
+- Cause: about 2,450 PSP transistors (the third arbiter has 37), and the chains' edges keep the step
+  small for about 8 ns of every 25 ns period, rising and falling.
+- Fix so far: trtol 1 with reltol 1e-3 (F6), a 200 ps step limit between edges, operating points from
+  .nodeset in place of a reset period, and four decks side by side. Open: fewer devices in the arbiter.
+- Run: `signoff sim signoff/clivern.toml conv --corner tt` (four decks of 1031 to 1069 s each).
