@@ -116,3 +116,26 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
 - Fix so far: trtol 1 with reltol 1e-3 (F6), a 200 ps step limit between edges, operating points from
   .nodeset in place of a reset period, and four decks side by side. Open: fewer devices in the arbiter.
 - Run: `signoff sim signoff/clivern.toml conv --corner tt` (four decks of 1031 to 1069 s each).
+
+## F13. conversion_corners missed at the slow corners: the thresholds move in a conversion
+- Symptom: in the first whole CI run the codes' worst error against the corner's own end-point line was
+  1.10 LSB at ss_hot and 1.06 LSB at ss_cold (0.52 to 0.76 LSB at tt and the fast corners); at both slow
+  corners T = 0 gave code 1, where the array check put the first threshold at 7.2 ps (ss_hot) and 1.3 ps
+  (ss_cold).
+- Cause: the end-point line is taken from tap times with the stop launched 1000 ps late, where the two
+  chains do not meet; in a conversion the stop edge catches the start edge near the decision and the
+  chains' edges interact (F7: the arbiter's input buffers cut the pin-load part, not all of it), so
+  every threshold moves, by about -8 ps at ss_hot. The near-threshold conversions still landed within
+  0.5 ps of the arbiter's own threshold at its pins, so the arbiter is not the cause.
+- Fix: open. The line should come from the whole circuit's own thresholds (a threshold search on the
+  conversions), and the interaction should be removed at its cause (the coupling between the chains
+  through the arbiter and the bias lines); then tdc_inbuf's lag is set again. Listed in signoff/pending.
+- Run: `bash .ci/run` on a clean clone (`signoff run signoff/clivern.toml`), conv at ss_hot and ss_cold.
+
+## F14. bias_headroom short by 1 mV at ss_hot
+- Symptom: the least Vds - Vdsat of tdc_bias's mirror devices was 0.049 V at ss_hot against 0.05 V
+  (0.109 V at ss_cold, where the plan expected the worst case).
+- Cause: at 85 C and 1.08 V the vbp lines sit lower than at -40 C, which takes the margin from the DAC
+  base device of the stop chain at trim 15/15.
+- Fix: open: a little more W on that base device, or a lower vbp diode overdrive. Listed in signoff/pending.
+- Run: `bash .ci/run` on a clean clone, bias_op at ss_hot.
