@@ -26,26 +26,40 @@ pending list, `docs/` the failures met and the review table, `doc/` the second r
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet; every block is transistors, the encoder is
-its RTL behind its first kit cells), from the command named, at the corner named. The whole CI run's
-table is build/signoff/clivern/spec/table.md after `make test-all`.
+All figures are from the schematic (no block is drawn yet: every analog block is transistors, the
+encoder is its RTL behind its first kit cells), from one whole run of `bash .ci/run` on a clean clone
+(`signoff run signoff/clivern.toml`), whose last line was SIGNOFF FAIL: conversion_corners and
+bias_headroom missed and were not yet listed. They were then put on signoff/pending; the whole run was
+not made again in this session, so that it ends SIGNOFF OPEN is expected, not seen. Corners: tt 1.2 V 27 C, ss_cold 1.08 V
+-40 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V -40 C, ff_hot 1.32 V 85 C.
 
-| row (limit) | figure | corner | command |
+| row (limit) | worst figure (where) | other corners | state |
 |---|---|---|---|
-| conversion_tt (<= 1 LSB) | 0.79 LSB worst of 25 intervals | tt | `signoff sim signoff/clivern.toml conv --corner tt` |
-| valid_time (<= 6 ns) | 2.78 ns | tt | the same run |
-| power (<= 1.0 mW) | 0.87 to 0.91 mW (four decks) | tt | the same run |
-| lsb (10.5 to 13.5 ps) | 12.11 ps; 11.92 ps; 11.94 ps | tt; ss_cold; ff_hot | `signoff sim signoff/clivern.toml lsb --corner C` |
-| full_scale (>= 420 ps) | 478 ps; 466 ps; 472 ps | tt; ss_cold; ff_hot | the same runs |
-| arbiter_offset (sigma <= 2 ps) | 1.13 ps over 6 samples | tt | `signoff sim signoff/clivern.toml arb --samples 6` |
-| time_noise (stretch, <= 0.3 LSB) | 0.67 LSB, a pessimistic estimate from .noise | tt | `signoff sim signoff/clivern.toml noise --corner tt` |
-| arbiter_hysteresis (project, <= 1 ps) | 0.39 ps; 0.65 ps; 0.48 ps | tt; ss_cold; ff_hot | lsb runs above |
-| arbiter_resolution (project, <= 0.5 ns) | 0.63 ns; 1.36 ns; 0.41 ns: missed, pending | tt; ss_cold; ff_hot | lsb runs above |
-| dnl_yield, inl_yield, model_agreement | not built: the model | | |
-| encoder_* | not built: the encoder's bench and flow | | |
+| conversion_tt (<= 1 LSB) | 0.79 LSB (tt) | | met |
+| conversion_corners (<= 1 LSB) | 1.10 LSB (ss_hot) | 0.52 to 1.06 | missed at ss_hot and ss_cold: pending |
+| lsb (10.5 to 13.5 ps) | 11.58 ps (ff_hot) | 11.92 to 12.04 | met |
+| full_scale (>= 420 ps) | 458 ps (ff_hot) | 466 to 475 | met |
+| valid_time (<= 6 ns) | 4.32 ns (ss_cold) | 2.06 to 4.12 | met |
+| power (<= 1.0 mW) | 0.89 mW (tt) | | met |
+| arbiter_offset (sigma <= 2 ps) | 1.98 ps (tt, 30 samples) | | met |
+| time_noise (stretch, <= 0.3 LSB) | 0.67 LSB (tt), a pessimistic estimate from .noise | | missed (stretch) |
+| dnl_yield, inl_yield, model_agreement, inl1_yield | not measured: the model is not built | | pending |
+| encoder_bench, encoder_reset, encoder_setup, encoder_hold, encoder_routed | not measured: the encoder's bench and flow are not built | | pending |
+| arbiter_hysteresis (project, <= 1 ps) | 0.81 ps (ss_hot) | 0.37 to 0.65 | met |
+| arbiter_hysteresis_mismatch (project, <= 1 ps) | 0.70 ps (tt, worst of 30 samples) | | met |
+| arbiter_resolution (project, <= 0.5 ns) | 1.36 ns (ss_cold) | 0.40 to 1.06 | missed: pending |
+| trim_reach_high (project, >= 14.2 ps) | 16.0 ps (ff_hot) | to 31.5 | met |
+| trim_reach_low (project, <= 9.8 ps) | 8.93 ps (ss_cold) | from 5.89 | met |
+| trim_monotonic (project, >= 0 %) | 0.46 % (ss_cold) | to 0.67 | met |
+| bias_headroom (project, >= 0.05 V) | 0.049 V (ss_hot) | to 0.17 | missed: pending |
+| iref_headroom (project, >= 0.25 V) | 0.71 V (ss_cold) | to 1.03 | met |
+| bias_kick (project, <= 0.4 mV) | 0.39 mV (tt) | | met |
 
-The codes of the 25 intervals at tt (0 to 420 ps in steps of 17.5 ps), from the conv run above:
-0 2 3 4 6 7 9 11 12 13 15 16 17 19 21 22 23 25 26 28 29 31 32 33 35.
+The codes of the 25 intervals at tt (0 to 420 ps in steps of 17.5 ps), from that run's conv bench:
+0 2 3 5 6 7 9 11 12 13 15 16 18 19 21 22 23 25 26 28 29 31 32 34 35; the three intervals set 0.01 ps
+beside thresholds 6, 18 and 33 gave 6, 18 and 33. The noise estimate splits as cells 7.7 ps, bias lines
+1.6 ps, buffer 1.5 ps, arbiter 0.1 ps (tt). The mismatch budget split between delay cells, arbiters and
+bias waits for the model.
 
 ## Set-up, the main job, the tests
 
@@ -72,10 +86,10 @@ While designing, one bench at one corner: `signoff sim signoff/clivern.toml BENC
 
 ## Run times
 
-Measured on this machine (8 cores) while other simulations ran beside them:
-- one array transient (tdc_core, 6 ns, from its .nodeset start): about 66 s at tt;
-- one conv run at tt: about 22 minutes of wall time (trim search and array check ~4 minutes, then four
-  decks of seven conversions side by side, ~1050 s of ngspice time each): about 75 core-minutes;
-- one arb sample: about 3 core-minutes (30 samples in the sign-off); one lsb run: 4 to 6 minutes.
-The conv runs at five corners dominate CI, which therefore takes about an hour on 8 cores, over the
-30 minutes the plan aims at (signoff/pending is silent on it: it is no row; docs/failures.md F12).
+Measured on this machine (8 cores):
+- one array transient (tdc_core, 6 ns, from its .nodeset start): about 66 s at tt, with other runs beside it;
+- one conv run at tt: about 22 minutes of wall time, with two lsb runs beside it (trim search and array check ~4 minutes, then
+  four decks of seven conversions side by side, ~1050 s of ngspice time each), about 75 core-minutes;
+- one arb sample: about 3 core-minutes; one lsb run: 4 to 6 minutes;
+- the whole `bash .ci/run` on a clean clone: 57 minutes (the sign-off's spec check 3328 s), against the
+  30 minutes the plan aims at (docs/failures.md F12).

@@ -7,8 +7,8 @@ plan (clivern: design review of the plan, the table of findings); the cases of t
 
 | id | what the plan does about it | run or test that shows it | state |
 |---|---|---|---|
-| R1 | vdl_arb's decision node has a regenerative latch engaged after the race; conv has three intervals set 0.01 ps beside thresholds the array check predicts | `signoff sim signoff/clivern.toml lsb --corner C` prints resolve_ns (project row arbiter_resolution, 0.5 ns); conv's near_K_code and valid_ns | resolves at every corner; the 0.5 ns budget is missed at the slow corners (F5, signoff/pending); valid_time is the locked row |
-| R2 | one sign convention, t_su > 0 when start must lead; the lead L = LSB/2 + t_su is set in tdc_inbuf from the slice's t_su | lsb and conv print tsu_ps and t_1_ps (the first threshold, ideally LSB/2); conv's code_err_lsb at tt | t_su is negative (about -45 ps): tdc_inbuf makes the start path lag; see README's table |
+| R1 | vdl_arb's decision node has a regenerative latch engaged after the race; conv has three intervals set 0.01 ps beside thresholds the array check predicts | `signoff sim signoff/clivern.toml lsb --corner C` prints resolve_ns (project row arbiter_resolution, 0.5 ns); conv's near_K_code and valid_ns | resolves at every corner (1.36 ns worst, ss_cold); the 0.5 ns budget is missed at tt and the slow corners (F5, signoff/pending); valid_time, the locked row, is 4.32 ns worst (ss_cold) in the clean-clone CI run |
+| R2 | one sign convention, t_su > 0 when start must lead; the lead L = LSB/2 + t_su is set in tdc_inbuf from the slice's t_su | lsb and conv print tsu_ps and t_1_ps (the first threshold, ideally LSB/2); conv's code_err_lsb at tt | t_su is negative (-37 ps at tt, -63 ps at ss_hot): tdc_inbuf makes the start path lag; conversion_tt 0.79 LSB; the slow corners' thresholds move in a conversion (F13, signoff/pending) |
 | R3 | coarse start trim, fine stop trim; at tt the pair is chosen by the predicted worst code error from the array's own thresholds | lsb prints trim_s, trim_p and grid_ps | the grid came out 0.13 and 0.22 ps in two runs against 0.2 ps (uneven fine steps): open in signoff/pending (trim_grid) |
 | R4 | one reference for both chains; reach required at every corner with 3 sigma + 1 ps | lsb prints reach_max_ps and reach_min_ps (project rows trim_reach_high, trim_reach_low) | reach met at every corner in the bias design runs; the vbp diodes' mismatch is over the 0.5% ratio budget (F8): open, waits for the bias's third round and the model |
 | R5 | wide-swing NMOS mirrors with long L (no cascode fits: F2); iref pin voltage printed | bias_op at every corner (project rows bias_headroom, iref_headroom); conv prints iref_pin_v | met at every corner run |
