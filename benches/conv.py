@@ -34,7 +34,7 @@ GROUPS = 4             # decks run side by side, one ngspice thread each
 RELEASE = 5e-9         # rst_n rises here, before the first clk edge: every conversion of a deck is read
 
 
-def body(pair, vdd, intervals, model):
+def body(pair, vdd, intervals, model, nodesets):
     starts = [n * PERIOD + FIRST for n in range(len(intervals))]
     falls = [t + HIGH for t in starts]
     stops = [t + interval for t, interval in zip(starts, intervals)]
@@ -58,7 +58,7 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + EDGE:.6g} {vdd})
 rrst rst_src rst_n 50
 xtop start stop iref {spicerun.trim_pins()} clk rst_n code5 code4 code3 code2 code1 code0 vdda vddd 0 clivern
-{trim.nodesets(*pair, vdd, "xtop.xcore")}
+{nodesets}
 .save {saved} i(vvdda)
 .tran 200p {end * 1e9:.6g}n
 """
@@ -117,11 +117,12 @@ def main():
     model.unlink(missing_ok=True)
     model.symlink_to(spicerun.ROOT / VVP)
     decks = groups(wanted)
+    start = trim.nodesets(*found["pair"], vdd, "xtop.xcore")   # one operating point serves every deck
     jobs = []
     for number, group in enumerate(decks):
         intervals = list(group)
         jobs.append((f"conv_{number}", spicerun.deck(f"clivern whole circuit, 40 MS/s, deck {number}",
-                                                     body(found["pair"], vdd, intervals, "./" + model.name),
+                                                     body(found["pair"], vdd, intervals, "./" + model.name, start),
                                                      levels=("clivern.spice",)), f"conv_{number}.raw"))
     spicerun.run_many(jobs, minutes=100)
     results, power, iref = [], [], []

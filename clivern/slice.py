@@ -17,7 +17,6 @@ a clear 0, a trial after that 0, a clear 1, a trial after that 1, so the thresho
 """
 
 import functools
-import re
 
 import numpy as np
 
@@ -44,13 +43,8 @@ vvdda vdda 0 {vdd}
 iiref vdda iref dc 10u
 {spicerun.trim_sources(trim_s, trim_p, vdd)}
 xbias iref {spicerun.trim_pins()} vbn_s vbp_s vbn_p vbp_p vdda 0 tdc_bias
-.control
-op
-print all
-.endc
 """
-    _, log = spicerun.run(f"bias_{trim_s}_{trim_p}", spicerun.deck("clivern bias at rest", text, levels=()))
-    found = {name: float(value) for name, value in re.findall(r"(?m)^\s*([\w.\[\]]+)\s*=\s*([-+\d.eE]+)\s*$", log)}
+    found = spicerun.operating_point(f"bias_{trim_s}_{trim_p}", text)
     wanted = {name: value for name, value in found.items()
               if name in ("iref", "vbn_s", "vbp_s", "vbn_p", "vbp_p") or name.startswith("xbias.")}
     if len(wanted) < 5:

@@ -102,6 +102,12 @@ def run_many(jobs, folder=None, minutes=20):
     return results
 
 
+def operating_point(name, body, levels=()):
+    """{node: volts} of every node at the circuit's operating point (the deck's body with no analysis)."""
+    _, log = run(name, deck(f"clivern operating point: {name}", body + "\n.control\nop\nprint all\n.endc\n", levels))
+    return {node: float(value) for node, value in re.findall(r"(?m)^\s*([\w.\[\]]+)\s*=\s*([-+\d.eE]+)\s*$", log)}
+
+
 def read_raw(path):
     """{vector name in lower case: numpy array} from an ngspice binary raw file of one real transient."""
     blob = Path(path).read_bytes()

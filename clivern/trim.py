@@ -8,8 +8,6 @@
                lsb = (T_40 - T_1) / 39,   fs = T_40
 """
 
-import re
-
 import numpy as np
 
 from . import slice as slice_, spicerun
@@ -86,13 +84,8 @@ xbias iref {spicerun.trim_pins()} vbn_s vbp_s vbn_p vbp_p vdda 0 tdc_bias
 xstage_1 0 0 s1 p1 q1 vbn_s vbp_s vbn_p vbp_p vdda 0 vdl_stage
 xload_1 ql1 q1 vddd 0 sg13g2_buf_1
 {slice_.bias_nodesets(trim_s, trim_p, vdd)}
-.control
-op
-print all
-.endc
 """
-    _, log = spicerun.run(f"nodes_{trim_s}_{trim_p}", spicerun.deck("clivern one stage at rest", text, levels=("vdl_stage.spice",)))
-    found = dict(re.findall(r"(?m)^\s*([\w.\[\]]+)\s*=\s*([-+\d.eE]+)\s*$", log))
+    found = spicerun.operating_point(f"nodes_{trim_s}_{trim_p}", text, levels=("vdl_stage.spice",))
     lines = [slice_.bias_nodesets(trim_s, trim_p, vdd, core)]
     inner = {name.split(".", 1)[1]: value for name, value in found.items() if name.startswith("xstage_1.")}
     if not inner:

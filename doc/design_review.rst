@@ -17,8 +17,10 @@ offsets would too.
 What was built: the decision node's regenerative latch is reset while the clock is low, so every
 decision starts from the same state; the keeper that holds q acts only on the output stage, which a
 local clock buffer drives, so q's state does not load the clock pin. The first cut still showed
-1.4 to 1.8 ps: the output stage, clocked from the pin, loaded it differently after a 0; the local clock
-buffer took that away (docs/failures.md, F4).
+1.4 to 1.8 ps (schematic, `python3 benches/arb_dev.py` at tt and ss_cold): the output stage, clocked from
+the pin, loaded it differently after a 0; the local clock buffer took that away (docs/failures.md, F4).
+In the clean-clone CI run (`signoff run signoff/clivern.toml`, schematic) the difference was 0.81 ps at
+worst over the five corners (ss_hot) and 0.70 ps at worst over 30 mismatch samples at tt.
 
 How it is measured: the slice bisects the threshold after a previous 0 and after a previous 1 side by
 side, in one transient of four conversions. Two rows of the project's configuration hold the
