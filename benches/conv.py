@@ -2,47 +2,65 @@
 
 At the sign-off's corner: the trim search and array check (clivern.trim), then the whole circuit, clivern
 (tdc_core as transistors, each q into the kit's sg13g2_buf_1, the encoder RTL in d_cosim), from 50 ohm
-sources with 30 ps edges at 40 MS/s: start rises at 1 ns of each 25 ns period, stop T later, both fall
-at 13.5 ns, when clk rises and the encoder registers the code; rst_n is released at 5 ns. The 25
-intervals spread evenly from 0 to 420 ps, then three intervals set 0.01 ps beside thresholds that the
-array check predicts (R1; how near they land is printed as near_K_skew_ps, pin skew less t_su), run
-as four decks side by side (one ngspice thread each), each from an operating point whose arbiters all
-hold one defined state (clivern.trim.nodesets).
+sources with 30 ps edges. Each conversion is a deck of its own that starts from the circuit's rest state
+(every line low, every arbiter holding one defined bit: clivern.trim.nodesets): start rises at FIRST, stop
+T later, both fall at FIRST + HIGH as clk rises and the encoder registers the code, which is read 0.6 ns
+later; rst_n is released at RELEASE. Decks run WORKERS at a time, one ngspice thread each. One more deck
+runs two whole periods at 40 MS/s (25 ns) for the power and the iref pin; its first conversion is one of the 25.
+
+The converter's own transition levels come from the conversions (review V3): near its decision stage k's
+pin skew follows T one for one, so a conversion at T gives T_k = T - (skew_k - t_su) for the stages whose
+skew lies within WITHIN of t_su (clivern.edges.thresholds_from_skews; t_su from the slice's bisection).
+    pass 1   the 25 intervals, 0 to 420 ps; a probe at the array check's T_40; the power deck
+    pass 2   a probe at pass 1's T_1, and the near cases T_k + offset for k in NEAR (R1)
+    then     each near case whose best try missed its target skew by more than SETTLED, again from that
+             try's own skew, at most AGAIN more times; the near case is its try nearest the target
+The end-point line runs through T_1 and T_40 from the probes. Between decks that differ only in T the
+skews move by up to about 0.2 ps more or less than T (the simulator's step control, at the project's
+reltol; docs/failures.md), hence the tries.
 Prints:
     code_err_lsb   worst |code - T / 12 ps| over the 25 intervals
-    fit_err_lsb    worst |code - ((T - T_1) / LSB_c + 1/2)| against the corner's own end-point line
-                   (T_1, LSB_c from the array check), over the 25 intervals within full scale
+    fit_err_lsb    worst |code - ((T - T_1) / LSB_c + 1/2)| against the corner's own end-point line,
+                   LSB_c = (T_40 - T_1) / 39, over the 25 intervals within full scale
     valid_ns       stop edge at its pin (50%) to the last q within 10% of its rail, worst conversion;
                    a q that never settles fails the bench
-    power_mw       mean vdda power (buffer, bias with iref, chains, arbiters) over each deck's periods
-                   after its first, averaged over the decks
+    power_mw       mean vdda power (buffer, bias with iref, chains, arbiters) over the power deck's second
+                   period (its first starts from the rest state)
     iref_pin_v, iref_headroom_v   the iref pin's voltage, and vdda less it
+    near_K_skew_ps  each near case's pin skew less its arbiter's threshold (after the bit it held)
+    near_skew_ps   the largest |near_K_skew_ps| (project row near_case_skew: the worst case of R1 is run)
 and each conversion's T and code. Figures are the schematic's (no cell is drawn yet).
 """
 
 import numpy as np
 
-from clivern import slice as slice_, spicerun, trim
+from clivern import edges, slice as slice_, spicerun, trim
 
-PERIOD = 25e-9
-FIRST = 1e-9           # start's rising edge within each period
+PERIOD = 25e-9         # 40 MS/s
+FIRST = 0.5e-9         # start's rising edge
 HIGH = 12.5e-9         # start and stop high this long; clk rises as they fall
+READ = 0.25e-9         # the code is read this long after clk rises
 EDGE = 30e-12
+RELEASE = 0.3e-9       # rst_n rises here, long before the clk edge
 NEAR = ((6, -0.01e-12), (18, 0.01e-12), (33, -0.01e-12))   # (stage k, offset from T_k)
+WITHIN = 0.75 * trim.LSB       # a conversion's skews give T_k for the stages this near their decision
+SETTLED = 0.05e-12             # a near case this close to its target is not run again
+AGAIN = 3                      # at most this many more tries of a near case
+MIDDLE = 12                    # the power deck converts interval 12 (210 ps) twice; its first conversion,
+                               # from the rest state as every other, is that interval's
 VVP = "build/rtl/tdc_enc_cosim.vvp"
-GROUPS = 4             # decks run side by side, one ngspice thread each
-RELEASE = 5e-9         # rst_n rises here, before the first clk edge: every conversion of a deck is read
+WORKERS = 4
+TAPS = [f"xtop.xcore.xarray.{chain}{k}" for k in range(1, trim.STAGES + 1) for chain in "sp"]
 
 
-def body(pair, vdd, intervals, model, nodesets):
+def body(pair, vdd, intervals, model, nodesets, end=None):
+    """The whole circuit converting each interval once, a period apart, from its rest state."""
     starts = [n * PERIOD + FIRST for n in range(len(intervals))]
     falls = [t + HIGH for t in starts]
     stops = [t + interval for t, interval in zip(starts, intervals)]
-    end = len(intervals) * PERIOD
-    saved = " ".join([f"v(xtop.q{k})" for k in range(1, trim.STAGES + 1)]
-                     + [f"v(code{bit})" for bit in range(6)] + ["v(start)", "v(stop)", "v(iref)"]
-                     + [f"v(xtop.xcore.xarray.s{k}) v(xtop.xcore.xarray.p{k})" for k, _ in NEAR])
-    qs = " ".join(f"q{k}" for k in range(trim.STAGES, 0, -1))
+    end = end or falls[-1] + READ
+    saved = " ".join([f"v(xtop.q{k})" for k in range(1, trim.STAGES + 1)] + [f"v({tap})" for tap in TAPS]
+                     + [f"v(code{bit})" for bit in range(6)] + ["v(start)", "v(stop)", "v(iref)"])
     return f"""
 .model tdc_enc_rtl d_cosim simulation="ivlng" sim_args=["{model}"] delay=1p
 vvdda vdda 0 {vdd}
@@ -74,89 +92,144 @@ def settle_time(t, v, begin, end, vdd):
     return t[window][np.nonzero(outside)[0][-1] + 1] if outside.any() else begin
 
 
-def groups(intervals, count=GROUPS):
-    """The conversions split into decks run side by side."""
-    size = -(-len(intervals) // count)
-    return [intervals[at:at + size] for at in range(0, len(intervals), size)]
-
-
 def mean(t, v, begin, end):
     """Time average of v over [begin, end] (trapezoids on the simulator's own points)."""
     keep = (t >= begin) & (t <= end)
     return float(np.trapezoid(v[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
 
 
-def read_conversions(raw, intervals, vdd):
-    """[(T, code, worst q settle after the stop pin's 50% crossing, n)] of each conversion of one deck."""
-    t, found = raw["time"], []
-    for n, interval in enumerate(intervals):
-        begin = n * PERIOD + FIRST
-        read = begin + HIGH + 6e-9
-        bits = [float(np.interp(read, t, raw[f"v(code{bit})"])) for bit in range(6)]
-        if any(0.1 * vdd < level < 0.9 * vdd for level in bits):
-            raise spicerun.SimulationError(f"conversion at T = {interval * 1e12:.3f} ps: a code bit is mid-rail at {read * 1e9:.4g} ns")
-        stop = slice_.rising(t, raw["v(stop)"], vdd / 2, begin - 1e-9)
-        settle = []
-        for k in range(1, trim.STAGES + 1):
-            done = settle_time(t, raw[f"v(xtop.q{k})"], stop, begin + HIGH - 0.05e-9, vdd)
-            if done is None:
-                raise spicerun.SimulationError(f"conversion at T = {interval * 1e12:.3f} ps: q{k} never settled")
-            settle.append(done - stop)
-        found.append((interval, sum(1 << bit for bit, level in enumerate(bits) if level > vdd / 2), max(settle), n))
-    return found
+def read_conversion(raw, n, interval, vdd):
+    """Conversion n of a deck: {T, code, settle (worst q after the stop pin's 50% crossing), skews
+    (tp_k - ts_k at each stage's arbiter pins), held (each q's bit before the conversion)}."""
+    t, half = raw["time"], vdd / 2
+    begin = n * PERIOD + FIRST
+    bits = [float(np.interp(begin + HIGH + READ, t, raw[f"v(code{bit})"])) for bit in range(6)]
+    if any(0.1 * vdd < level < 0.9 * vdd for level in bits):
+        raise spicerun.SimulationError(f"conversion at T = {interval * 1e12:.3f} ps: a code bit is mid-rail when read")
+    stop = slice_.rising(t, raw["v(stop)"], half, begin - 0.1e-9)
+    settle = []
+    for k in range(1, trim.STAGES + 1):
+        done = settle_time(t, raw[f"v(xtop.q{k})"], stop, begin + HIGH - 0.05e-9, vdd)
+        if done is None:
+            raise spicerun.SimulationError(f"conversion at T = {interval * 1e12:.3f} ps: q{k} never settled")
+        settle.append(done - stop)
+    skews = [slice_.rising(t, raw[f"v(xtop.xcore.xarray.p{k})"], half, begin)
+             - slice_.rising(t, raw[f"v(xtop.xcore.xarray.s{k})"], half, begin) for k in range(1, trim.STAGES + 1)]
+    held = [int(np.interp(begin, t, raw[f"v(xtop.q{k})"]) > half) for k in range(1, trim.STAGES + 1)]
+    return {"T": interval, "code": sum(1 << bit for bit, level in enumerate(bits) if level > half),
+            "settle": max(settle), "skews": skews, "held": held}
+
+
+def convert(pair, vdd, named, start, model, power=False):
+    """One single-conversion deck for each (name, T), and with power the two-period deck 'power' at MIDDLE,
+    WORKERS at a time. Returns {name: conversion} (read_conversion) and the power deck's raw data or None."""
+    def job(deck, intervals, end=None):
+        text = body(pair, vdd, intervals, model, start, end)
+        return deck, spicerun.deck(f"clivern whole circuit: {deck}", text, levels=("clivern.spice",)), deck + ".raw"
+    jobs = [job(deck, [interval]) for deck, interval in named]
+    if power:   # the longest deck first, so that it does not run alone at the end
+        jobs.insert(0, job("power", [trim.INTERVALS[MIDDLE]] * 2, end=2 * PERIOD + FIRST))
+    spicerun.run_many(jobs, workers=WORKERS, minutes=30)
+    folder = spicerun.environment()[2]
+    found = {deck: read_conversion(spicerun.read_raw(folder / f"{deck}.raw"), 0, interval, vdd)
+             for deck, interval in named}
+    return found, spicerun.read_raw(folder / "power.raw") if power else None
+
+
+def thresholds_held(found, after):
+    """Each stage's arbiter threshold in a conversion: the one after the bit that the arbiter held."""
+    return np.where(found["held"], after[1], after[0])
+
+
+def levels_of(conversions, after):
+    """{k: T_k} from every conversion given, each stage's from the conversion nearest its decision;
+    after = (threshold after a 0, threshold after a 1) of one arbiter (the slice's bisection)."""
+    best = {}
+    for found in conversions:
+        tsu = thresholds_held(found, after)
+        for k, level in edges.thresholds_from_skews(found["T"], found["skews"], tsu, WITHIN).items():
+            if k not in best or abs(found["T"] - level) < abs(best[k][0] - best[k][1]):
+                best[k] = (found["T"], level)
+    return {k: level for k, (_, level) in best.items()}
 
 
 def main():
     name, vdd, _ = spicerun.corner()
     folder = spicerun.environment()[2]
     found = trim.calibrate(vdd, typical=name == "tt")
-    levels = found["thresholds"]
-    wanted = list(trim.INTERVALS) + [levels[k - 1] + offset for k, offset in NEAR]
+    pair = found["pair"]
     # ngspice lowers the case of sim_args, so the compiled encoder is linked into the run folder.
     model = folder / "tdc_enc_cosim.vvp"
     model.unlink(missing_ok=True)
     model.symlink_to(spicerun.ROOT / VVP)
-    decks = groups(wanted)
-    start = trim.nodesets(*found["pair"], vdd, "xtop.xcore")   # one operating point serves every deck
-    jobs = []
-    for number, group in enumerate(decks):
-        intervals = list(group)
-        jobs.append((f"conv_{number}", spicerun.deck(f"clivern whole circuit, 40 MS/s, deck {number}",
-                                                     body(found["pair"], vdd, intervals, "./" + model.name, start),
-                                                     levels=("clivern.spice",)), f"conv_{number}.raw"))
-    spicerun.run_many(jobs, minutes=100)
-    results, power, iref = [], [], []
-    for (deck, _, raw), group in zip(jobs, decks):
-        data = spicerun.read_raw(folder / raw)
-        for interval, code, settle, n in read_conversions(data, list(group), vdd):
-            results.append((interval, code, settle, deck, n, data))
-        # whole periods after the first, whose start is the operating point's
-        span = (PERIOD, len(group) * PERIOD)
-        power.append(-vdd * mean(data["time"], data["i(vvdda)"], *span) * 1e3)
-        iref.append(mean(data["time"], data["v(iref)"], *span))
-    for number, (interval, code, settle, *_) in enumerate(results):
-        print(f"conversion_{number}_t_ps = {interval * 1e12:.4f}")
-        print(f"conversion_{number}_code = {code}")
-    main_results = results[:len(trim.INTERVALS)]
-    codes_25 = np.array([code for _, code, *_ in main_results])
-    t_25 = np.array([interval for interval, *_ in main_results])
-    lsb_c = found["lsb"]
-    line = (t_25 - levels[0]) / lsb_c + 0.5
-    inside = t_25 <= levels[-1] + lsb_c / 2
-    for (k, _), (interval, code, settle, deck, n, data) in zip(NEAR, results[len(trim.INTERVALS):]):
-        begin = n * PERIOD + FIRST
-        ts = slice_.rising(data["time"], data[f"v(xtop.xcore.xarray.s{k})"], vdd / 2, begin)
-        tp = slice_.rising(data["time"], data[f"v(xtop.xcore.xarray.p{k})"], vdd / 2, begin)
-        print(f"near_{k}_skew_ps = {(tp - ts - found['tsu']) * 1e12:.4f}")
-        print(f"near_{k}_code = {code}")
-    print(f"array_lsb_ps = {lsb_c * 1e12:.4f}")
+    model = "./" + model.name
+    start = trim.nodesets(*pair, vdd, "xtop.xcore")   # one rest state serves every deck
+
+    # pass 1: the 25 intervals (the middle one in the power deck), a probe at the array check's T_40
+    named = [(f"conv_{n}", interval) for n, interval in enumerate(trim.INTERVALS) if n != MIDDLE]
+    done, power_raw = convert(pair, vdd, named + [("probe_40", found["thresholds"][-1])], start, model, power=True)
+    done[f"conv_{MIDDLE}"] = read_conversion(power_raw, 0, trim.INTERVALS[MIDDLE], vdd)
+    after = (found["tsu_after0"], found["tsu_after1"])
+    levels = levels_of(done.values(), after)
+    if 1 not in levels or any(k not in levels for k, _ in NEAR):
+        raise spicerun.SimulationError(f"pass 1 gave no estimate of T_1 or of a near stage's level: {sorted(levels)}")
+    # pass 2: a probe at T_1, and the near cases
+    done.update(convert(pair, vdd, [("probe_1", levels[1])] + [(f"near_{k}_0", levels[k] + offset) for k, offset in NEAR],
+                        start, model)[0])
+    # passes 3 on: each near case whose best try missed its target by more than SETTLED, again from that try's skew
+    tries = {k: [done[f"near_{k}_0"]] for k, _ in NEAR}
+
+    def miss(case, k, offset):
+        return case["skews"][k - 1] - thresholds_held(case, after)[k - 1] - offset
+
+    for again in range(1, AGAIN + 1):
+        named = []
+        for k, offset in NEAR:
+            best = min(tries[k], key=lambda case: abs(miss(case, k, offset)))
+            if abs(miss(best, k, offset)) > SETTLED:
+                named.append((f"near_{k}_{again}", best["T"] - miss(best, k, offset)))
+        new = convert(pair, vdd, named, start, model)[0]
+        for deck, case in new.items():
+            tries[int(deck.split("_")[1])].append(case)
+        done.update(new)
+
+    for number in range(len(trim.INTERVALS)):
+        print(f"conversion_{number}_t_ps = {done[f'conv_{number}']['T'] * 1e12:.4f}")
+        print(f"conversion_{number}_code = {done[f'conv_{number}']['code']}")
+    worst_near = 0.0
+    for k, offset in NEAR:
+        case = min(tries[k], key=lambda case: abs(miss(case, k, offset)))
+        skew = miss(case, k, offset) + offset
+        worst_near = max(worst_near, abs(skew))
+        print(f"near_{k}_t_ps = {case['T'] * 1e12:.4f}")
+        print(f"near_{k}_skew_ps = {skew * 1e12:.4f}")
+        print(f"near_{k}_code = {case['code']}")
+        print(f"near_{k}_tries = {len(tries[k])}")
+    print(f"near_skew_ps = {worst_near * 1e12:.4f}")
+    t_1 = levels_of([done["probe_1"]], after).get(1)
+    t_40 = levels_of([done["probe_40"]], after).get(trim.STAGES)
+    if t_1 is None or t_40 is None:
+        raise spicerun.SimulationError("a probe conversion landed too far from its threshold to give T_1 or T_40")
+    lsb_c = (t_40 - t_1) / (trim.STAGES - 1)
+    codes_25 = np.array([done[f"conv_{n}"]["code"] for n in range(len(trim.INTERVALS))])
+    t_25 = np.array(trim.INTERVALS)
+    line = (t_25 - t_1) / lsb_c + 0.5
+    inside = t_25 <= t_40 + lsb_c / 2
+    span = (PERIOD + FIRST, 2 * PERIOD + FIRST)
+    power_mw = -vdd * mean(power_raw["time"], power_raw["i(vvdda)"], *span) * 1e3
+    iref = mean(power_raw["time"], power_raw["v(iref)"], *span)
+    print(f"power_deck_second_code = {read_conversion(power_raw, 1, trim.INTERVALS[MIDDLE], vdd)['code']}")
+    print(f"array_lsb_ps = {found['lsb'] * 1e12:.4f}")
     print(f"tsu_ps = {found['tsu'] * 1e12:.4f}")
+    print(f"t_1_ps = {t_1 * 1e12:.4f}")
+    print(f"t_40_ps = {t_40 * 1e12:.4f}")
+    print(f"line_lsb_ps = {lsb_c * 1e12:.4f}")
     print(f"code_err_lsb = {trim.code_error(codes_25, t_25):.4f}")
     print(f"fit_err_lsb = {float(np.max(np.abs(codes_25[inside] - line[inside]))):.4f}")
-    print(f"valid_ns = {max(settle for _, _, settle, *_ in results) * 1e9:.4f}")
-    print(f"power_mw = {float(np.mean(power)):.5f}")
-    print(f"iref_pin_v = {max(iref):.4f}")
-    print(f"iref_headroom_v = {vdd - max(iref):.4f}")
+    print(f"valid_ns = {max(case['settle'] for case in done.values()) * 1e9:.4f}")
+    print(f"power_mw = {power_mw:.5f}")
+    print(f"iref_pin_v = {iref:.4f}")
+    print(f"iref_headroom_v = {vdd - iref:.4f}")
     return 0
 
 

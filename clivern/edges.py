@@ -180,3 +180,27 @@ def _as_waveform(t, v) -> tuple[np.ndarray, np.ndarray]:
         raise WaveformError("the waveform holds a value that is not finite")
     _check_time(t, "waveform")
     return t, v
+
+
+def thresholds_from_skews(T: float, skews, tsu, within: float) -> dict[int, float]:
+    """The converter's own transition levels, read from one conversion at interval T.
+
+    skews[k - 1] is the pin skew tp_k - ts_k at stage k's arbiter in that conversion (stop tap
+    less start tap, s). Stage k turns to 1 when its skew exceeds t_su, and near the decision the
+    skew follows T one for one, so
+
+        T_k = T - (skew_k - t_su)
+
+    for the stages whose skew lies within ``within`` (s) of t_su; the others are left out, since
+    far from its decision a stage's skew no longer follows T alone. t_su is one number for every
+    stage, or one a stage. Returns {k: T_k}, k from 1.
+    """
+    s = np.asarray(skews, dtype=float)
+    if s.ndim != 1 or s.size == 0:
+        raise ValueError("skews must be a non-empty list, one a stage")
+    su = np.broadcast_to(np.asarray(tsu, dtype=float), s.shape)
+    if np.any(np.isnan(s)) or np.any(np.isnan(su)) or math.isnan(T):
+        raise ValueError("a skew, the interval or t_su is NaN")
+    if not within > 0:
+        raise ValueError(f"within must be positive, not {within}")
+    return {k + 1: float(T - (skew - level)) for k, (skew, level) in enumerate(zip(s, su)) if abs(skew - level) <= within}

@@ -13,10 +13,11 @@ every arbiter sees D first, as the stages below a decision do in a conversion, a
 The arbiter's threshold (its setup offset t_su, > 0 when start must lead) is the pin skew
 tp_2 - ts_2 at which q_2 turns from 0 to 1. Each trial is one transient of four conversions:
 a clear 0, a trial after that 0, a clear 1, a trial after that 1, so the thresholds after a previous
-0 and after a previous 1 are bisected side by side (issue 4, case 1).
+0 and after a previous 1 are bisected side by side (the arbiter hysteresis case of the plan's second review).
 """
 
 import functools
+import math
 
 import numpy as np
 
@@ -27,6 +28,7 @@ PERIOD = 8e-9          # one conversion of the slice: 4 ns high, 4 ns low; an ar
 TAPS = 1000e-12        # stop launched this late for the tap times: D far ahead at every arbiter
 LAUNCH = 0.5e-9        # start of each conversion within its period
 EDGE = 30e-12          # 0-100% edge of the 50 ohm sources
+TSU = -37e-12          # the arbiter's threshold at tt (arb bench): the bisection's first guess, nothing more
 
 CELLS = ["tdc_inbuf", "vdl_cell", "vdl_arb", "tdc_bias", "sg13g2_buf_1"]
 
@@ -101,12 +103,12 @@ def _run(name, trim_s, trim_p, vdd, delays):
 
 
 def stage_delays(trim_s, trim_p, vdd):
-    """(t1, t2, flip) in seconds: the stage under test's delays with stop launched 500 ps late, and the
-    launch delay at which its arbiter's pins would see no skew (the bisection's first guess)."""
+    """(t1, t2, flip) in seconds: the stage under test's delays with stop launched TAPS late, and the
+    launch delay at which its arbiter's pins would see the skew TSU (the bisection's first guess)."""
     raw = _run(f"taps_{trim_s}_{trim_p}", trim_s, trim_p, vdd, [TAPS])
     t, half = raw["time"], vdd / 2
     times = {node: rising(t, raw[f"v({node})"], half) for node in ("s1", "s2", "p1", "p2")}
-    return times["s2"] - times["s1"], times["p2"] - times["p1"], TAPS - (times["p2"] - times["s2"])
+    return times["s2"] - times["s1"], times["p2"] - times["p1"], TAPS - (times["p2"] - times["s2"]) + TSU
 
 
 def _decisions(raw, vdd, conversions):
@@ -128,17 +130,28 @@ def _decisions(raw, vdd, conversions):
     return found
 
 
-def thresholds(trim_s, trim_p, vdd, guess=0.0, span=100e-12, steps=14):
+def thresholds(trim_s, trim_p, vdd, guess=0.0, tolerance=0.03e-12, spans=(8e-12, 64e-12, 256e-12)):
     """Bisect the launch delay at which q_2 flips, after a previous 0 and after a previous 1.
 
-    Returns {'after0', 'after1'}: the pin skews (s) at the flip, and {'resolve0', 'resolve1'}: the settle time
-    (s) of q_2 at the last trials either side, whose launch delays lie within span / 2**steps of the flip.
+    The bracket is guess +- span, from the first of spans that holds both flips: a near guess costs
+    few steps, and a bracket that misses a flip is widened. Bisection ends when the bracket is narrower
+    than tolerance. Returns {'after0', 'after1'}: the pin skews (s) at the flip, and {'resolve0',
+    'resolve1'}: the settle time (s) of q_2 at the last trials either side of the flip.
     """
+    for span in spans:
+        found = _bisect(trim_s, trim_p, vdd, guess, span, math.ceil(math.log2(2 * span / tolerance)))
+        if found:
+            return found
+    raise spicerun.SimulationError(f"the bisection never saw both decisions within +-{spans[-1] * 1e12:.0f} ps of its guess")
+
+
+def _bisect(trim_s, trim_p, vdd, guess, span, steps):
+    """One bisection over guess +- span; None when the flip after a 0 or after a 1 lies outside it."""
     low, high = [guess - span] * 2, [guess + span] * 2
-    skew = {}
+    skew = {0: {}, 1: {}}
     for step in range(steps):
         trial = [(lo + hi) / 2 for lo, hi in zip(low, high)]
-        raw = _run(f"bisect_{step}", trim_s, trim_p, vdd, [-200e-12, trial[0], 200e-12, trial[1]])
+        raw = _run(f"bisect_{span * 1e12:.0f}ps_{step}", trim_s, trim_p, vdd, [-200e-12, trial[0], 200e-12, trial[1]])
         result = _decisions(raw, vdd, 4)
         if result[0][1] != 0 or result[2][1] != 1:
             raise spicerun.SimulationError("the clear decisions of the slice came out wrong: the arbiter does not work")
@@ -147,9 +160,9 @@ def thresholds(trim_s, trim_p, vdd, guess=0.0, span=100e-12, steps=14):
                 high[side] = trial[side]
             else:
                 low[side] = trial[side]
-            skew.setdefault(side, {})[bit] = (pin_skew, settle)
-    if step == 0 or any(len(skew[side]) < 2 for side in (0, 1)):
-        raise spicerun.SimulationError("the bisection never saw both decisions: widen its span")
+            skew[side][bit] = (pin_skew, settle)
+    if any(len(skew[side]) < 2 for side in (0, 1)):
+        return None
     found = {}
     for side in (0, 1):
         (skew0, settle0), (skew1, settle1) = skew[side][0], skew[side][1]

@@ -10,6 +10,7 @@ import os
 import sys
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -62,7 +63,7 @@ def _finish(name, process, log, folder, minutes):
         process.wait(timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         process.kill()
-        raise SimulationError(f"{folder / name}.sp: ngspice had not finished after {minutes} minutes") from None
+        raise SimulationError(f"{folder / name}.sp: ngspice had not finished in its time limit") from None
     finally:
         log.close()
     text = (folder / f"{name}.log").read_text(errors="replace")
@@ -86,17 +87,29 @@ def run(name, text, folder=None, minutes=20, raw=None):
     return _finish(name, *_start(name, text, folder, raw), folder, minutes)
 
 
-def run_many(jobs, folder=None, minutes=20):
+def run_many(jobs, folder=None, minutes=20, workers=None):
     """Run several decks side by side, one ngspice process (one thread) each: jobs is [(name, text, raw)].
-    Returns their (values, log) in order; the first failure raises once all have ended."""
+    At most `workers` run at once (all of them when None); the next starts as one ends. Returns their
+    (values, log) in order; the first failure raises once all that were started have ended."""
     folder = Path(folder or environment()[2])
-    started = [(name, *_start(name, text, folder, raw)) for name, text, raw in jobs]
-    results, failure = [], None
-    for name, process, log in started:
-        try:
-            results.append(_finish(name, process, log, folder, minutes))
-        except SimulationError as error:
-            failure = failure or error
+    workers = workers or len(jobs)
+    waiting, running, results, failure = list(enumerate(jobs)), [], [None] * len(jobs), None
+    while waiting or running:
+        while waiting and len(running) < workers and not failure:
+            number, (name, text, raw) = waiting.pop(0)
+            running.append((number, name, *_start(name, text, folder, raw), time.monotonic()))
+        if failure:
+            waiting = []
+        time.sleep(0.2)
+        for entry in [entry for entry in running if entry[2].poll() is not None
+                      or time.monotonic() - entry[4] > minutes * 60]:
+            running.remove(entry)
+            number, name, process, log, begun = entry
+            left = max(0.01, minutes - (time.monotonic() - begun) / 60)
+            try:
+                results[number] = _finish(name, process, log, folder, left)
+            except SimulationError as error:
+                failure = failure or error
     if failure:
         raise failure
     return results

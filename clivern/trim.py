@@ -2,8 +2,9 @@
 
     LSB(cs, cp) = t1(cs) - t2(cp)                 t1 from the start chain at coarse code cs,
                                                   t2 from the stop chain at fine code cp (slice runs)
-    best pair: at tt, the least predicted worst |code(T) - T/12 ps| over the 25 intervals, with the
-               mid-tread thresholds (k - 1/2) * LSB; elsewhere the LSB nearest 12 ps
+    best pair: at tt, the least predicted worst |code(T) - T/12 ps| over a dense sweep of 0 to 420 ps
+               (never the 25 test intervals), with the mid-tread thresholds (k - 1/2) * LSB; elsewhere
+               the LSB nearest 12 ps
     array:     T_k = t_su + (ts_k - tp_k) + 1000 ps  (stop launched 1000 ps late: D first everywhere)
                lsb = (T_40 - T_1) / 39,   fs = T_40
 """
@@ -15,7 +16,8 @@ from . import slice as slice_, spicerun
 LSB = 12e-12
 STAGES = 40
 CODES = range(16)
-INTERVALS = np.linspace(0, 420e-12, 25)
+INTERVALS = np.linspace(0, 420e-12, 25)      # the conversion test's intervals (conv bench)
+SWEEP = np.arange(0, 420.25e-12, 0.25e-12)    # the pair choice's dense sweep (architecture, Trim; review V4)
 CELLS = slice_.CELLS
 
 
@@ -54,8 +56,8 @@ def choose_pair(t1, t2, typical, levels=None, pair=None):
         nearness = abs(lsb - LSB)
         if not typical:
             return (nearness,)
-        codes = [int(np.sum(interval > predicted)) for interval in INTERVALS]
-        return (code_error(codes, INTERVALS), nearness)
+        codes = np.sum(SWEEP[:, None] > predicted[None, :], axis=1)
+        return (round(code_error(codes, SWEEP), 4), nearness)
     return min(((cs, cp) for cs in CODES for cp in CODES), key=score)
 
 
@@ -133,7 +135,8 @@ def calibrate(vdd, typical, say=print):
     """Trim search on the slice, the arbiter's mean threshold there, then the array: measured at the slice's
     choice, the pair chosen again from the array's thresholds, and measured again where that pair differs.
 
-    Returns a dict: t1, t2 (per code), pair, tsu, hysteresis, thresholds T_k (seconds), lsb, fs, reach, grid.
+    Returns a dict: t1, t2 (per code), pair, tsu (mean of tsu_after0 and tsu_after1, the thresholds after a
+    previous 0 and 1), hysteresis, thresholds T_k (seconds), lsb, fs, reach, grid.
     """
     t1, t2 = np.zeros(16), np.zeros(16)
     for code in CODES:
@@ -151,7 +154,8 @@ def calibrate(vdd, typical, say=print):
         levels = tsu + (ts - tp) + slice_.TAPS
     say(f"trim_s = {pair[0]}")
     say(f"trim_p = {pair[1]}")
-    return {"t1": t1, "t2": t2, "pair": pair, "tsu": tsu, "hysteresis": found["after1"] - found["after0"],
+    return {"t1": t1, "t2": t2, "pair": pair, "tsu": tsu, "tsu_after0": found["after0"], "tsu_after1": found["after1"],
+            "hysteresis": found["after1"] - found["after0"],
             "resolve": max(found["resolve0"], found["resolve1"]),
             "thresholds": levels, "lsb": (levels[-1] - levels[0]) / (STAGES - 1), "fs": levels[-1],
             "reach_max": t1[0] - t2[15], "reach_min": t1[15] - t2[0], "grid": grid_step(t1, t2)}

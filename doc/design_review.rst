@@ -1,7 +1,7 @@
 clivern: cases of the second review of the plan
 ===============================================
 
-The second review (issue 4) read the plan and the specification; nothing was simulated there. Each case
+The second review of the plan read the plan and the specification; nothing was simulated there. Each case
 that held for the plan is entered here in the project's words, with what was run and where it stands.
 Figures are from schematic simulations.
 

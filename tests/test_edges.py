@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from clivern import edges
 from clivern.edges import WaveformError, crossing, ideal_code, interval, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -179,3 +180,48 @@ def test_fewer_vectors_than_named_raises():
 
 def test_waveform_error_is_value_error():
     assert issubclass(WaveformError, ValueError)
+
+
+# --- thresholds_from_skews: a conversion's own transition levels ---------------------------------
+
+def _skews(T, levels, tsu):
+    """Pin skews of a converter whose stage k decides at T_k: skew_k = T - T_k + t_su."""
+    return [T - level + tsu for level in levels]
+
+
+def test_thresholds_from_skews_known_levels():
+    levels = [6e-12 + 12e-12 * k for k in range(40)]
+    found = edges.thresholds_from_skews(70e-12, _skews(70e-12, levels, 2e-12), 2e-12, within=9e-12)
+    # T = 70 ps lies between T_6 = 66 ps and T_7 = 78 ps: only those two are within 9 ps
+    assert sorted(found) == [6, 7]
+    assert found[6] == pytest.approx(66e-12, abs=1e-16)
+    assert found[7] == pytest.approx(78e-12, abs=1e-16)
+
+
+def test_thresholds_from_skews_sign_of_tsu():
+    # t_su enters with its sign: a stage that needs the start to lead by 3 ps decides 3 ps later
+    levels = [10e-12, 22e-12]
+    plus = edges.thresholds_from_skews(10e-12, _skews(10e-12, levels, 3e-12), 3e-12, within=1e-12)
+    wrong = edges.thresholds_from_skews(10e-12, _skews(10e-12, levels, 3e-12), -3e-12, within=1e-12)
+    assert plus == {1: pytest.approx(10e-12, abs=1e-16)}
+    assert wrong == {}
+
+
+def test_thresholds_from_skews_rejects_bad_input():
+    with pytest.raises(ValueError):
+        edges.thresholds_from_skews(0.0, [], 0.0, within=1e-12)
+    with pytest.raises(ValueError):
+        edges.thresholds_from_skews(0.0, [float("nan")], 0.0, within=1e-12)
+    with pytest.raises(ValueError):
+        edges.thresholds_from_skews(0.0, [0.0], 0.0, within=0.0)
+
+
+def test_thresholds_from_skews_per_stage_tsu():
+    # one t_su a stage: stage 2's arbiter needs 1 ps more lead than stage 1's, so it decides 1 ps later
+    levels = [10e-12, 22e-12]
+    tsu = [0.0, 1e-12]
+    skews = [16e-12 - levels[0] + tsu[0], 16e-12 - levels[1] + tsu[1]]
+    found = edges.thresholds_from_skews(16e-12, skews, tsu, within=7e-12)
+    assert found == {1: pytest.approx(10e-12, abs=1e-16), 2: pytest.approx(22e-12, abs=1e-16)}
+    with pytest.raises(ValueError):
+        edges.thresholds_from_skews(16e-12, skews, [0.0, 1e-12, 2e-12], within=7e-12)

@@ -27,7 +27,7 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
 - Fix: eight single-bit pins named trim_s[3] .. trim_p[0]; the netlist line is the architecture's order.
 - Run: a small deck of the tdc_bias netlist, first cut.
 
-## F4. Arbiter threshold depended on the previous bit (issue 4, case 1)
+## F4. Arbiter threshold depended on the previous bit (the plan's second review, case 1)
 - Symptom: the arbiter's threshold after a previous 1 and after a previous 0 differed by 1.4 to 1.8 ps.
 - Cause: not the decision node: stage 3's clocked devices, driven from the clk pin, toggled qb while clk
   rose, and so loaded the clk pin differently after a 0, slowing its edge.
@@ -139,3 +139,30 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   base device of the stop chain at trim 15/15.
 - Fix: open: a little more W on that base device, or a lower vbp diode overdrive. Listed in signoff/pending.
 - Run: `bash .ci/run` on a clean clone, bias_op at ss_hot.
+
+## F15. A near case cannot be set to 0.01 ps of its threshold from another deck's skew
+- Symptom: the conv bench set intervals 0.01 ps beside the converter's own thresholds (T_k from a
+  conversion's pin skews); the first run missed by 0.24 ps at stage 18 and 0.15 ps at stage 33 after one
+  correction, which had assumed that the skew follows T one for one.
+- Cause: the simulator, not the circuit. Decks that differ only in the stop edge's time take other time
+  steps, and at the project's reltol (1e-3) the chains' edge times move by up to about 0.2 ps between them:
+  even the start chain, whose input is the same in both decks, moved by 0.17 ps at stage 40 (cubic
+  crossings; linear crossings add about 0.05 ps of their own). With reltol 1e-4 in both decks the same pair
+  agreed within 0.04 ps, but each deck took twice as long, and the absolute skew at stage 18 moved 1.4 ps
+  from the reltol 1e-3 decks, so t_su and the targets would have to come from reltol 1e-4 runs as well.
+- Fix: a near case is tried again from its best try's own skew, at most three more times, and the try
+  nearest its target is the near case; its distance is the project row near_case_skew (0.1 ps).
+- Run: `signoff sim signoff/clivern.toml conv --corner tt` (old arbiter), decks near_18 and near_18_again
+  rerun by hand with `.options reltol=1e-4`.
+
+## F16. The whole-circuit bench, cut to single conversions
+- Symptom: conv took about 75 core-minutes a corner (F12), over the 200 core-minutes that CI may take in
+  all (review V6).
+- Cause: of the ~1,400 time points of a conversion in a stream, about half follow the falling edges,
+  when both chains return low; the codes need only the rising half.
+- Fix: each conversion is a deck of its own from the circuit's rest state, run to 0.25 ns after the clk
+  edge that registers the code: 750 time points and 57 s at tt with the 37-device arbiter (130 s for a
+  whole period before). One deck runs two whole periods at 40 MS/s for the power row; its first
+  conversion is one of the 25. The arbiter's dependence on the previous bit is held by the hysteresis rows.
+- Run: `signoff sim signoff/clivern.toml conv --corner tt` (old arbiter): 17 minutes of wall time,
+  42 core-minutes, code_err_lsb 0.79, fit_err_lsb 0.78, power_mw 0.883.

@@ -3,7 +3,7 @@
 One row for each finding of the design review of the plan (R1 to R12), with the run or test that shows it
 handled, or 'open' and the part it waits for. The findings themselves are in the design review of the
 plan (clivern: design review of the plan, the table of findings); the cases of the second review
-(issue 4) are in doc/design_review.rst. Figures are from schematic simulations: no block is drawn yet.
+of the plan are in doc/design_review.rst. Figures are from schematic simulations: no block is drawn yet.
 
 | id | what the plan does about it | run or test that shows it | state |
 |---|---|---|---|
