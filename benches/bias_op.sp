@@ -1,10 +1,13 @@
 * bias_op: operating point of tdc_bias at the corner (vdd and temperature from the sign-off tool).
-* Bench: 10 uA from vdda into the iref pin, trim codes from .param (default 15/15, the highest currents and the least headroom;
-* set ts/tp to 8 for mid trim), bias lines loaded only by tdc_bias's own decoupling.
-* Method: .op (it converges: DC only; a failed .op would fall back to a transient op, which the log would show).
-* Prints: iref_headroom_v = vdda - v(iref); for every mirror device Vds - Vdsat in volts, from the PSP model's own
-* vsat output (vsat = vds - vdss, vdss the model's saturation voltage), the DAC bits only when switched on;
-* min_margin_v, the least of these; the chain currents in uA and the bias power in mW (vdd * all supply current).
+* Bench: 10 uA from vdda into the iref pin, trim codes from .param (default 15/15, the highest currents and the least
+* headroom under the PMOS cascodes; 0/0 and 8/8 are run with --at ts=0 tp=0 and --at ts=8 tp=8), bias lines loaded
+* only by tdc_bias's own decoupling. Feeds rows bias_headroom and iref_headroom (R5, V5).
+* Method: .op (DC only; a failed .op would fall back to a transient op, which the log would show).
+* Prints: iref_headroom_v = vdda - v(iref); for every mirror, cascode and diode device Vds - Vdsat in volts, from the
+* PSP model's own vsat output (vsat = vds - vdss, vdss the model's saturation voltage); the DAC unit instances only
+* when their bit is on (an off bit has no current by design), as margin_units_s and margin_units_p, the least of each
+* DAC's units; min_margin_v, the least of all these; the line currents in uA and the bias power in mW
+* (vdd * all supply current, iref included).
 .param ts=15 tp=15
 .param b3s={floor(ts/8)} b2s={floor(ts/4)-2*floor(ts/8)} b1s={floor(ts/2)-2*floor(ts/4)} b0s={ts-2*floor(ts/2)}
 .param b3p={floor(tp/8)} b2p={floor(tp/4)-2*floor(tp/8)} b1p={floor(tp/2)-2*floor(tp/4)} b0p={tp-2*floor(tp/2)}
@@ -26,40 +29,155 @@ let vbn_s_v = v(vbn_s)
 let vbp_s_v = v(vbp_s)
 let vbn_p_v = v(vbn_p)
 let vbp_p_v = v(vbp_p)
+let vcn_v = v(xb.vcn)
+let vcp_v = v(xb.vcp)
 print iref_headroom_v
-print vbn_s_v vbp_s_v vbn_p_v vbp_p_v
+print vbn_s_v vbp_s_v vbn_p_v vbp_p_v vcn_v vcp_v
 let min_margin_v = 10
+let margin_units_s = 10
+let margin_units_p = 10
 let margin_mr = @n.xb.xmr.nsg13_lv_nmos[vsat]
 if margin_mr < min_margin_v
   let min_margin_v = margin_mr
 end
-let margin_mbas = @n.xb.xmbas.nsg13_lv_nmos[vsat]
-if margin_mbas < min_margin_v
-  let min_margin_v = margin_mbas
+let margin_mnb = @n.xb.xmnb.nsg13_lv_nmos[vsat]
+if margin_mnb < min_margin_v
+  let min_margin_v = margin_mnb
 end
-let margin_mbbs = @n.xb.xmbbs.nsg13_lv_nmos[vsat]
-if margin_mbbs < min_margin_v
-  let min_margin_v = margin_mbbs
+let margin_mqp = @n.xb.xmqp.nsg13_lv_pmos[vsat]
+if margin_mqp < min_margin_v
+  let min_margin_v = margin_mqp
 end
-let margin_mbap = @n.xb.xmbap.nsg13_lv_nmos[vsat]
-if margin_mbap < min_margin_v
-  let min_margin_v = margin_mbap
+let margin_mpn = @n.xb.xmpn.nsg13_lv_pmos[vsat]
+if margin_mpn < min_margin_v
+  let min_margin_v = margin_mpn
 end
-let margin_mbbp = @n.xb.xmbbp.nsg13_lv_nmos[vsat]
-if margin_mbbp < min_margin_v
-  let min_margin_v = margin_mbbp
+let margin_mcn = @n.xb.xmcn.nsg13_lv_nmos[vsat]
+if margin_mcn < min_margin_v
+  let min_margin_v = margin_mcn
 end
-let margin_mdns = @n.xb.xmdns.nsg13_lv_nmos[vsat]
-if margin_mdns < min_margin_v
-  let min_margin_v = margin_mdns
+let margin_mnv = @n.xb.xmnv.nsg13_lv_nmos[vsat]
+if margin_mnv < min_margin_v
+  let min_margin_v = margin_mnv
 end
-let margin_mdnp = @n.xb.xmdnp.nsg13_lv_nmos[vsat]
-if margin_mdnp < min_margin_v
-  let min_margin_v = margin_mdnp
+let margin_mdp = @n.xb.xmdp.nsg13_lv_pmos[vsat]
+if margin_mdp < min_margin_v
+  let min_margin_v = margin_mdp
 end
-let margin_mdps = @n.xb.xmdps.nsg13_lv_pmos[vsat]
-if margin_mdps < min_margin_v
-  let min_margin_v = margin_mdps
+let margin_mnk = @n.xb.xmnk.nsg13_lv_nmos[vsat]
+if margin_mnk < min_margin_v
+  let min_margin_v = margin_mnk
+end
+let margin_mpk = @n.xb.xmpk.nsg13_lv_pmos[vsat]
+if margin_mpk < min_margin_v
+  let min_margin_v = margin_mpk
+end
+let margin_mkb = @n.xb.xmkb.nsg13_lv_pmos[vsat]
+if margin_mkb < min_margin_v
+  let min_margin_v = margin_mkb
+end
+let margin_mkbc = @n.xb.xmkbc.nsg13_lv_pmos[vsat]
+if margin_mkbc < min_margin_v
+  let min_margin_v = margin_mkbc
+end
+if abs(@n.xb.xmk0_0.nsg13_lv_pmos[ids]) > 1e-9
+  if @n.xb.xmk0_0.nsg13_lv_pmos[vsat] < margin_units_s
+    let margin_units_s = @n.xb.xmk0_0.nsg13_lv_pmos[vsat]
+  end
+end
+let margin_mkc0 = @n.xb.xmkc0.nsg13_lv_pmos[vsat]
+if margin_mkc0 < min_margin_v
+  let min_margin_v = margin_mkc0
+end
+if abs(@n.xb.xmk1_0.nsg13_lv_pmos[ids]) > 1e-9
+  if @n.xb.xmk1_0.nsg13_lv_pmos[vsat] < margin_units_s
+    let margin_units_s = @n.xb.xmk1_0.nsg13_lv_pmos[vsat]
+  end
+end
+if abs(@n.xb.xmk1_1.nsg13_lv_pmos[ids]) > 1e-9
+  if @n.xb.xmk1_1.nsg13_lv_pmos[vsat] < margin_units_s
+    let margin_units_s = @n.xb.xmk1_1.nsg13_lv_pmos[vsat]
+  end
+end
+let margin_mkc1 = @n.xb.xmkc1.nsg13_lv_pmos[vsat]
+if margin_mkc1 < min_margin_v
+  let min_margin_v = margin_mkc1
+end
+if abs(@n.xb.xmk2_0.nsg13_lv_pmos[ids]) > 1e-9
+  if @n.xb.xmk2_0.nsg13_lv_pmos[vsat] < margin_units_s
+    let margin_units_s = @n.xb.xmk2_0.nsg13_lv_pmos[vsat]
+  end
+end
+if abs(@n.xb.xmk2_1.nsg13_lv_pmos[ids]) > 1e-9
+  if @n.xb.xmk2_1.nsg13_lv_pmos[vsat] < margin_units_s
+    let margin_units_s = @n.xb.xmk2_1.nsg13_lv_pmos[vsat]
+  end
+end
+if abs(@n.xb.xmk2_2.nsg13_lv_pmos[ids]) > 1e-9
+  if @n.xb.xmk2_2.nsg13_lv_pmos[vsat] < margin_units_s
+    let margin_units_s = @n.xb.xmk2_2.nsg13_lv_pmos[vsat]
+  end
+end
+if abs(@n.xb.xmk2_3.nsg13_lv_pmos[ids]) > 1e-9
+  if @n.xb.xmk2_3.nsg13_lv_pmos[vsat] < margin_units_s
+    let margin_units_s = @n.xb.xmk2_3.nsg13_lv_pmos[vsat]
+  end
+end
+let margin_mkc2 = @n.xb.xmkc2.nsg13_lv_pmos[vsat]
+if margin_mkc2 < min_margin_v
+  let min_margin_v = margin_mkc2
+end
+if abs(@n.xb.xmk3_0.nsg13_lv_pmos[ids]) > 1e-9
+  if @n.xb.xmk3_0.nsg13_lv_pmos[vsat] < margin_units_s
+    let margin_units_s = @n.xb.xmk3_0.nsg13_lv_pmos[vsat]
+  end
+end
+if abs(@n.xb.xmk3_1.nsg13_lv_pmos[ids]) > 1e-9
+  if @n.xb.xmk3_1.nsg13_lv_pmos[vsat] < margin_units_s
+    let margin_units_s = @n.xb.xmk3_1.nsg13_lv_pmos[vsat]
+  end
+end
+if abs(@n.xb.xmk3_2.nsg13_lv_pmos[ids]) > 1e-9
+  if @n.xb.xmk3_2.nsg13_lv_pmos[vsat] < margin_units_s
+    let margin_units_s = @n.xb.xmk3_2.nsg13_lv_pmos[vsat]
+  end
+end
+if abs(@n.xb.xmk3_3.nsg13_lv_pmos[ids]) > 1e-9
+  if @n.xb.xmk3_3.nsg13_lv_pmos[vsat] < margin_units_s
+    let margin_units_s = @n.xb.xmk3_3.nsg13_lv_pmos[vsat]
+  end
+end
+if abs(@n.xb.xmk3_4.nsg13_lv_pmos[ids]) > 1e-9
+  if @n.xb.xmk3_4.nsg13_lv_pmos[vsat] < margin_units_s
+    let margin_units_s = @n.xb.xmk3_4.nsg13_lv_pmos[vsat]
+  end
+end
+if abs(@n.xb.xmk3_5.nsg13_lv_pmos[ids]) > 1e-9
+  if @n.xb.xmk3_5.nsg13_lv_pmos[vsat] < margin_units_s
+    let margin_units_s = @n.xb.xmk3_5.nsg13_lv_pmos[vsat]
+  end
+end
+if abs(@n.xb.xmk3_6.nsg13_lv_pmos[ids]) > 1e-9
+  if @n.xb.xmk3_6.nsg13_lv_pmos[vsat] < margin_units_s
+    let margin_units_s = @n.xb.xmk3_6.nsg13_lv_pmos[vsat]
+  end
+end
+if abs(@n.xb.xmk3_7.nsg13_lv_pmos[ids]) > 1e-9
+  if @n.xb.xmk3_7.nsg13_lv_pmos[vsat] < margin_units_s
+    let margin_units_s = @n.xb.xmk3_7.nsg13_lv_pmos[vsat]
+  end
+end
+let margin_mkc3 = @n.xb.xmkc3.nsg13_lv_pmos[vsat]
+if margin_mkc3 < min_margin_v
+  let min_margin_v = margin_mkc3
+end
+let margin_mbs = @n.xb.xmbs.nsg13_lv_nmos[vsat]
+if margin_mbs < min_margin_v
+  let min_margin_v = margin_mbs
+end
+let margin_mcs = @n.xb.xmcs.nsg13_lv_nmos[vsat]
+if margin_mcs < min_margin_v
+  let min_margin_v = margin_mcs
 end
 let margin_mpbs = @n.xb.xmpbs.nsg13_lv_pmos[vsat]
 if margin_mpbs < min_margin_v
@@ -69,9 +187,92 @@ let margin_mpcs = @n.xb.xmpcs.nsg13_lv_pmos[vsat]
 if margin_mpcs < min_margin_v
   let min_margin_v = margin_mpcs
 end
-let margin_mdpp = @n.xb.xmdpp.nsg13_lv_pmos[vsat]
-if margin_mdpp < min_margin_v
-  let min_margin_v = margin_mdpp
+let margin_mdns = @n.xb.xmdns.nsg13_lv_nmos[vsat]
+if margin_mdns < min_margin_v
+  let min_margin_v = margin_mdns
+end
+let margin_mbp = @n.xb.xmbp.nsg13_lv_nmos[vsat]
+if margin_mbp < min_margin_v
+  let min_margin_v = margin_mbp
+end
+if abs(@n.xb.xmup0_0.nsg13_lv_nmos[ids]) > 1e-9
+  if @n.xb.xmup0_0.nsg13_lv_nmos[vsat] < margin_units_p
+    let margin_units_p = @n.xb.xmup0_0.nsg13_lv_nmos[vsat]
+  end
+end
+if abs(@n.xb.xmup1_0.nsg13_lv_nmos[ids]) > 1e-9
+  if @n.xb.xmup1_0.nsg13_lv_nmos[vsat] < margin_units_p
+    let margin_units_p = @n.xb.xmup1_0.nsg13_lv_nmos[vsat]
+  end
+end
+if abs(@n.xb.xmup1_1.nsg13_lv_nmos[ids]) > 1e-9
+  if @n.xb.xmup1_1.nsg13_lv_nmos[vsat] < margin_units_p
+    let margin_units_p = @n.xb.xmup1_1.nsg13_lv_nmos[vsat]
+  end
+end
+if abs(@n.xb.xmup2_0.nsg13_lv_nmos[ids]) > 1e-9
+  if @n.xb.xmup2_0.nsg13_lv_nmos[vsat] < margin_units_p
+    let margin_units_p = @n.xb.xmup2_0.nsg13_lv_nmos[vsat]
+  end
+end
+if abs(@n.xb.xmup2_1.nsg13_lv_nmos[ids]) > 1e-9
+  if @n.xb.xmup2_1.nsg13_lv_nmos[vsat] < margin_units_p
+    let margin_units_p = @n.xb.xmup2_1.nsg13_lv_nmos[vsat]
+  end
+end
+if abs(@n.xb.xmup2_2.nsg13_lv_nmos[ids]) > 1e-9
+  if @n.xb.xmup2_2.nsg13_lv_nmos[vsat] < margin_units_p
+    let margin_units_p = @n.xb.xmup2_2.nsg13_lv_nmos[vsat]
+  end
+end
+if abs(@n.xb.xmup2_3.nsg13_lv_nmos[ids]) > 1e-9
+  if @n.xb.xmup2_3.nsg13_lv_nmos[vsat] < margin_units_p
+    let margin_units_p = @n.xb.xmup2_3.nsg13_lv_nmos[vsat]
+  end
+end
+if abs(@n.xb.xmup3_0.nsg13_lv_nmos[ids]) > 1e-9
+  if @n.xb.xmup3_0.nsg13_lv_nmos[vsat] < margin_units_p
+    let margin_units_p = @n.xb.xmup3_0.nsg13_lv_nmos[vsat]
+  end
+end
+if abs(@n.xb.xmup3_1.nsg13_lv_nmos[ids]) > 1e-9
+  if @n.xb.xmup3_1.nsg13_lv_nmos[vsat] < margin_units_p
+    let margin_units_p = @n.xb.xmup3_1.nsg13_lv_nmos[vsat]
+  end
+end
+if abs(@n.xb.xmup3_2.nsg13_lv_nmos[ids]) > 1e-9
+  if @n.xb.xmup3_2.nsg13_lv_nmos[vsat] < margin_units_p
+    let margin_units_p = @n.xb.xmup3_2.nsg13_lv_nmos[vsat]
+  end
+end
+if abs(@n.xb.xmup3_3.nsg13_lv_nmos[ids]) > 1e-9
+  if @n.xb.xmup3_3.nsg13_lv_nmos[vsat] < margin_units_p
+    let margin_units_p = @n.xb.xmup3_3.nsg13_lv_nmos[vsat]
+  end
+end
+if abs(@n.xb.xmup3_4.nsg13_lv_nmos[ids]) > 1e-9
+  if @n.xb.xmup3_4.nsg13_lv_nmos[vsat] < margin_units_p
+    let margin_units_p = @n.xb.xmup3_4.nsg13_lv_nmos[vsat]
+  end
+end
+if abs(@n.xb.xmup3_5.nsg13_lv_nmos[ids]) > 1e-9
+  if @n.xb.xmup3_5.nsg13_lv_nmos[vsat] < margin_units_p
+    let margin_units_p = @n.xb.xmup3_5.nsg13_lv_nmos[vsat]
+  end
+end
+if abs(@n.xb.xmup3_6.nsg13_lv_nmos[ids]) > 1e-9
+  if @n.xb.xmup3_6.nsg13_lv_nmos[vsat] < margin_units_p
+    let margin_units_p = @n.xb.xmup3_6.nsg13_lv_nmos[vsat]
+  end
+end
+if abs(@n.xb.xmup3_7.nsg13_lv_nmos[ids]) > 1e-9
+  if @n.xb.xmup3_7.nsg13_lv_nmos[vsat] < margin_units_p
+    let margin_units_p = @n.xb.xmup3_7.nsg13_lv_nmos[vsat]
+  end
+end
+let margin_mcp = @n.xb.xmcp.nsg13_lv_nmos[vsat]
+if margin_mcp < min_margin_v
+  let min_margin_v = margin_mcp
 end
 let margin_mpbp = @n.xb.xmpbp.nsg13_lv_pmos[vsat]
 if margin_mpbp < min_margin_v
@@ -81,125 +282,28 @@ let margin_mpcp = @n.xb.xmpcp.nsg13_lv_pmos[vsat]
 if margin_mpcp < min_margin_v
   let min_margin_v = margin_mpcp
 end
-print margin_mr margin_mbas margin_mbbs margin_mbap margin_mbbp margin_mdns margin_mdnp
-print margin_mdps margin_mpbs margin_mpcs margin_mdpp margin_mpbp margin_mpcp
-* DAC bits: counted only when their switch conducts (an off bit has Vds = 0 by design)
-if @n.xb.xmas0.nsg13_lv_nmos[ids] > 1e-9
-  let margin_mas0 = @n.xb.xmas0.nsg13_lv_nmos[vsat]
-  print margin_mas0
-  if margin_mas0 < min_margin_v
-    let min_margin_v = margin_mas0
-  end
+let margin_mdnp = @n.xb.xmdnp.nsg13_lv_nmos[vsat]
+if margin_mdnp < min_margin_v
+  let min_margin_v = margin_mdnp
 end
-if @n.xb.xmas1.nsg13_lv_nmos[ids] > 1e-9
-  let margin_mas1 = @n.xb.xmas1.nsg13_lv_nmos[vsat]
-  print margin_mas1
-  if margin_mas1 < min_margin_v
-    let min_margin_v = margin_mas1
-  end
+if margin_units_s < min_margin_v
+  let min_margin_v = margin_units_s
 end
-if @n.xb.xmas2.nsg13_lv_nmos[ids] > 1e-9
-  let margin_mas2 = @n.xb.xmas2.nsg13_lv_nmos[vsat]
-  print margin_mas2
-  if margin_mas2 < min_margin_v
-    let min_margin_v = margin_mas2
-  end
+if margin_units_p < min_margin_v
+  let min_margin_v = margin_units_p
 end
-if @n.xb.xmas3.nsg13_lv_nmos[ids] > 1e-9
-  let margin_mas3 = @n.xb.xmas3.nsg13_lv_nmos[vsat]
-  print margin_mas3
-  if margin_mas3 < min_margin_v
-    let min_margin_v = margin_mas3
-  end
-end
-if @n.xb.xmbs0.nsg13_lv_nmos[ids] > 1e-9
-  let margin_mbs0 = @n.xb.xmbs0.nsg13_lv_nmos[vsat]
-  print margin_mbs0
-  if margin_mbs0 < min_margin_v
-    let min_margin_v = margin_mbs0
-  end
-end
-if @n.xb.xmbs1.nsg13_lv_nmos[ids] > 1e-9
-  let margin_mbs1 = @n.xb.xmbs1.nsg13_lv_nmos[vsat]
-  print margin_mbs1
-  if margin_mbs1 < min_margin_v
-    let min_margin_v = margin_mbs1
-  end
-end
-if @n.xb.xmbs2.nsg13_lv_nmos[ids] > 1e-9
-  let margin_mbs2 = @n.xb.xmbs2.nsg13_lv_nmos[vsat]
-  print margin_mbs2
-  if margin_mbs2 < min_margin_v
-    let min_margin_v = margin_mbs2
-  end
-end
-if @n.xb.xmbs3.nsg13_lv_nmos[ids] > 1e-9
-  let margin_mbs3 = @n.xb.xmbs3.nsg13_lv_nmos[vsat]
-  print margin_mbs3
-  if margin_mbs3 < min_margin_v
-    let min_margin_v = margin_mbs3
-  end
-end
-if @n.xb.xmap0.nsg13_lv_nmos[ids] > 1e-9
-  let margin_map0 = @n.xb.xmap0.nsg13_lv_nmos[vsat]
-  print margin_map0
-  if margin_map0 < min_margin_v
-    let min_margin_v = margin_map0
-  end
-end
-if @n.xb.xmap1.nsg13_lv_nmos[ids] > 1e-9
-  let margin_map1 = @n.xb.xmap1.nsg13_lv_nmos[vsat]
-  print margin_map1
-  if margin_map1 < min_margin_v
-    let min_margin_v = margin_map1
-  end
-end
-if @n.xb.xmap2.nsg13_lv_nmos[ids] > 1e-9
-  let margin_map2 = @n.xb.xmap2.nsg13_lv_nmos[vsat]
-  print margin_map2
-  if margin_map2 < min_margin_v
-    let min_margin_v = margin_map2
-  end
-end
-if @n.xb.xmap3.nsg13_lv_nmos[ids] > 1e-9
-  let margin_map3 = @n.xb.xmap3.nsg13_lv_nmos[vsat]
-  print margin_map3
-  if margin_map3 < min_margin_v
-    let min_margin_v = margin_map3
-  end
-end
-if @n.xb.xmbp0.nsg13_lv_nmos[ids] > 1e-9
-  let margin_mbp0 = @n.xb.xmbp0.nsg13_lv_nmos[vsat]
-  print margin_mbp0
-  if margin_mbp0 < min_margin_v
-    let min_margin_v = margin_mbp0
-  end
-end
-if @n.xb.xmbp1.nsg13_lv_nmos[ids] > 1e-9
-  let margin_mbp1 = @n.xb.xmbp1.nsg13_lv_nmos[vsat]
-  print margin_mbp1
-  if margin_mbp1 < min_margin_v
-    let min_margin_v = margin_mbp1
-  end
-end
-if @n.xb.xmbp2.nsg13_lv_nmos[ids] > 1e-9
-  let margin_mbp2 = @n.xb.xmbp2.nsg13_lv_nmos[vsat]
-  print margin_mbp2
-  if margin_mbp2 < min_margin_v
-    let min_margin_v = margin_mbp2
-  end
-end
-if @n.xb.xmbp3.nsg13_lv_nmos[ids] > 1e-9
-  let margin_mbp3 = @n.xb.xmbp3.nsg13_lv_nmos[vsat]
-  print margin_mbp3
-  if margin_mbp3 < min_margin_v
-    let min_margin_v = margin_mbp3
-  end
-end
+print margin_mr margin_mnb margin_mqp margin_mpn margin_mcn margin_mnv margin_mdp margin_mnk
+print margin_mpk margin_mkb margin_mkbc margin_mkc0 margin_mkc1 margin_mkc2 margin_mkc3 margin_mbs
+print margin_mcs margin_mpbs margin_mpcs margin_mdns margin_mbp margin_mcp margin_mpbp margin_mpcp
+print margin_mdnp
+print margin_units_s margin_units_p
 print min_margin_v
-let i_chain_s_ua = -@n.xb.xmdps.nsg13_lv_pmos[ids]*1e6
-let i_chain_p_ua = -@n.xb.xmdpp.nsg13_lv_pmos[ids]*1e6
-print i_chain_s_ua i_chain_p_ua
+let i_vbn_s_ua = @n.xb.xmdns.nsg13_lv_nmos[ids]*1e6
+let shift_mv = 1e3*(v(vbp_s) - v(vbp_p))
+let vbp_s_v = v(vbp_s)
+let i_vbn_p_ua = @n.xb.xmdnp.nsg13_lv_nmos[ids]*1e6
+let i_vbp_ua = -@n.xb.xmdp.nsg13_lv_pmos[ids]*1e6
+print i_vbn_s_ua i_vbn_p_ua i_vbp_ua shift_mv
 let bias_power_mw = -v(vdda)*i(vdd)*1e3
 print bias_power_mw
 .endc
