@@ -60,9 +60,17 @@ let margin_mnv = @n.xb.xmnv.nsg13_lv_nmos[vsat]
 if margin_mnv < min_margin_v
   let min_margin_v = margin_mnv
 end
-let margin_mdp = @n.xb.xmdp.nsg13_lv_pmos[vsat]
-if margin_mdp < min_margin_v
-  let min_margin_v = margin_mdp
+let margin_mdp0 = @n.xb.xmdp0.nsg13_lv_pmos[vsat]
+if margin_mdp0 < min_margin_v
+  let min_margin_v = margin_mdp0
+end
+let margin_mdp1 = @n.xb.xmdp1.nsg13_lv_pmos[vsat]
+if margin_mdp1 < min_margin_v
+  let min_margin_v = margin_mdp1
+end
+let margin_mdp2 = @n.xb.xmdp2.nsg13_lv_pmos[vsat]
+if margin_mdp2 < min_margin_v
+  let min_margin_v = margin_mdp2
 end
 let margin_mnk = @n.xb.xmnk.nsg13_lv_nmos[vsat]
 if margin_mnk < min_margin_v
@@ -292,17 +300,17 @@ end
 if margin_units_p < min_margin_v
   let min_margin_v = margin_units_p
 end
-print margin_mr margin_mnb margin_mqp margin_mpn margin_mcn margin_mnv margin_mdp margin_mnk
-print margin_mpk margin_mkb margin_mkbc margin_mkc0 margin_mkc1 margin_mkc2 margin_mkc3 margin_mbs
-print margin_mcs margin_mpbs margin_mpcs margin_mdns margin_mbp margin_mcp margin_mpbp margin_mpcp
-print margin_mdnp
+print margin_mr margin_mnb margin_mqp margin_mpn margin_mcn margin_mnv margin_mdp0 margin_mdp1
+print margin_mdp2 margin_mnk margin_mpk margin_mkb margin_mkbc margin_mkc0 margin_mkc1 margin_mkc2
+print margin_mkc3 margin_mbs margin_mcs margin_mpbs margin_mpcs margin_mdns margin_mbp margin_mcp
+print margin_mpbp margin_mpcp margin_mdnp
 print margin_units_s margin_units_p
 print min_margin_v
 let i_vbn_s_ua = @n.xb.xmdns.nsg13_lv_nmos[ids]*1e6
 let shift_mv = 1e3*(v(vbp_s) - v(vbp_p))
 let vbp_s_v = v(vbp_s)
 let i_vbn_p_ua = @n.xb.xmdnp.nsg13_lv_nmos[ids]*1e6
-let i_vbp_ua = -@n.xb.xmdp.nsg13_lv_pmos[ids]*1e6
+let i_vbp_ua = -3*@n.xb.xmdp0.nsg13_lv_pmos[ids]*1e6
 print i_vbn_s_ua i_vbn_p_ua i_vbp_ua shift_mv
 let bias_power_mw = -v(vdda)*i(vdd)*1e3
 print bias_power_mw
