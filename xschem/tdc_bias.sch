@@ -4,7 +4,21 @@ K {}
 V {}
 S {}
 E {}
-T {tdc_bias} -200 -1100 0 0 0.3 0.3 {}
+T {tdc_bias: 10 uA sunk into the iref pin sets every current; iref pin = Vgs(MR), 0.73 V or more below vdda at every corner.
+One vbp diode (MDP0-2, three 0.23u/0.13u unit instances, L = the PMOS starvers' L) makes vbp_p for the stop chain; MNV sinks 29.4 uA from it.
+vbp_s = vbp_p + I_shift * RSHIFT (rppd 1u x 300u, 77.6 kOhm): the start chain's PMOS starvers see the same diode, shifted up, so the diode's
+mismatch moves both chains alike (its LSB weight is 0.145 ps/mV, against 0.18 ps/mV on vbp_s alone).
+COARSE trim (start chain) = the shift current, a current-steering PMOS DAC: base MKB 1.25 uA always into vbp_s, bits of 1/2/4/8 unit instances
+(3.4u/4u, 0.066 uA each) go into vbp_s when their trim_s bit is 0 and straight into vbp_p when it is 1; either way the current reaches the
+diode, so the diode current and vbp_p do not move with the code. Shift 176 mV at code 0 to 98 mV at code 15 (tt); higher code = faster start.
+FINE trim (stop chain) = the vbn_p current: NMOS DAC (base 8.6 uA + 1/2/4/8 unit instances of 0.156 uA), cascoded, into the PMOS diode MPBP;
+MPCP (twice MPBP) feeds the vbn_p diode, so the line carries 17.3 + code x 0.31 uA. vbn_s is built the same way from a fixed 10 uA (MBS), 20 uA
+in its line, equal to vbn_p at code 8, so the two NMOS-starved halves track over corners. The vbn diodes are long (8.5u/21u) for matching.
+Cascodes: every NMOS DAC (MCS, MCP, gate vcn) and the steering DAC (MKBC, MKC0-3, gate vcp). Single, argued beside each: MR (a diode),
+the vcn/vcp bias branch (sets no current), MNV (vbp_p is 0.22 V at ss_hot: room for one Vdsat + 50 mV, not for a cascode), MNK/MPK
+(the steering DAC's scale, absorbed by the trim search), MPBS/MPCS/MPBP/MPCP (vdda - vbn is 0.25 V at ss_hot: no room for a cascode).
+NMOS mirror devices at L = 16u have 8u fingers (finger width moves the mirror ratio); units of a DAC are separate instances, never m.
+The trim bits are scalar pins trim_s[3] .. trim_p[0]: ngspice misreads the comma list that an xschem bus pin writes.} -200 -1100 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -160 -700 0 0 {name=p1 lab=iref}
 C {devices/ipin.sym} -160 -680 0 0 {name=p2 lab=trim_s[3]}
 C {devices/ipin.sym} -160 -660 0 0 {name=p3 lab=trim_s[2]}
@@ -26,7 +40,7 @@ C {devices/lab_pin.sym} -140 -30 0 0 {name=l1 lab=iref}
 C {devices/lab_pin.sym} -180 0 0 0 {name=l2 lab=iref}
 C {devices/lab_pin.sym} -140 0 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} -140 30 0 0 {name=l4 lab=vss}
-T {MR reference diode 48u/16u: 10 uA; single (argued): a diode is always saturated, and the DAC units it feeds sit at one cascode-set Vds in both chains, so its own Vds moves both chains alike; long L for matching} -200 45 0 0 0.15 0.15 {}
+T {MR reference diode 48u/16u, 8u fingers: 10 uA; single (argued): a diode; every DAC it feeds sits at one cascode-set Vds, so its own Vds moves both chains alike} -200 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 0 0 0 {name=MNB l=16u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -30 0 0 {name=l5 lab=vcp}
 C {devices/lab_pin.sym} 1120 0 0 0 {name=l6 lab=iref}
@@ -57,25 +71,25 @@ C {devices/lab_pin.sym} -140 530 0 0 {name=l21 lab=vbp_p}
 C {devices/lab_pin.sym} -180 560 0 0 {name=l22 lab=iref}
 C {devices/lab_pin.sym} -140 560 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} -140 590 0 0 {name=l24 lab=vss}
-T {MNV vbp sink 141.3u/16u: 29.4 uA; single (argued): its error is common to both chains and cancels in t1 - t2; no room for a cascode under vbp} -200 605 0 0 0.15 0.15 {}
+T {MNV vbp sink 141.3u/16u: 29.4 uA (the diode's current plus the steered shift current); single (argued): vbp_p is 0.22 V at ss_hot, room for one Vdsat + 50 mV only} -200 605 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 560 0 0 {name=MDP0 l=0.13u w=0.23u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1160 530 0 0 {name=l25 lab=vdda}
 C {devices/lab_pin.sym} 1120 560 0 0 {name=l26 lab=vbp_p}
 C {devices/lab_pin.sym} 1160 560 0 0 {name=l27 lab=vdda}
 C {devices/lab_pin.sym} 1160 590 0 0 {name=l28 lab=vbp_p}
-T {MDP0 unit 1 of 3 of the one vbp diode, 0.23u/0.13u: L = the PMOS starvers' L, so vbp tracks them over corners; separate instances for 3 mismatch draws} 1100 605 0 0 0.15 0.15 {}
+T {MDP0 unit 1 of 3 of the one vbp diode, 0.23u/0.13u: L = the PMOS starvers' L, so vbp tracks them over corners; three separate instances: 3x the area of one for 1/sqrt(3) of its mismatch, within the bias power} 1100 605 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2440 560 0 0 {name=MDP1 l=0.13u w=0.23u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2460 530 0 0 {name=l29 lab=vdda}
 C {devices/lab_pin.sym} 2420 560 0 0 {name=l30 lab=vbp_p}
 C {devices/lab_pin.sym} 2460 560 0 0 {name=l31 lab=vdda}
 C {devices/lab_pin.sym} 2460 590 0 0 {name=l32 lab=vbp_p}
-T {MDP1 unit 2 of 3 of the one vbp diode, 0.23u/0.13u: L = the PMOS starvers' L, so vbp tracks them over corners; separate instances for 3 mismatch draws} 2400 605 0 0 0.15 0.15 {}
+T {MDP1 unit 2 of 3 of the one vbp diode, 0.23u/0.13u: L = the PMOS starvers' L, so vbp tracks them over corners; three separate instances: 3x the area of one for 1/sqrt(3) of its mismatch, within the bias power} 2400 605 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3740 560 0 0 {name=MDP2 l=0.13u w=0.23u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3760 530 0 0 {name=l33 lab=vdda}
 C {devices/lab_pin.sym} 3720 560 0 0 {name=l34 lab=vbp_p}
 C {devices/lab_pin.sym} 3760 560 0 0 {name=l35 lab=vdda}
 C {devices/lab_pin.sym} 3760 590 0 0 {name=l36 lab=vbp_p}
-T {MDP2 unit 3 of 3 of the one vbp diode, 0.23u/0.13u: L = the PMOS starvers' L, so vbp tracks them over corners; separate instances for 3 mismatch draws} 3700 605 0 0 0.15 0.15 {}
+T {MDP2 unit 3 of 3 of the one vbp diode, 0.23u/0.13u: L = the PMOS starvers' L, so vbp tracks them over corners; three separate instances: 3x the area of one for 1/sqrt(3) of its mismatch, within the bias power} 3700 605 0 0 0.15 0.15 {}
 T {start chain: coarse trim, a current-steering DAC: the shift current into vbp_s} -200 1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -160 1120 0 0 {name=MNK l=16u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -140 1090 0 0 {name=l37 lab=vpk}
@@ -444,19 +458,19 @@ T {decoupling and the vbp strap} -200 5320 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -160 5440 0 0 {name=CDNS model=cap_cmim w=66e-6 l=66e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -160 5410 0 0 {name=l277 lab=vbn_s}
 C {devices/lab_pin.sym} -160 5470 0 0 {name=l278 lab=vss}
-T {CDNS vbn_s to vss} -200 5485 0 0 0.15 0.15 {}
+T {CDNS vbn_s to vss: 66u x 66u = 6.5 pF; kick bench (vdl_array load): 0.34 mV at tt} -200 5485 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1140 5440 0 0 {name=CDPS model=cap_cmim w=104e-6 l=104e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 5410 0 0 {name=l279 lab=vdda}
 C {devices/lab_pin.sym} 1140 5470 0 0 {name=l280 lab=vbp_s}
-T {CDPS vbp_s to vdda} 1100 5485 0 0 0.15 0.15 {}
+T {CDPS vbp_s to vdda: 104u x 104u = 16 pF; 0.38 mV at tt (the PMOS starvers' Cgd kicks most; RSHIFT isolates vbp_s)} 1100 5485 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2440 5440 0 0 {name=CDNP model=cap_cmim w=66e-6 l=66e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2440 5410 0 0 {name=l281 lab=vbn_p}
 C {devices/lab_pin.sym} 2440 5470 0 0 {name=l282 lab=vss}
-T {CDNP vbn_p to vss} 2400 5485 0 0 0.15 0.15 {}
+T {CDNP vbn_p to vss: as CDNS, 0.35 mV at tt} 2400 5485 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 3740 5440 0 0 {name=CDPP model=cap_cmim w=104e-6 l=104e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3740 5410 0 0 {name=l283 lab=vdda}
 C {devices/lab_pin.sym} 3740 5470 0 0 {name=l284 lab=vbp_p}
-T {CDPP vbp_p to vdda} 3700 5485 0 0 0.15 0.15 {}
+T {CDPP vbp_p to vdda: as CDPS, 0.21 mV at tt (the diode holds it)} 3700 5485 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 5040 5440 0 0 {name=RSHIFT w=1e-6 l=300e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 5040 5410 0 0 {name=l285 lab=vbp_s}
 C {devices/lab_pin.sym} 5040 5470 0 0 {name=l286 lab=vbp_p}
