@@ -15,8 +15,8 @@ FINE trim (stop chain) = the vbn_p current: NMOS DAC (base 8.6 uA + 1/2/4/8 unit
 MPCP (twice MPBP) feeds the vbn_p diode, so the line carries 17.3 + code x 0.31 uA. vbn_s is built the same way from a fixed 10 uA (MBS), 20 uA
 in its line, equal to vbn_p at code 8, so the two NMOS-starved halves track over corners. The vbn diodes are long (8.5u/21u) for matching.
 Cascodes: every NMOS DAC (MCS, MCP, gate vcn) and the steering DAC (MKBC, MKC0-3, gate vcp). Single, argued beside each: MR (a diode),
-the vcn/vcp bias branch (sets no current), MNV (vbp_p is 0.22 V at ss_hot: room for one Vdsat + 50 mV, not for a cascode), MNK/MPK
-(the steering DAC's scale, absorbed by the trim search), MPBS/MPCS/MPBP/MPCP (vdda - vbn is 0.25 V at ss_hot: no room for a cascode).
+the vcn/vcp bias branch (sets no current), MNV (vbp_p is 0.26 V at ss_hot: room for one Vdsat + 50 mV, not for a cascode), MNK/MPK
+(the steering DAC's scale, absorbed by the trim search), MPBS/MPCS/MPBP/MPCP (vdda - vbn_p is 0.26 V at ss_hot, 15/15: no room for a cascode).
 NMOS mirror devices at L = 16u have 8u fingers (finger width moves the mirror ratio); units of a DAC are separate instances, never m.
 The trim bits are scalar pins trim_s[3] .. trim_p[0]: ngspice misreads the comma list that an xschem bus pin writes.} -200 -1100 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -160 -700 0 0 {name=p1 lab=iref}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} -140 530 0 0 {name=l21 lab=vbp_p}
 C {devices/lab_pin.sym} -180 560 0 0 {name=l22 lab=iref}
 C {devices/lab_pin.sym} -140 560 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} -140 590 0 0 {name=l24 lab=vss}
-T {MNV vbp sink 141.3u/16u: 29.4 uA (the diode's current plus the steered shift current); single (argued): vbp_p is 0.22 V at ss_hot, room for one Vdsat + 50 mV only} -200 605 0 0 0.15 0.15 {}
+T {MNV vbp sink 141.3u/16u: 29.4 uA (the diode's current plus the steered shift current); single (argued): vbp_p is 0.26 V at ss_hot, room for one Vdsat + 50 mV only} -200 605 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 560 0 0 {name=MDP0 l=0.13u w=0.23u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1160 530 0 0 {name=l25 lab=vdda}
 C {devices/lab_pin.sym} 1120 560 0 0 {name=l26 lab=vbp_p}
