@@ -166,3 +166,26 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   conversion is one of the 25. The arbiter's dependence on the previous bit is held by the hysteresis rows.
 - Run: `signoff sim signoff/clivern.toml conv --corner tt` (old arbiter): 17 minutes of wall time,
   42 core-minutes, code_err_lsb 0.79, fit_err_lsb 0.78, power_mw 0.883.
+
+## F17. tdc_bias, third round: cascodes, one vbp diode, unit DACs; the ratio sigma still over its budget
+- Symptom: the first-cut bias had no cascode (review V5), missed bias_headroom at ss_hot (F14), its two
+  0.13 um vbp diodes put about 2.3 ps of sigma on the LSB (review V1), and its DAC steps were uneven (V8).
+- Tries that failed: a low-voltage-cascoded reference diode (18 mV of margin: the kit's Vdsat of a
+  16 um device is about 0.23 V); cascodes over the vbn diodes (no room at ss_hot, 1.08 V); the plan's
+  suggestion of one vbp line with the whole LSB and both trims on vbn (vbn_s near threshold, LSB 34 to
+  62 ps at ss_cold and 3 to 7 ps at ff_hot: the long vbn diodes do not track the starvers); a plain
+  mirror as the coarse DAC (t2 then followed trim_s); longer vbp diodes of L = 1 um and 0.26 um (LSB 40
+  to 51 ps at ss_cold at 8/8: the tracking over corners was lost).
+- Fix: one vbp diode of three separate 0.23u/0.13u instances (L as the starvers) makes vbp_p; vbp_s sits
+  above it by a steered current through a kit rppd resistor (77.6 kOhm), the coarse trim: each bit's
+  current goes through the resistor or straight to vbp_p, so the diode's current does not follow the code;
+  the fine trim is a cascoded NMOS DAC of unit instances into the stop chain's vbn; every NMOS DAC and the
+  steering DAC cascoded; the mirrors left single are argued on the sheet. bias_op: least margin 0.056 V
+  (ff_hot) to 0.132 V (tt) over codes 0/0, 8/8 and 15/15; pair grid 0.134 ps at tt; kick 0.383 mV with
+  the array's real loads.
+- Still open: the chain-ratio sigma is 1.26 ps (bias_mismatch, 30 samples at tt), over the plan's
+  0.4 ps: the shared diode's error cancels only about 20%, since the start chain's PMOS half sits at a
+  lower overdrive. The trim reach rows take 3 sigma + 1 ps from it (16.8 ps and 7.2 ps) and hold at
+  every corner in the cell bench (ff_hot: 17.61 and 5.35 ps). A fourth diode instance is the next try.
+- Run: `signoff sim signoff/clivern.toml bias_op --corner C --at ts=T --at tp=T` (C every corner, T 0, 8,
+  15), `... cell --corner C`, `... bias_mismatch --corner tt` (samples 30), `... kick --corner tt`.
