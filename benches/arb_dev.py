@@ -17,7 +17,16 @@ Prints, as `name = value`:
 chain-like drivers into clk and into d and how far each moves (clk_delay_spread_ps, d_delay_spread_ps;
 the array wants under about 0.1 ps).
 
-Usage: python3 benches/arb_dev.py [--corner tt] [--tol 0.01] [--cells NETLIST --tag NAME] [--pinload]
+--energy runs no search: the energy of conversions far from the threshold (source skews +100 and -100 ps,
+each after the opposite previous bit, so q changes), which sets the power row; the search's energy_fj is that
+of near-threshold conversions, where the decision nodes sit metastable for a while.
+
+--fskew F (ps) launches the falling clk edge F ps after the falling d edge in both conversions (default 0):
+q must hold (held = 1) whichever input falls first, as in the array where the chains return low at
+different rates.
+
+Usage: python3 benches/arb_dev.py [--corner tt] [--tol 0.01] [--cells NETLIST --tag NAME] [--pinload] [--energy]
+       [--fskew PS]
 """
 import argparse
 import os
@@ -58,6 +67,7 @@ def header(corner):
 
 
 CELLS = os.path.join(ROOT, "build/xschem/vdl_arb.spice")
+FSKEW = 0.0  # falling clk edge minus falling d edge, ps
 
 
 def cells_text():
@@ -88,14 +98,15 @@ class Runner:
             f.write(cells_text())
         lines = open(os.path.join(ROOT, "benches/arb_dev.sp")).read().splitlines()
         self.body = [l for l in lines[1:] if not l.startswith(".param skew=")
-                     and not l.startswith(".param pskew=")]
+                     and not l.startswith(".param pskew=") and not l.startswith(".param fskew=")]
         self.title = lines[0]
         self.n = 0
 
     def run(self, skew_ps, pskew_ps):
         self.n += 1
         deck = [self.title, header(self.corner).rstrip(),
-                f".param skew={skew_ps:.4f}p", f".param pskew={pskew_ps:.4f}p"] + self.body
+                f".param skew={skew_ps:.4f}p", f".param pskew={pskew_ps:.4f}p",
+                f".param fskew={FSKEW:.4f}p"] + self.body
         path = os.path.join(self.folder, "run.sp")
         with open(path, "w") as f:
             f.write("\n".join(deck) + "\n")
@@ -183,8 +194,23 @@ def pinload(base, corner, lo, hi):
     print(f"d_delay_spread_ps = {max(alld) - min(alld):.3f}")
 
 
+def energy(base, corner):
+    """Energy of conversions far from the threshold, q changing: D 100 ps first after a 0, CLK first after a 1."""
+    r = Runner(corner, os.path.join(base, "far"))
+    v1, v0 = r.run(100.0, -100.0), r.run(-100.0, 100.0)
+    if bit(v1) != 1 or bit(v0) != 0:
+        sys.exit("arb_dev.py: a far-from-threshold conversion gave the wrong bit")
+    print(f"corner = {corner}")
+    print(f"energy_to1_fj = {v1['energy_fj']:.2f}")
+    print(f"energy_to0_fj = {v0['energy_fj']:.2f}")
+    e = 0.5 * (v1["energy_fj"] + v0["energy_fj"])
+    print(f"energy_far_fj = {e:.2f}")
+    print(f"power40_far_mw = {e * 1e-15 * 40e6 * 40 * 1e3:.4f}")
+    print(f"held = {int(all(abs(v['q_hold'] - v['q_dec']) < 0.1 * v['vdd'] for v in (v1, v0)))}")
+
+
 def main():
-    global CELLS
+    global CELLS, FSKEW
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     ap.add_argument("--tol", type=float, default=0.01, help="final bracket width, ps")
@@ -193,13 +219,20 @@ def main():
     ap.add_argument("--cells", default=CELLS, help="arbiter netlist (default: the schematic's)")
     ap.add_argument("--tag", default="", help="suffix of the run folder, for side-by-side variants")
     ap.add_argument("--pinload", action="store_true", help="pin-load check instead of the threshold search")
+    ap.add_argument("--energy", action="store_true", help="energy far from the threshold instead of the search")
+    ap.add_argument("--fskew", type=float, default=0.0, help="falling clk edge minus falling d edge, ps")
     a = ap.parse_args()
     CELLS = os.path.abspath(a.cells)
-    base = os.path.join(ROOT, "build/arb_dev", a.corner + a.tag + ("_pin" if a.pinload else ""))
+    FSKEW = a.fskew
+    base = os.path.join(ROOT, "build/arb_dev", a.corner + a.tag + ("_pin" if a.pinload else "")
+                        + ("_energy" if a.energy else ""))
     if os.path.isdir(base):
         shutil.rmtree(base)
     if a.pinload:
         pinload(base, a.corner, a.lo, a.hi)
+        return
+    if a.energy:
+        energy(base, a.corner)
         return
     result = {}
     errors = []

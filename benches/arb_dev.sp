@@ -1,6 +1,6 @@
 arb_dev: vdl_arb design bench, one decision at a set skew
 * Feeds the arbiter rows as a design bench (arbiter_offset, valid_time, power): not a locked row itself.
-* Two conversions (rising edges at 1 ns and 26 ns, both falling 12.5 ns later): the first, at skew pskew,
+* Two conversions (rising edges at 1 ns and 26 ns, falling 12.5 ns later; clk falls fskew after d): the first, at skew pskew,
 * defines the previous bit held by the output keeper; the second is the decision at skew.
 * skew = CLK source edge minus D source edge (positive: D, the start tap, leads). The two drivers are
 * identical inverter pairs with a load, so pin edges rise in about 50 ps like a chain tap; the skew
@@ -12,11 +12,12 @@ arb_dev: vdl_arb design bench, one decision at a set skew
 * (arbiter supply, second conversion) and power40_mw (40 arbiters at 40 MS/s).
 .param skew=20p
 .param pskew=60p
+.param fskew=0p
 .param tr=30p
 
 * sources: 50 ohm, 30 ps edges
 vsd sd 0 pwl(0 0 1n 0 {1n+tr} {vdd} 13.5n {vdd} {13.5n+tr} 0 26n 0 {26n+tr} {vdd} 38.5n {vdd} {38.5n+tr} 0)
-vsc sc 0 pwl(0 0 {1n+pskew} 0 {1n+pskew+tr} {vdd} 13.5n {vdd} {13.5n+tr} 0 {26n+skew} 0 {26n+skew+tr} {vdd} 38.5n {vdd} {38.5n+tr} 0)
+vsc sc 0 pwl(0 0 {1n+pskew} 0 {1n+pskew+tr} {vdd} {13.5n+fskew} {vdd} {13.5n+fskew+tr} 0 {26n+skew} 0 {26n+skew+tr} {vdd} {38.5n+fskew} {vdd} {38.5n+fskew+tr} 0)
 rsd sd d0 50
 rsc sc c0 50
 vdrv vdrv 0 {vdd}
@@ -43,7 +44,7 @@ cqb qbuf 0 2f
 * a copy of vdd for the control section
 vref vref 0 {vdd}
 
-.save v(sd) v(sc) v(d) v(clk) v(q) v(xdut.y) v(xdut.yb) v(vref) i(vdda)
+.save v(sd) v(sc) v(d) v(clk) v(q) v(xdut.x1) v(xdut.x2) v(vref) i(vdda)
 .tran 5p 50n
 .control
 run
