@@ -6,11 +6,11 @@ S {}
 E {}
 T {tdc_inbuf: input buffer of the two delay lines. Two non-inverting buffers of the same devices, side by side:
 start -> sm -> s0 (start chain) and stop -> pm -> p0 (stop chain). Only rising edges are timed.
-The lead L = LSB/2 + t_su of the start path over the stop path makes the transfer mid-tread. vdl_arb's
-t_su is negative (the start tap may lag the stop tap), so L is negative: the start path is the slower one.
-The delay is made by MIM capacitor C1 on the start path's middle node, not by resizing: both paths keep the
+The lead L = LSB/2 + t_su of the start path over the stop path makes the transfer mid-tread. vdl_arb (the latching
+mutex) has t_su > 0 (the start tap must lead the stop tap by about 1.3 ps), so L is positive: the stop path is the
+slower one. The delay is made by MIM capacitor C1 on the stop path's middle node, not by resizing: both paths keep the
 same transistors, and s0 and p0 are driven by identical second inverters into identical loads, so their
-edges have the same shape. Mismatch: first-stage N (which times the rising s0/p0 edge through the slow
+edges have nearly the same shape. Mismatch: first-stage N (which times the rising s0/p0 edge through the slow
 middle node) W*L = 1.8 um2, second-stage P W*L = 1.6 um2, for a lead sigma of a few tenths of a ps.
 C2-C5: estimated wire loads.} -420 -900 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -520 0 0 {name=p1 lab=start}
@@ -31,11 +31,11 @@ C {devices/lab_pin.sym} 20 -230 0 0 {name=p14 lab=sm}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=p15 lab=start}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=p16 lab=vss}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=p17 lab=vss}
-T {times the rising s0 edge: W*L = 1.8 um2 (sigma Vt 2.9 mV); drives C1} 60 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 150 -100 0 0 {name=C1 model=cap_cmim w=6.9u l=6.9u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 150 -130 0 0 {name=p18 lab=sm}
-C {devices/lab_pin.sym} 150 -70 0 0 {name=p19 lab=vss}
-T {about 71 fF: the start path lags by -L = -(LSB/2 + t_su), t_su about -36 ps in the array at tt, so the first threshold lands at LSB/2; a MIM cap matches well} 170 -110 0 0 0.2 0.2 {}
+T {times the rising s0 edge: W*L = 1.8 um2 (sigma Vt 2.9 mV)} 60 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 150 300 0 0 {name=C1 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 150 270 0 0 {name=p18 lab=pm}
+C {devices/lab_pin.sym} 150 330 0 0 {name=p19 lab=vss}
+T {C1 W=L=3.7u: 20.5 fF on pm; the stop path lags so the start path leads by L = LSB/2 + t_su = 6 + 4.6 = 10.6 ps (t_su: mean of 7 arb-slice samples at tt); the bench printed lead_ps = 10.58 at tt; 0.52 ps per fF} 100 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 300 -100 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 300 -130 0 0 {name=p20 lab=sm}
 C {devices/lab_pin.sym} 300 -70 0 0 {name=p21 lab=vss}
@@ -56,7 +56,7 @@ C {sg13g2_pr/cap_cpara.sym} 650 -100 0 0 {name=C3 model=cparasitic C=2f spicepre
 C {devices/lab_pin.sym} 650 -130 0 0 {name=p30 lab=s0}
 C {devices/lab_pin.sym} 650 -70 0 0 {name=p31 lab=vss}
 T {wire s0 to the start chain: 2 fF} 670 -110 0 0 0.2 0.2 {}
-T {Stop path: the same devices, no delay capacitor} -40 20 0 0 0.3 0.3 {}
+T {Stop path: the same devices, plus the delay capacitor C1} -40 20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=M5 l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=p40 lab=vdda}
 C {devices/lab_pin.sym} -20 100 0 0 {name=p41 lab=stop}
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=p44 lab=pm}
 C {devices/lab_pin.sym} -20 200 0 0 {name=p45 lab=stop}
 C {devices/lab_pin.sym} 20 230 0 0 {name=p46 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=p47 lab=vss}
-T {as M2: same device, so the two inputs load their sources alike} 60 180 0 0 0.2 0.2 {}
+T {as M2: same device, so the two inputs load their sources alike; drives C1} 60 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 300 300 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 300 270 0 0 {name=p48 lab=pm}
 C {devices/lab_pin.sym} 300 330 0 0 {name=p49 lab=vss}
