@@ -22,7 +22,7 @@ rsd sd d0 50
 rsc sc c0 50
 vdrv vdrv 0 {vdd}
 * tap models: two inverters, the second weak and loaded, so the pin edge is a slow chain-tap edge;
-* equal loads (11 fF) on both, since the buffered pins are now equal (one 0.42 um2 inverter each)
+* equal loads (11 fF) on both, since the pins are equal (one tail and two precharge gates each, 0.49 um2)
 xpd1 d1 d0 vdrv vdrv sg13_lv_pmos w=2u l=0.13u
 xnd1 d1 d0 0 0 sg13_lv_nmos w=1u l=0.13u
 xpd2 d d1 vdrv vdrv sg13_lv_pmos w=2u l=0.13u

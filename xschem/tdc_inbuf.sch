@@ -7,7 +7,7 @@ E {}
 T {tdc_inbuf: input buffer of the two delay lines. Two non-inverting buffers of the same devices, side by side:
 start -> sm -> s0 (start chain) and stop -> pm -> p0 (stop chain). Only rising edges are timed.
 The lead L = LSB/2 + t_su of the start path over the stop path makes the transfer mid-tread. vdl_arb (the latching
-mutex) has t_su > 0 (the start tap must lead the stop tap by about 1.3 ps), so L is positive: the stop path is the
+mutex) has t_su > 0 (the start tap must lead the stop tap, 4.75 ps in the slice at tt), so L is positive: the stop path is the
 slower one. The delay is made by MIM capacitor C1 on the stop path's middle node, not by resizing: both paths keep the
 same transistors, and s0 and p0 are driven by identical second inverters into identical loads, so their
 edges have nearly the same shape. Mismatch: first-stage N (which times the rising s0/p0 edge through the slow
@@ -32,10 +32,10 @@ C {devices/lab_pin.sym} -20 -200 0 0 {name=p15 lab=start}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=p16 lab=vss}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=p17 lab=vss}
 T {times the rising s0 edge: W*L = 1.8 um2 (sigma Vt 2.9 mV)} 60 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 150 300 0 0 {name=C1 model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 150 300 0 0 {name=C1 model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 270 0 0 {name=p18 lab=pm}
 C {devices/lab_pin.sym} 150 330 0 0 {name=p19 lab=vss}
-T {C1 W=L=3.7u: 20.5 fF on pm; the stop path lags so the start path leads by L = LSB/2 + t_su = 6 + 4.6 = 10.6 ps (t_su: mean of 7 arb-slice samples at tt); the bench printed lead_ps = 10.58 at tt; 0.52 ps per fF} 100 360 0 0 0.2 0.2 {}
+T {C1 W=L=2.5u: 9.4 fF on pm, the stop path lags. Set on the array, not on the formula alone: L = LSB/2 + t_su with t_su = 4.75 ps (slice, tt) asked for 10.8 ps, but 20.5 fF (lead_ps 10.6 here) put T_1 at 0.43 ps in the lsb bench; 9.4 fF (lead_ps 4.9 here) puts T_1 at 6.15 ps = LSB/2. A MIM cap matches well} 100 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 300 -100 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 300 -130 0 0 {name=p20 lab=sm}
 C {devices/lab_pin.sym} 300 -70 0 0 {name=p21 lab=vss}
