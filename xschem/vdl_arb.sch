@@ -19,10 +19,14 @@ whichever input falls first, the other side is never granted. The decision nodes
 Storage: MW1 (gate x1) pulls q up when d won, MW2 (gate g2) pulls q down when clk won; the keeper ML1-ML4 holds q
 through the falling inputs and until the next decision. MW1 is off while x1 sits near 0.8 V (its Vgs is below Vt),
 so the previous bit does not load x1 during the race.
-Pins: d and clk each see one tail gate and two precharge gates (0.49 um2), the same devices on both pins.
+Pins: d and clk each see one tail gate and two precharge gates (0.49 um2), the same devices on both pins, and the
+previous bit does not change them. Open: they still depend on the arrival order (arb_dev.py --pinload at tt, 11 fF
+drivers: clk 0.59 ps, d 1.08 ps of spread against about 0.1 ps wanted): the second input's tail drain s falls alone
+and fast, the first one's falls with x, so the tail's gate charge differs. An inverter on each pin or a smaller tail
+would cut it, at the cost of devices or of offset.
 Mismatch rule: the tails W*L = 0.455 um2 (NMOS sigma(Vt) 5.8 mV), cross N 0.26 um2 (7.6 mV); a 5 mV gate-offset
 sensitivity run put the Vt part of the offset at about 0.8 ps (tails 0.49 and 0.40, cross N 0.41 and 0.31,
-pull-ups 0.13 each; all others below 0.01 ps).
+pull-ups 0.13 each; all others below 0.01 ps); the arb slice's 7 mismatch samples at tt gave 0.73 ps.
 C1-C8: estimated wire loads.} -420 -1100 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -620 0 0 {name=p1 lab=d}
 C {devices/ipin.sym} -400 -590 0 0 {name=p2 lab=clk}
