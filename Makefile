@@ -6,7 +6,7 @@ LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 CONFIG     := signoff/clivern.toml
 
-.PHONY: all netlists rtl python test test-all signoff sim conv clean
+.PHONY: all netlists rtl python test test-all signoff sim conv clean enc flow
 
 all: netlists rtl
 
@@ -26,6 +26,10 @@ build/rtl/tdc_enc.vvp: rtl/tdc_enc.sv
 build/rtl/tdc_enc_cosim.vvp: benches/tdc_enc_cosim.sv rtl/tdc_enc.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s tdc_enc_cosim -o $@ $^
+
+# The encoder's logic in Icarus: self-checking bench and reset test (prints failures and x_outputs).
+enc:
+	python3 -m benches.enc
 
 python:
 	python3 -m pip install -q -e .
