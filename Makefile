@@ -31,6 +31,10 @@ build/rtl/tdc_enc_cosim.vvp: benches/tdc_enc_cosim.sv rtl/tdc_enc.sv
 enc:
 	python3 -m benches.enc
 
+# The encoder through the kit's stock OpenROAD flow to routing, then its slack and violations (flow/).
+flow:
+	bash flow/flow.sh
+
 python:
 	python3 -m pip install -q -e .
 
