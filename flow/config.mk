@@ -28,3 +28,8 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # One thread a tool run: the machine's cores are shared.
 export NUM_CORES = 1
+
+# Tracks on the cells' grid and a global-routing adjustment of 0.3 (signoff help closing, ihp-sg13g2):
+# the platform's tracks miss the grid, which made routing slow.
+export MAKE_TRACKS   = $(FLOW_ROOT)/flow/make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_ROOT)/flow/fastroute.tcl

@@ -2,7 +2,8 @@
 # flow.sh: tdc_enc through the kit's stock OpenROAD flow, then its figures (rows encoder_setup,
 # encoder_hold, encoder_routed). Run from the project's root: `make flow`, or the command bench `flow`.
 #
-# 1. /opt/orfs/flow, unchanged, with flow/config.mk: synthesis (yosys, read_slang), floorplan,
+# 1. /opt/orfs/flow, unchanged, with flow/config.mk (and the two Tcl files it names, tracks and global-routing
+#    layers on the cells' grid): synthesis (yosys, read_slang), floorplan,
 #    placement, clock tree and routing (make target route). The flow's own finish stage (GDS) and its
 #    `make lvs` are left out: `make lvs` fails as installed, and no row reads the GDS yet.
 # 2. One OpenROAD session on the routed database: parasitics extracted by OpenRCX with the platform's
