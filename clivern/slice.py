@@ -28,7 +28,7 @@ PERIOD = 8e-9          # one conversion of the slice: 4 ns high, 4 ns low; an ar
 TAPS = 1000e-12        # stop launched this late for the tap times: D far ahead at every arbiter
 LAUNCH = 0.5e-9        # start of each conversion within its period
 EDGE = 30e-12          # 0-100% edge of the 50 ohm sources
-TSU = -37e-12          # the arbiter's threshold at tt (arb bench): the bisection's first guess, nothing more
+TSU = 5e-12           # the arbiter's threshold at tt (arb bench): the bisection's first guess, nothing more
 
 CELLS = ["tdc_inbuf", "vdl_cell", "vdl_arb", "tdc_bias", "sg13g2_buf_1"]
 
