@@ -6,27 +6,29 @@ sources with 30 ps edges. Each conversion is a deck of its own that starts from 
 (every line low, every arbiter holding one defined bit: clivern.trim.nodesets): start rises at FIRST, stop
 T later, both fall at FIRST + HIGH as clk rises and the encoder registers the code, which is read 0.6 ns
 later; rst_n is released at RELEASE. Decks run WORKERS at a time, one ngspice thread each. One more deck
-runs two whole periods at 40 MS/s (25 ns) for the power and the iref pin; its first conversion is one of the 25.
+runs two whole periods at 40 MS/s (25 ns) for the power and the iref pin, at tt only; its first conversion
+is one of the 25.
 
 The converter's own transition levels come from the conversions (review V3): near its decision stage k's
 pin skew follows T one for one, so a conversion at T gives T_k = T - (skew_k - t_su) for the stages whose
 skew lies within WITHIN of t_su (clivern.edges.thresholds_from_skews; t_su from the slice's bisection).
-    pass 1   the 25 intervals, 0 to 420 ps; a probe at the array check's T_40; the power deck
-    pass 2   a probe at pass 1's T_1, and the near cases T_k + offset for k in NEAR (R1)
-    then     each near case whose best try missed its target skew by more than SETTLED, again from that
-             try's own skew, at most AGAIN more times; the near case is its try nearest the target
-The end-point line runs through T_1 and T_40 from the probes. Between decks that differ only in T the
-skews move by up to about 0.2 ps more or less than T (the simulator's step control, at the project's
-reltol; docs/failures.md), hence the tries.
+    pass 1   the 25 intervals, 0 to 420 ps; a probe at the array check's T_40; at tt the power deck
+    pass 2   the near cases T_k + offset for k in NEAR (R1), T_k from pass 1
+    then     each near case none of whose tries came within SETTLED of its target skew, again at the mean
+             of its tries' estimates T - (skew - target), at most AGAIN more times; the near case is its
+             try nearest the target
+The end-point line runs through T_1 (from the conversions at 0 and 17.5 ps) and T_40 (from the probe).
+Between decks that differ only in T the skews move by up to about 0.2 ps more or less than T (the
+simulator's step control at the project's reltol; docs/failures.md F15), hence the tries.
 Prints:
     code_err_lsb   worst |code - T / 12 ps| over the 25 intervals
     fit_err_lsb    worst |code - ((T - T_1) / LSB_c + 1/2)| against the corner's own end-point line,
                    LSB_c = (T_40 - T_1) / 39, over the 25 intervals within full scale
     valid_ns       stop edge at its pin (50%) to the last q within 10% of its rail, worst conversion;
                    a q that never settles fails the bench
-    power_mw       mean vdda power (buffer, bias with iref, chains, arbiters) over the power deck's second
-                   period (its first starts from the rest state)
-    iref_pin_v, iref_headroom_v   the iref pin's voltage, and vdda less it
+    power_mw       at tt only (the power row's corner): mean vdda power (buffer, bias with iref, chains,
+                   arbiters) over the power deck's second period (its first starts from the rest state)
+    iref_pin_v, iref_headroom_v   at tt only: the iref pin's voltage, and vdda less it
     near_K_skew_ps  each near case's pin skew less its arbiter's threshold (after the bit it held)
     near_skew_ps   the largest |near_K_skew_ps| (project row near_case_skew: the worst case of R1 is run)
 and each conversion's T and code. Figures are the schematic's (no cell is drawn yet).
@@ -45,7 +47,7 @@ RELEASE = 0.3e-9       # rst_n rises here, long before the clk edge
 NEAR = ((6, -0.01e-12), (18, 0.01e-12), (33, -0.01e-12))   # (stage k, offset from T_k)
 WITHIN = 0.75 * trim.LSB       # a conversion's skews give T_k for the stages this near their decision
 SETTLED = 0.05e-12             # a near case this close to its target is not run again
-AGAIN = 3                      # at most this many more tries of a near case
+AGAIN = 2                      # at most this many more tries of a near case (each costs a whole conversion)
 MIDDLE = 12                    # the power deck converts interval 12 (210 ps) twice; its first conversion,
                                # from the rest state as every other, is that interval's
 VVP = "build/rtl/tdc_enc_cosim.vvp"
@@ -165,29 +167,31 @@ def main():
     model = "./" + model.name
     start = trim.nodesets(*pair, vdd, "xtop.xcore")   # one rest state serves every deck
 
-    # pass 1: the 25 intervals (the middle one in the power deck), a probe at the array check's T_40
-    named = [(f"conv_{n}", interval) for n, interval in enumerate(trim.INTERVALS) if n != MIDDLE]
-    done, power_raw = convert(pair, vdd, named + [("probe_40", found["thresholds"][-1])], start, model, power=True)
-    done[f"conv_{MIDDLE}"] = read_conversion(power_raw, 0, trim.INTERVALS[MIDDLE], vdd)
+    # pass 1: the 25 intervals and a probe at the array check's T_40; at tt the middle interval is the power
+    # deck's first conversion
+    power = name == "tt"
+    named = [(f"conv_{n}", interval) for n, interval in enumerate(trim.INTERVALS) if n != MIDDLE or not power]
+    done, power_raw = convert(pair, vdd, named + [("probe_40", found["thresholds"][-1])], start, model, power=power)
+    if power:
+        done[f"conv_{MIDDLE}"] = read_conversion(power_raw, 0, trim.INTERVALS[MIDDLE], vdd)
     after = (found["tsu_after0"], found["tsu_after1"])
     levels = levels_of(done.values(), after)
     if 1 not in levels or any(k not in levels for k, _ in NEAR):
         raise spicerun.SimulationError(f"pass 1 gave no estimate of T_1 or of a near stage's level: {sorted(levels)}")
-    # pass 2: a probe at T_1, and the near cases
-    done.update(convert(pair, vdd, [("probe_1", levels[1])] + [(f"near_{k}_0", levels[k] + offset) for k, offset in NEAR],
-                        start, model)[0])
-    # passes 3 on: each near case whose best try missed its target by more than SETTLED, again from that try's skew
-    tries = {k: [done[f"near_{k}_0"]] for k, _ in NEAR}
+    # pass 2 on: the near cases, each aimed at the mean of its tries' estimates T - (skew - target), until one
+    # lies within SETTLED of its target, at most AGAIN more times; the near case is its try nearest the target
+    tries = {k: [] for k, _ in NEAR}
 
     def miss(case, k, offset):
         return case["skews"][k - 1] - thresholds_held(case, after)[k - 1] - offset
 
-    for again in range(1, AGAIN + 1):
+    for again in range(AGAIN + 1):
         named = []
         for k, offset in NEAR:
-            best = min(tries[k], key=lambda case: abs(miss(case, k, offset)))
-            if abs(miss(best, k, offset)) > SETTLED:
-                named.append((f"near_{k}_{again}", best["T"] - miss(best, k, offset)))
+            if not tries[k]:
+                named.append((f"near_{k}_0", levels[k] + offset))
+            elif min(abs(miss(case, k, offset)) for case in tries[k]) > SETTLED:
+                named.append((f"near_{k}_{again}", float(np.mean([case["T"] - miss(case, k, offset) for case in tries[k]]))))
         new = convert(pair, vdd, named, start, model)[0]
         for deck, case in new.items():
             tries[int(deck.split("_")[1])].append(case)
@@ -206,19 +210,22 @@ def main():
         print(f"near_{k}_code = {case['code']}")
         print(f"near_{k}_tries = {len(tries[k])}")
     print(f"near_skew_ps = {worst_near * 1e12:.4f}")
-    t_1 = levels_of([done["probe_1"]], after).get(1)
+    t_1 = levels[1]
     t_40 = levels_of([done["probe_40"]], after).get(trim.STAGES)
-    if t_1 is None or t_40 is None:
-        raise spicerun.SimulationError("a probe conversion landed too far from its threshold to give T_1 or T_40")
+    if t_40 is None:
+        raise spicerun.SimulationError("the probe conversion landed too far from T_40 to give it")
     lsb_c = (t_40 - t_1) / (trim.STAGES - 1)
     codes_25 = np.array([done[f"conv_{n}"]["code"] for n in range(len(trim.INTERVALS))])
     t_25 = np.array(trim.INTERVALS)
     line = (t_25 - t_1) / lsb_c + 0.5
     inside = t_25 <= t_40 + lsb_c / 2
-    span = (PERIOD + FIRST, 2 * PERIOD + FIRST)
-    power_mw = -vdd * mean(power_raw["time"], power_raw["i(vvdda)"], *span) * 1e3
-    iref = mean(power_raw["time"], power_raw["v(iref)"], *span)
-    print(f"power_deck_second_code = {read_conversion(power_raw, 1, trim.INTERVALS[MIDDLE], vdd)['code']}")
+    if power:
+        span = (PERIOD + FIRST, 2 * PERIOD + FIRST)
+        iref = mean(power_raw["time"], power_raw["v(iref)"], *span)
+        print(f"power_mw = {-vdd * mean(power_raw['time'], power_raw['i(vvdda)'], *span) * 1e3:.5f}")
+        print(f"iref_pin_v = {iref:.4f}")
+        print(f"iref_headroom_v = {vdd - iref:.4f}")
+        print(f"power_deck_second_code = {read_conversion(power_raw, 1, trim.INTERVALS[MIDDLE], vdd)['code']}")
     print(f"array_lsb_ps = {found['lsb'] * 1e12:.4f}")
     print(f"tsu_ps = {found['tsu'] * 1e12:.4f}")
     print(f"t_1_ps = {t_1 * 1e12:.4f}")
@@ -227,9 +234,6 @@ def main():
     print(f"code_err_lsb = {trim.code_error(codes_25, t_25):.4f}")
     print(f"fit_err_lsb = {float(np.max(np.abs(codes_25[inside] - line[inside]))):.4f}")
     print(f"valid_ns = {max(case['settle'] for case in done.values()) * 1e9:.4f}")
-    print(f"power_mw = {power_mw:.5f}")
-    print(f"iref_pin_v = {iref:.4f}")
-    print(f"iref_headroom_v = {vdd - iref:.4f}")
     return 0
 
 
