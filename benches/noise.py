@@ -13,7 +13,7 @@ of the same circuit. Per source:
     bias      the four bias lines, integrated from 1 kHz to 20 MHz (slower than a conversion, so common
               to every cell of a chain), times 40 cells times each cell's delay per volt of that line
               (from two transients 1 mV apart)
-    arbiter   the arbiter's input inverters on d and clk, at their trip points
+    arbiter   the arbiter's decision nodes x1 and x2, at their trip points
     buffer    the input buffer's two nodes on each side
     total     the root sum of squares; jitter_lsb = total / 12 ps.
 The estimate is pessimistic by construction: a node frozen at its trip point carries its inverter's noise
@@ -126,13 +126,15 @@ def main():
         noise = sigma_v(vdd, instance, line, vdd / 2, 1e3, 2e7)
         bias_sq += (STAGES * per_volt * noise) ** 2
     parts["bias"] = np.sqrt(bias_sq)
-    # arbiter input inverters (d and clk), and the input buffer's two nodes on each side
+    # arbiter: its decision nodes, x1 (pulled down by d's tail) and x2 (by clk's); the other pin held low.
+    # The slice's taps transient has d first at every stage, so only x1 switches there: both sides are the
+    # same devices, and x2's slew is taken as x1's.
     arb_sq = 0.0
-    slope = slews(vdd, ["xstage_2.xarb.db", "xstage_2.xarb.cb", "xinbuf.sm", "s0", "xinbuf.pm", "p0"])
-    for pin, node in (("d", "db"), ("clk", "cb")):
-        instance = "xdut " + ("in vdda" if pin == "d" else "vss_d in") + " q vdda 0 vdl_arb\nvssd vss_d 0 0"
+    slope = slews(vdd, ["xstage_2.xarb.x1", "xinbuf.sm", "s0", "xinbuf.pm", "p0"])
+    for pin, node in (("d", "x1"), ("clk", "x2")):
+        instance = "xdut " + ("in vss_d" if pin == "d" else "vss_d in") + " q vdda 0 vdl_arb\nvssd vss_d 0 0"
         level = trip_point(vdd, instance, f"xdut.{node}")
-        arb_sq += (sigma_v(vdd, instance, f"xdut.{node}", level, 1e6, 1e11) / slope[f"xstage_2.xarb.{node}"]) ** 2
+        arb_sq += (sigma_v(vdd, instance, f"xdut.{node}", level, 1e6, 1e11) / slope["xstage_2.xarb.x1"]) ** 2
     parts["arbiter"] = np.sqrt(arb_sq)
     buf_sq = 0.0
     for side, (first, last) in (("start", ("xinbuf.sm", "s0")), ("stop", ("xinbuf.pm", "p0"))):

@@ -189,3 +189,45 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   every corner in the cell bench (ff_hot: 17.61 and 5.35 ps). A fourth diode instance is the next try.
 - Run: `signoff sim signoff/clivern.toml bias_op --corner C --at ts=T --at tp=T` (C every corner, T 0, 8,
   15), `... cell --corner C`, `... bias_mismatch --corner tt` (samples 30), `... kick --corner tt`.
+
+## F18. Arbiter, third round: a latching mutex first (a rival, not the specification's flip-flop)
+- Symptom: the 37-device TSPC cell decided when delayed local clocks engaged its latch: t_su -37 ps at
+  tt, offset sigma 1.98 ps at tt and 2.29 ps at ss_hot from small latch and clock devices (review V2),
+  and its devices made up most of the whole circuit's simulation time (review V6).
+- Tries on the way to a 20-device latching mutex (tails on d and clk, cross-coupled N, self-gated
+  pull-ups, precharge through both inputs' P devices in series, a keeper on q): writes enabled by "not
+  granted" conducted during the race (2.73 ps hysteresis, 0.91 ns resolution at tt); a plain CMOS mutex
+  resolved in 1.26 to 1.71 ns at ss_cold, balancing near 0.52 V where Vtn + |Vtp| is about the supply
+  (the F5 cause), which the self-gated pull-ups cured (0.46 to 0.58 ns); a plain mutex would grant the
+  later input once the winner fell, which the series precharge prevents; a lead set from the formula
+  L = LSB/2 + t_su alone put T_1 at 0.43 ps, so tdc_inbuf's C1 was set from the array's T_1.
+- Figures of the mutex (schematic, `signoff sim signoff/clivern.toml arb --corner C --samples 8` and
+  `python3 -m benches.arb_dev --corner C`): offset sigma 0.73 ps at tt (7 of 8 samples: one stopped with
+  'Timestep too small' at the bias's iref node), 1.25 ps at ss_cold, 1.26 ps at ss_hot; hysteresis at most
+  0.30 ps; resolution 0.35 ns at tt, 0.58 ns at ss_cold; 52 fJ a conversion (162 fJ before). With it the
+  whole circuit gave code_err_lsb 0.50 and fit_err_lsb 0.50 at tt, fit_err_lsb 0.53 and valid_ns 4.25 at
+  ss_cold, power 0.70 mW (`signoff sim signoff/clivern.toml conv --corner tt`, `--corner ss_cold`), and a
+  conversion deck took 36 s at tt (57 s with the 37-device cell).
+- Open: its pin load depends on which input arrives first (0.6 ps on clk and 1.1 ps on d in the pin-load
+  check), and it is not the TSPC flip-flop that the specification names.
+
+## F19. Arbiter, third round: a 22-device TSPC flip-flop missed the offset and resolution budgets
+- Symptom: a compact TSPC positive-edge flip-flop (the specification's circuit), built in its dual form on
+  inverted pins with a decision latch cleared every cycle (sheet kept as xschem/rival/vdl_arb_tspc.sch, not
+  netlisted), gave offset sigma 1.95 ps at tt and 2.88 ps at ss_cold (8 samples each, `signoff sim
+  signoff/clivern.toml arb --samples 8`) against the plan's 1.3 and 1.6 ps, and resolved in 0.71 ns at tt
+  and 1.42 ns at ss_cold against 0.5 ns; t_su -36 ps at tt, hysteresis at most 0.69 ps, 103 fJ a
+  conversion near threshold, pin-load spread 0.18 ps (clk) and 0.07 ps (d).
+- Cause: its decision node is single-ended: near a tie y and yb balance near 0.56 V at 1.08 V and -40 C,
+  where the latch devices barely conduct (F5); and the offset rides on the pin inverters' N devices (0.70
+  and 0.66 ps by a Vt sensitivity run) and on the latch devices, which decide well after the clock edge.
+  Larger latch devices lowered the offset sum from 1.61 to 1.33-1.47 ps but moved t_su from -26 to -41 ps.
+  On the way: P(x) next to y left x floating; a weak N keeper did not regenerate; a P keeper stronger than
+  the clearing device stuck q at 1; the output keeper fought the q = 1 write for up to 3 ns.
+- Decision: the converter carries the latching mutex of F18 (20 devices), which meets the offset,
+  hysteresis and energy budgets and all locked rows; the specification's wording (a TSPC flip-flop at
+  each stage) is then not met, and stands in signoff/pending (arbiter_tspc) until a review accepts the
+  mutex or a TSPC cell meets the budgets (a two-node race, or a regenerative pair that balances where its
+  devices conduct, are the next tries).
+- Run: `python3 -m benches.arb_dev --corner C --lo -120 --hi 0` (C tt, ss_cold, ss_hot, ff_cold, ff_hot),
+  the arb bench with 8 samples at tt and ss_cold, and lsb at tt (t_1 6.46 ps with a 71 fF start-path load).
