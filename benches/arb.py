@@ -1,12 +1,12 @@
 """arb bench: one arbiter's threshold in one mismatch sample (rows arbiter_offset, arbiter_hysteresis_mismatch).
 
 A three-stage slice (driver stage, stage under test, load stage) at the mid trim code, which does not act
-on the arbiters. The stop launch is bisected to 0.03 ps twice side by side, from a near guess: the
+on the arbiters. The stop launch is bisected to 0.012 ps twice side by side, from a near guess: the
 threshold after a previous 0 and after a previous 1 (the arbiter hysteresis case of the plan's second
 review). Prints, for the stage under test:
     offset_ps      mean of the two thresholds, as the pin skew tp - ts at which q turns to 1 (t_su)
     hyst_ps        |threshold after a 1 - threshold after a 0|
-    resolve_ns     settle time of q (CLK 50% to within 10% of a rail) at threshold +- 0.03 ps, the worse side
+    resolve_ns     settle time of q (CLK 50% to within 10% of a rail) at threshold +- 0.012 ps, the worse side
 The sign-off's samples give each run its own mismatch draw; the row takes the sigma of offset_ps.
 """
 

@@ -64,6 +64,8 @@ def body(pair, vdd, intervals, model, nodesets, end=None):
     saved = " ".join([f"v(xtop.q{k})" for k in range(1, trim.STAGES + 1)] + [f"v({tap})" for tap in TAPS]
                      + [f"v(code{bit})" for bit in range(6)] + ["v(start)", "v(stop)", "v(iref)"])
     return f"""
+* KLU in place of Sparse 1.3: about 10% less time on the whole circuit; this bench runs no .noise
+.options klu
 .model tdc_enc_rtl d_cosim simulation="ivlng" sim_args=["{model}"] delay=1p
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vdd}

@@ -130,12 +130,13 @@ def _decisions(raw, vdd, conversions):
     return found
 
 
-def thresholds(trim_s, trim_p, vdd, guess=0.0, tolerance=0.03e-12, spans=(8e-12, 64e-12, 256e-12)):
+def thresholds(trim_s, trim_p, vdd, guess=0.0, tolerance=0.012e-12, spans=(8e-12, 64e-12, 256e-12)):
     """Bisect the launch delay at which q_2 flips, after a previous 0 and after a previous 1.
 
     The bracket is guess +- span, from the first of spans that holds both flips: a near guess costs
     few steps, and a bracket that misses a flip is widened. Bisection ends when the bracket is narrower
-    than tolerance. Returns {'after0', 'after1'}: the pin skews (s) at the flip, and {'resolve0',
+    than tolerance (0.012 ps, as the first cut's 200 ps bracket in 14 steps: the resolution row is taken
+    at the last trials, so a wider tolerance would ease it). Returns {'after0', 'after1'}: the pin skews (s) at the flip, and {'resolve0',
     'resolve1'}: the settle time (s) of q_2 at the last trials either side of the flip.
     """
     for span in spans:

@@ -14,13 +14,17 @@ decided partly by that bit: a code-dependent hysteresis, a nonlinearity that mak
 ascending sweep meets every threshold after a 0, one offset a sample hides it, and the model's fixed
 offsets would too.
 
-What was built: the decision node's regenerative latch is reset while the clock is low, so every
-decision starts from the same state; the keeper that holds q acts only on the output stage, which a
-local clock buffer drives, so q's state does not load the clock pin. The first cut still showed
-1.4 to 1.8 ps (schematic, `python3 benches/arb_dev.py` at tt and ss_cold): the output stage, clocked from
-the pin, loaded it differently after a 0; the local clock buffer took that away (docs/failures.md, F4).
-In the clean-clone CI run (`signoff run signoff/clivern.toml`, schematic) the difference was 0.81 ps at
-worst over the five corners (ss_hot) and 0.70 ps at worst over 30 mismatch samples at tt.
+What was built: in the first cut, the decision node's regenerative latch was reset while the clock was
+low, so every decision started from the same state, and the keeper that holds q acted only on the
+output stage, which a local clock buffer drove, so q's state did not load the clock pin (1.4 to 1.8 ps
+before the buffer, docs/failures.md F4; 0.81 ps at worst over the five corners and 0.70 ps over 30
+mismatch samples at tt in the first clean-clone CI run). The arbiter of the third round is a latching
+mutex (docs/failures.md F18): its two decision nodes are precharged through both inputs' devices while
+d and clk are low, so every decision starts from the same state, and q's keeper sits behind the output
+devices, which are off while a decision is pending, so the previous bit does not load the race. Its
+difference (schematic) was at most 0.28 ps over 30 mismatch samples at tt and 0.29 ps at ss_hot
+(`signoff sim signoff/clivern.toml arb --corner tt`, `signoff sim signoff/clivern.toml lsb --corner
+ss_hot`); the clean-clone CI run's figures are in the README.
 
 How it is measured: the slice bisects the threshold after a previous 0 and after a previous 1 side by
 side, in one transient of four conversions. Two rows of the project's configuration hold the

@@ -2,9 +2,13 @@
 
 clivern is a vernier time-to-digital converter on IHP SG13G2: a 12 ps LSB over 420 ps, a 6-bit code at
 40 MS/s, from 1.08 to 1.32 V and -40 to 85 C. It is the phase detector of the all-digital PLL of a
-2.4 GHz low-power radio. A start chain and a stop chain of the same current-starved cells, each on its
-own trimmed bias, run side by side; at each of 40 stages a TSPC flip-flop with a static keeper records
-whether the start edge is still ahead; a bubble-correcting encoder turns the thermometer into the code.
+2.4 GHz low-power radio. A start chain and a stop chain of the same current-starved cells, on one cascoded
+bias with a coarse trim on the start chain and a fine trim on the stop chain, run side by side; at each of
+40 stages an arbiter with a static keeper records whether the start edge is still ahead; a
+bubble-correcting encoder turns the thermometer into the code. The specification names a TSPC flip-flop
+as the arbiter; the converter carries a 20-device latching mutex, which met the arbiter's budgets where a
+TSPC cell of the same size did not (docs/failures.md F18, F19): that deviation waits for a review and
+stands in signoff/pending (arbiter_tspc).
 
 ```
             50 ohm, real edges                        vdda
@@ -19,55 +23,64 @@ whether the start edge is still ahead; a bubble-correcting encoder turns the the
  clk, rst_n (vddd) ------------------------------------------>   output register ] --> code[5:0]
 ```
 
-LSB = t1 - t2. Blocks: `xschem/` holds the leaves (tdc_inbuf, vdl_cell, vdl_arb, tdc_bias), `spice/`
-the levels above (vdl_stage, vdl_array, tdc_core, clivern), `rtl/` the encoder, `benches/` the benches,
+LSB = t1 - t2. Blocks: `xschem/` holds the leaves (tdc_inbuf, vdl_cell, vdl_arb, tdc_bias; `xschem/rival/`
+keeps the TSPC arbiter that was tried, not netlisted), `spice/` the levels above (vdl_stage, vdl_array,
+tdc_core, clivern), `rtl/` the encoder, `benches/` the benches, `flow/` the encoder's OpenROAD flow,
 `clivern/` the measurements (Python, tested by pytest), `signoff/` the sign-off configuration and the
 pending list, `docs/` the failures met and the review table, `doc/` the second review's cases.
 
 ## Results
 
 All figures are from the schematic (no block is drawn yet: every analog block is transistors, the
-encoder is its RTL behind its first kit cells), from one whole run of `bash .ci/run` on a clean clone
-(`signoff run signoff/clivern.toml`), whose last line was SIGNOFF FAIL: conversion_corners and
-bias_headroom missed and were not yet listed. They were then put on signoff/pending; the whole run was
-not made again in this session, so that it ends SIGNOFF OPEN is expected, not seen. Corners: tt 1.2 V 27 C, ss_cold 1.08 V
--40 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V -40 C, ff_hot 1.32 V 85 C.
+encoder is its RTL behind its first kit cells, and the encoder's own rows are from its RTL and its routed
+netlist), from one whole run of `bash .ci/run` on a clean clone at commit 1476e94
+(`signoff run signoff/clivern.toml`), whose last line was SIGNOFF FAIL for one reason only: the pending
+row arbiter_resolution had nothing failing under it, because that commit's bisection ended 0.03 ps from
+the threshold and so eased the row; the next commit restores 0.012 ps (docs/failures.md F20). Corners:
+tt 1.2 V 27 C, ss_cold 1.08 V -40 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V -40 C, ff_hot 1.32 V 85 C.
 
 | row (limit) | worst figure (where) | other corners | state |
 |---|---|---|---|
-| conversion_tt (<= 1 LSB) | 0.79 LSB (tt) | | met |
-| conversion_corners (<= 1 LSB) | 1.10 LSB (ss_hot) | 0.52 to 1.06 | missed at ss_hot and ss_cold: pending |
-| lsb (10.5 to 13.5 ps) | 11.58 ps (ff_hot) | 11.92 to 12.04 | met |
-| full_scale (>= 420 ps) | 458 ps (ff_hot) | 466 to 475 | met |
-| valid_time (<= 6 ns) | 4.32 ns (ss_cold) | 2.06 to 4.12 | met |
-| power (<= 1.0 mW) | 0.89 mW (tt) | | met |
-| arbiter_offset (sigma <= 2 ps) | 1.98 ps (tt, 30 samples) | | met |
-| time_noise (stretch, <= 0.3 LSB) | 0.67 LSB (tt), a pessimistic estimate from .noise | | missed (stretch) |
+| conversion_tt (<= 1 LSB) | 0.50 LSB (tt) | | met |
+| conversion_corners (<= 1 LSB, the corner's own end-point line) | 0.567 LSB (ss_hot) | 0.497 to 0.533 | met |
+| lsb (10.5 to 13.5 ps) | 11.81 ps (ss_cold) | 11.86 to 12.05 | met |
+| full_scale (>= 420 ps) | 465.5 ps (ss_cold) | 468.6 to 475.9 | met |
+| valid_time (<= 6 ns) | 4.25 ns (ss_cold) | 1.99 to 3.87 | met |
+| power (<= 1.0 mW) | 0.702 mW (tt) | | met |
+| arbiter_offset (sigma <= 2 ps) | 0.83 ps (tt, 30 samples) | | met |
+| time_noise (stretch, <= 0.3 LSB) | 0.69 LSB (tt), a pessimistic estimate from .noise | | missed (stretch) |
 | dnl_yield, inl_yield, model_agreement, inl1_yield | not measured: the model is not built | | pending |
-| encoder_bench, encoder_reset, encoder_setup, encoder_hold, encoder_routed | not measured: the encoder's bench and flow are not built | | pending |
-| arbiter_hysteresis (project, <= 1 ps) | 0.81 ps (ss_hot) | 0.37 to 0.65 | met |
-| arbiter_hysteresis_mismatch (project, <= 1 ps) | 0.70 ps (tt, worst of 30 samples) | | met |
-| arbiter_resolution (project, <= 0.5 ns) | 1.36 ns (ss_cold) | 0.40 to 1.06 | missed: pending |
-| trim_reach_high (project, >= 14.2 ps) | 16.0 ps (ff_hot) | to 31.5 | met |
-| trim_reach_low (project, <= 9.8 ps) | 8.93 ps (ss_cold) | from 5.89 | met |
-| trim_monotonic (project, >= 0 %) | 0.46 % (ss_cold) | to 0.67 | met |
-| bias_headroom (project, >= 0.05 V) | 0.049 V (ss_hot) | to 0.17 | missed: pending |
-| iref_headroom (project, >= 0.25 V) | 0.71 V (ss_cold) | to 1.03 | met |
-| bias_kick (project, <= 0.4 mV) | 0.39 mV (tt) | | met |
+| encoder_bench (0 failures), encoder_reset (0 unknown bits) | 0, 0 (RTL, Icarus) | | met |
+| encoder_setup, encoder_hold (>= 0 ns, slow and fast Liberty, 5% derate) | 1.504 ns, 0.107 ns (routed, OpenRCX) | | met |
+| encoder_routed (0 violations) | 0 | | met |
+| arbiter_hysteresis (project, <= 1 ps) | 0.29 ps (ss_hot) | 0.08 to 0.20 | met |
+| arbiter_hysteresis_mismatch (project, <= 1 ps) | 0.28 ps (tt, worst of 30 samples) | | met |
+| arbiter_resolution (project, <= 0.5 ns) | 0.4999 ns at 0.03 ps from threshold (ss_cold); to be judged again at 0.012 ps | 0.23 to 0.46 | pending |
+| near_case_skew (project, <= 0.1 ps) | 0.176 ps (ss_cold) | 0.036 to 0.122 | missed: pending |
+| trim_reach_high (project, >= 16.8 ps) | 19.65 ps (ff_hot) | to 36.9 | met |
+| trim_reach_low (project, <= 7.2 ps) | 6.04 ps (ff_hot) | from 2.71 | met |
+| trim_grid (project, <= 0.2 ps at tt) | 0.161 ps (tt) | | met |
+| trim_monotonic (project, >= 0 %) | 1.36 % (ss_hot) | to 1.60 | met |
+| bias_ratio_sigma (project, <= 0.4 ps) | 1.26 ps (tt, 30 samples) | | missed: pending |
+| bias_headroom (project, >= 0.05 V) | 0.056 V (ff_hot) | to 0.132 | met |
+| iref_headroom (project, >= 0.25 V) | 0.73 V (ss_cold) | to 1.07 | met |
+| bias_kick (project, <= 0.4 mV) | 0.396 mV (tt, the array's real loads) | | met |
 
 The codes of the 25 intervals at tt (0 to 420 ps in steps of 17.5 ps), from that run's conv bench:
-0 2 3 5 6 7 9 11 12 13 15 16 18 19 21 22 23 25 26 28 29 31 32 34 35; the three intervals set 0.01 ps
-beside thresholds 6, 18 and 33 gave 6, 18 and 33. The noise estimate splits as cells 7.7 ps, bias lines
-1.6 ps, buffer 1.5 ps, arbiter 0.1 ps (tt). The mismatch budget split between delay cells, arbiters and
-bias waits for the model.
+0 1 3 4 6 7 9 10 12 13 15 16 18 19 20 22 23 25 26 28 29 31 32 34 35, at trim (9, 10); the converter's own
+end-point line ran from T_1 = 5.79 ps to T_40 = 474.58 ps (12.02 ps a code). The near cases landed
+0.001, 0.007 and 0.069 ps from the arbiters' thresholds at stages 6, 18 and 33 at tt (0.18 ps at ss_cold).
+The noise estimate splits as cells 7.96 ps, bias lines 1.54 ps, buffer 1.48 ps, arbiter 0.21 ps (tt).
+The mismatch budget split between delay cells, arbiters and bias waits for the model.
 
 ## Set-up, the main job, the tests
 
 This project needs `signoff`, the project's sign-off tool, on the PATH, with ngspice 45, xschem, Icarus
-Verilog, Yosys and the IHP SG13G2 kit under $PDK_ROOT (the `chip` machine has them all). Only a last line
+Verilog, Yosys, OpenROAD with the stock flow scripts under /opt/orfs, and the IHP SG13G2 kit under
+$PDK_ROOT (the `chip` machine has them all). Only a last line
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every miss is on the list signoff/pending.
 
-Set-up, two commands:
+Set-up, two commands (the benches run as modules from the project's root, `python3 -m benches.NAME`):
 
     python3 -m pip install -e . pytest
     make netlists rtl
@@ -86,10 +99,18 @@ While designing, one bench at one corner: `signoff sim signoff/clivern.toml BENC
 
 ## Run times
 
-Measured on this machine (8 cores):
-- one array transient (tdc_core, 6 ns, from its .nodeset start): about 66 s at tt, with other runs beside it;
-- one conv run at tt: about 22 minutes of wall time, with two lsb runs beside it (trim search and array check ~4 minutes, then
-  four decks of seven conversions side by side, ~1050 s of ngspice time each), about 75 core-minutes;
-- one arb sample: about 3 core-minutes; one lsb run: 4 to 6 minutes;
-- the whole `bash .ci/run` on a clean clone: 57 minutes (the sign-off's spec check 3328 s), against the
-  30 minutes the plan aims at (docs/failures.md F12).
+Measured on this machine (8 cores), ngspice one thread a run:
+- one conversion of the whole circuit (one deck from the rest state, 13.25 ns): about 36 s at tt
+  (57 s with the first-cut 37-device arbiter, 130 s for a whole 25 ns period in a stream before: F16);
+- one conv run at tt alone: 11 minutes of wall time, 29 core-minutes (trim search and array check about
+  3 minutes, then about 40 decks four at a time); at ss_cold 12 minutes, 28 core-minutes;
+- one lsb run: 3 to 5 core-minutes; one arb sample: about 50 s of ngspice time (30 samples: 25 core-minutes);
+  the encoder's flow: 2 minutes; every other bench under a minute a corner, kick about 2 minutes.
+- the whole `bash .ci/run` on a clean clone (commit 1476e94): 28.4 minutes of wall time, 210 minutes of
+  user time in all (simulation, the flow, Python), just over the 200 core-minutes that CI may take.
+
+Core-minutes by bench in that run, shared out by each bench's ngspice time (the sign-off's report gives
+the spec check's 1658 s as a whole, and the processes ran about 2.3 times oversubscribed, so these are
+that run's user time split in proportion): conv about 173 (five corners), arb about 21 (30 samples), lsb
+about 14 (five corners), noise, trim, bias_op, bias_mismatch, kick, enc and flow about 4 together, faults
+under 1.

@@ -231,3 +231,15 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   devices conduct, are the next tries).
 - Run: `python3 -m benches.arb_dev --corner C --lo -120 --hi 0` (C tt, ss_cold, ss_hot, ff_cold, ff_hot),
   the arb bench with 8 samples at tt and ss_cold, and lsb at tt (t_1 6.46 ps with a 71 fF start-path load).
+
+## F20. A faster bisection eased the resolution row
+- Symptom: the clean-clone CI run at commit 1476e94 ended SIGNOFF FAIL: nothing failed under the pending
+  row arbiter_resolution (0.4999 ns at ss_cold against 0.5 ns), while the mutex had resolved in 0.58 ns
+  at ss_cold 0.01 ps from threshold in its design bench.
+- Cause: the bisection was cut from 14 steps over +-100 ps (0.012 ps) to a near guess ending 0.03 ps from
+  the threshold, to save CI time; the row's figure is the settle time at the last trials, and 0.03 ps from
+  a tie resolves faster than 0.012 ps: the row had been eased.
+- Fix: the bisection ends within 0.012 ps again (11 steps over +-8 ps: 0.0078 ps), and the row's text
+  says +-0.012 ps as before.
+- Run: `bash .ci/run` on a clean clone (lsb at ss_cold), then `signoff sim signoff/clivern.toml lsb
+  --corner ss_cold` with the restored tolerance.
