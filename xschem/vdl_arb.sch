@@ -5,6 +5,9 @@ V {}
 S {}
 E {}
 T {vdl_arb: vernier arbiter. q = 1 when d (start-chain tap) rises before clk (stop-chain tap) by more than t_su.
+Not the specification's circuit: the specification names a TSPC flip-flop at each stage; a 22-device TSPC cell of
+this size missed the offset and resolution budgets (docs/failures.md F19, sheet xschem/rival/vdl_arb_tspc.sch), so this
+mutex stands until a review (signoff/pending, arbiter_tspc).
 Decision: a latching mutual-exclusion element. x1 and x2 are precharged high while d and clk are both low (MR1-MR4).
 The first input to rise pulls its own node down through its tail (MT1 for d, MT2 for clk) and a cross-coupled N
 (MN1, MN2): the falling node starves the other side's cross N, so the first arrival wins and a near tie resolves by

@@ -33,30 +33,28 @@ pending list, `docs/` the failures met and the review table, `doc/` the second r
 
 All figures are from the schematic (no block is drawn yet: every analog block is transistors, the
 encoder is its RTL behind its first kit cells, and the encoder's own rows are from its RTL and its routed
-netlist), from one whole run of `bash .ci/run` on a clean clone at commit 1476e94
-(`signoff run signoff/clivern.toml`), whose last line was SIGNOFF FAIL for one reason only: the pending
-row arbiter_resolution had nothing failing under it, because that commit's bisection ended 0.03 ps from
-the threshold and so eased the row; the next commit restores 0.012 ps (docs/failures.md F20). Corners:
-tt 1.2 V 27 C, ss_cold 1.08 V -40 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V -40 C, ff_hot 1.32 V 85 C.
+netlist), from one whole run of `bash .ci/run` on a clean clone at commit c60b716
+(`signoff run signoff/clivern.toml`), whose last line was SIGNOFF OPEN: every miss is on signoff/pending.
+Corners: tt 1.2 V 27 C, ss_cold 1.08 V -40 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V -40 C, ff_hot 1.32 V 85 C.
 
 | row (limit) | worst figure (where) | other corners | state |
 |---|---|---|---|
 | conversion_tt (<= 1 LSB) | 0.50 LSB (tt) | | met |
-| conversion_corners (<= 1 LSB, the corner's own end-point line) | 0.567 LSB (ss_hot) | 0.497 to 0.533 | met |
+| conversion_corners (<= 1 LSB, the corner's own end-point line) | 0.585 LSB (ss_hot) | 0.496 to 0.557 | met |
 | lsb (10.5 to 13.5 ps) | 11.81 ps (ss_cold) | 11.86 to 12.05 | met |
 | full_scale (>= 420 ps) | 465.5 ps (ss_cold) | 468.6 to 475.9 | met |
 | valid_time (<= 6 ns) | 4.25 ns (ss_cold) | 1.99 to 3.87 | met |
 | power (<= 1.0 mW) | 0.702 mW (tt) | | met |
-| arbiter_offset (sigma <= 2 ps) | 0.83 ps (tt, 30 samples) | | met |
+| arbiter_offset (sigma <= 2 ps) | 0.82 ps (tt, 30 samples) | | met |
 | time_noise (stretch, <= 0.3 LSB) | 0.69 LSB (tt), a pessimistic estimate from .noise | | missed (stretch) |
 | dnl_yield, inl_yield, model_agreement, inl1_yield | not measured: the model is not built | | pending |
 | encoder_bench (0 failures), encoder_reset (0 unknown bits) | 0, 0 (RTL, Icarus) | | met |
 | encoder_setup, encoder_hold (>= 0 ns, slow and fast Liberty, 5% derate) | 1.504 ns, 0.107 ns (routed, OpenRCX) | | met |
 | encoder_routed (0 violations) | 0 | | met |
-| arbiter_hysteresis (project, <= 1 ps) | 0.29 ps (ss_hot) | 0.08 to 0.20 | met |
-| arbiter_hysteresis_mismatch (project, <= 1 ps) | 0.28 ps (tt, worst of 30 samples) | | met |
-| arbiter_resolution (project, <= 0.5 ns) | 0.4999 ns at 0.03 ps from threshold (ss_cold); to be judged again at 0.012 ps | 0.23 to 0.46 | pending |
-| near_case_skew (project, <= 0.1 ps) | 0.176 ps (ss_cold) | 0.036 to 0.122 | missed: pending |
+| arbiter_hysteresis (project, <= 1 ps) | 0.28 ps (ss_hot) | 0.09 to 0.20 | met |
+| arbiter_hysteresis_mismatch (project, <= 1 ps) | 0.25 ps (tt, worst of 30 samples) | | met |
+| arbiter_resolution (project, <= 0.5 ns, 0.012 ps from threshold) | 0.4999 ns (ss_cold), read on the simulator's time points, about 20 ps apart there | 0.24 to 0.46 | met, on the edge |
+| near_case_skew (project, <= 0.1 ps) | 0.194 ps (ss_cold) | 0.050 to 0.156 | missed: pending |
 | trim_reach_high (project, >= 16.8 ps) | 19.65 ps (ff_hot) | to 36.9 | met |
 | trim_reach_low (project, <= 7.2 ps) | 6.04 ps (ff_hot) | from 2.71 | met |
 | trim_grid (project, <= 0.2 ps at tt) | 0.161 ps (tt) | | met |
@@ -68,8 +66,8 @@ tt 1.2 V 27 C, ss_cold 1.08 V -40 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V -40 C, f
 
 The codes of the 25 intervals at tt (0 to 420 ps in steps of 17.5 ps), from that run's conv bench:
 0 1 3 4 6 7 9 10 12 13 15 16 18 19 20 22 23 25 26 28 29 31 32 34 35, at trim (9, 10); the converter's own
-end-point line ran from T_1 = 5.79 ps to T_40 = 474.58 ps (12.02 ps a code). The near cases landed
-0.001, 0.007 and 0.069 ps from the arbiters' thresholds at stages 6, 18 and 33 at tt (0.18 ps at ss_cold).
+end-point line ran from T_1 = 5.78 ps to T_40 = 474.47 ps (12.02 ps a code). The near cases landed
+0.041, 0.032 and 0.050 ps from the arbiters' thresholds at stages 6, 18 and 33 at tt (0.19 ps at ss_cold).
 The noise estimate splits as cells 7.96 ps, bias lines 1.54 ps, buffer 1.48 ps, arbiter 0.21 ps (tt).
 The mismatch budget split between delay cells, arbiters and bias waits for the model.
 
@@ -100,17 +98,19 @@ While designing, one bench at one corner: `signoff sim signoff/clivern.toml BENC
 ## Run times
 
 Measured on this machine (8 cores), ngspice one thread a run:
-- one conversion of the whole circuit (one deck from the rest state, 13.25 ns): about 36 s at tt
-  (57 s with the first-cut 37-device arbiter, 130 s for a whole 25 ns period in a stream before: F16);
-- one conv run at tt alone: 11 minutes of wall time, 29 core-minutes (trim search and array check about
-  3 minutes, then about 40 decks four at a time); at ss_cold 12 minutes, 28 core-minutes;
+- one conversion of the whole circuit (one deck from the rest state, 13.25 ns): about 32 s at tt with
+  KLU, 36 s with Sparse 1.3 (57 s with the first-cut 37-device arbiter, 130 s for a whole 25 ns period in
+  a stream before: F16);
+- one conv run at tt alone (`signoff sim signoff/clivern.toml conv --corner tt`): 9.5 minutes of wall
+  time, 26 core-minutes (trim search and array check about 3 minutes, then about 40 decks four at a
+  time); at ss_cold, before KLU, 12 minutes and 28 core-minutes;
 - one lsb run: 3 to 5 core-minutes; one arb sample: about 50 s of ngspice time (30 samples: 25 core-minutes);
   the encoder's flow: 2 minutes; every other bench under a minute a corner, kick about 2 minutes.
-- the whole `bash .ci/run` on a clean clone (commit 1476e94): 28.4 minutes of wall time, 210 minutes of
-  user time in all (simulation, the flow, Python), just over the 200 core-minutes that CI may take.
+- the whole `bash .ci/run` on a clean clone (commit c60b716): 29.2 minutes of wall time, 213 minutes of
+  user time in all (simulation, the flow, Python): over the 200 core-minutes that CI may take, so a
+  2-core machine would need about 107 minutes (signoff/pending, ci_core_minutes).
 
 Core-minutes by bench in that run, shared out by each bench's ngspice time (the sign-off's report gives
-the spec check's 1658 s as a whole, and the processes ran about 2.3 times oversubscribed, so these are
-that run's user time split in proportion): conv about 173 (five corners), arb about 21 (30 samples), lsb
-about 14 (five corners), noise, trim, bias_op, bias_mismatch, kick, enc and flow about 4 together, faults
-under 1.
+the spec check's time as a whole, and the processes ran about 2.3 times oversubscribed, so these are that
+run's user time split in proportion): conv about 171 (five corners), arb about 23 (30 samples), lsb about
+16 (five corners); noise, trim, bias_op, bias_mismatch, kick, enc, flow and the two faults about 4 together.

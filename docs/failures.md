@@ -165,7 +165,9 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   whole period before). One deck runs two whole periods at 40 MS/s for the power row; its first
   conversion is one of the 25. The arbiter's dependence on the previous bit is held by the hysteresis rows.
 - Run: `signoff sim signoff/clivern.toml conv --corner tt` (old arbiter): 17 minutes of wall time,
-  42 core-minutes, code_err_lsb 0.79, fit_err_lsb 0.78, power_mw 0.883.
+  42 core-minutes, code_err_lsb 0.79, fit_err_lsb 0.78, power_mw 0.883. With the 20-device arbiter a deck
+  took 36 s, and 32 s with KLU in place of Sparse 1.3 (26 core-minutes for conv at tt). The whole CI run
+  still took 213 core-minutes (clean clone at c60b716), over the plan's 200: open (signoff/pending).
 
 ## F17. tdc_bias, third round: cascodes, one vbp diode, unit DACs; the ratio sigma still over its budget
 - Symptom: the first-cut bias had no cascode (review V5), missed bias_headroom at ss_hot (F14), its two
