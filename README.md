@@ -106,9 +106,10 @@ Measured on this machine (8 cores), ngspice one thread a run:
   time); at ss_cold, before KLU, 12 minutes and 28 core-minutes;
 - one lsb run: 3 to 5 core-minutes; one arb sample: about 50 s of ngspice time (30 samples: 25 core-minutes);
   the encoder's flow: 2 minutes; every other bench under a minute a corner, kick about 2 minutes.
-- the whole `bash .ci/run` on a clean clone (commit c60b716): 29.2 minutes of wall time, 213 minutes of
-  user time in all (simulation, the flow, Python): over the 200 core-minutes that CI may take, so a
-  2-core machine would need about 107 minutes (signoff/pending, ci_core_minutes).
+- the whole `bash .ci/run` on a clean clone: 29.2 minutes of wall time and 213 minutes of user time in
+  all (simulation, the flow, Python) at commit c60b716; 26.8 minutes and 197 minutes at 53a382d, whose
+  changes were docs only (SIGNOFF OPEN both times). That is the 200 core-minutes that CI may take, with no
+  margin: a 2-core machine would need 100 to 107 minutes (signoff/pending, ci_core_minutes).
 
 Core-minutes by bench in that run, shared out by each bench's ngspice time (the sign-off's report gives
 the spec check's time as a whole, and the processes ran about 2.3 times oversubscribed, so these are that
