@@ -4,7 +4,7 @@ At the sign-off's corner: the trim search and array check (clivern.trim), then t
 (tdc_core as transistors, each q into the kit's sg13g2_buf_1, the encoder RTL in d_cosim), from 50 ohm
 sources with 30 ps edges. Each conversion is a deck of its own that starts from the circuit's rest state
 (every line low, every arbiter holding one defined bit: clivern.trim.nodesets): start rises at FIRST, stop
-T later, both fall at FIRST + HIGH as clk rises and the encoder registers the code, which is read 0.6 ns
+T later, both fall at FIRST + HIGH as clk rises and the encoder registers the code, which is read READ
 later; rst_n is released at RELEASE. Decks run WORKERS at a time, one ngspice thread each. One more deck
 runs two whole periods at 40 MS/s (25 ns) for the power and the iref pin, at tt only; its first conversion
 is one of the 25.
