@@ -47,7 +47,7 @@ RELEASE = 0.3e-9       # rst_n rises here, long before the clk edge
 NEAR = ((6, -0.01e-12), (18, 0.01e-12), (33, -0.01e-12))   # (stage k, offset from T_k)
 WITHIN = 0.75 * trim.LSB       # a conversion's skews give T_k for the stages this near their decision
 SETTLED = 0.05e-12             # a near case this close to its target is not run again
-AGAIN = 2                      # at most this many more tries of a near case (each costs a whole conversion)
+AGAIN = 1                      # at most this many more tries of a near case (each costs a whole conversion)
 MIDDLE = 12                    # the power deck converts interval 12 (210 ps) twice; its first conversion,
                                # from the rest state as every other, is that interval's
 VVP = "build/rtl/tdc_enc_cosim.vvp"

@@ -245,3 +245,36 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   says +-0.012 ps as before.
 - Run: `bash .ci/run` on a clean clone (lsb at ss_cold), then `signoff sim signoff/clivern.toml lsb
   --corner ss_cold` with the restored tolerance.
+
+## F21. The simulator's charge tolerance moves edge times by up to 4 ps over the array
+- Symptom: the same conversion deck (tt, interval 227.5 ps, tdc_core alone) run with ngspice's default
+  charge tolerance (chgtol 1e-14 C, the project's until now) and with 1e-16 C gave pin skews that parted
+  steadily up the array, 0.33 ps at stage 2 and 4.4 ps at stage 40: an LSB of 11.99 ps against 12.10 ps.
+  With 1e-15 C the skews stayed within 0.24 ps of the 1e-16 C run (LSB 12.09 ps). trtol (forced to 1 by
+  ngspice in any deck with XSPICE devices) and reltol 2e-3 changed no time point; reltol 1e-4 doubled them.
+- Cause: the step control's charge tolerance is reltol times the larger of a device's charge and chgtol;
+  the kit's devices hold charges of a few fC, so chgtol sets the tolerance, and 1e-14 C is loose for
+  nodes of tens of fF. The error is mostly a gain (about 1% of the LSB, which the trim search, run on the
+  same simulator, takes up), plus about 0.2 ps from deck to deck (the step noise of F15).
+- Decision: the project keeps chgtol 1e-14 C in [spice]: 1e-15 C makes every whole-circuit deck 1.6
+  times longer (35 s to 56 s a conversion), which CI's 200 core-minutes cannot hold with 25 conversions at
+  five corners. A bench that looks for effects near 0.2 ps sets chgtol 1e-15 C in its own decks (lead).
+  Rows whose margins are far above 1% of the LSB are not moved by it; near_case_skew (0.1 ps) is, and
+  stays pending with this cause.
+- Run: the conv deck conv_13 of the clean-clone run at c60b716, run by hand with ngspice (one thread) at
+  chgtol 1e-14, 3e-15, 1e-15 and 1e-16 C, tap skews compared at each stage.
+
+## F22. The threshold move in conversion (F13): a cell is slower while the other chain's edge is near
+- Symptom: F13's thresholds in conversion lay about 8 ps below the tap-based ones at ss_hot.
+- Cause: two parts. (1) The circuit: the lead bench (three-stage slice, chgtol 1e-15) shows the stop cell
+  of a stage 0.15 to 0.4 ps slower while the start edge leads at its arbiter by 0 to 100 ps than with the
+  stop 1000 ps late (0.27 ps at tt, 0.40 ps at ss_hot, 0.31 ps at ss_cold); with the bias lines held by
+  ideal sources the change is the same, so it is the arbiter's CLK pin, whose charge depends on whether D
+  has just risen, not the bias. Summed over the stages below a decision this moves a threshold by -2.6 ps
+  at tt and -5.1 ps at ss_cold, alike for every stage above the eighth, so the end-point line takes most
+  of it. (2) The simulator: tap-based and conversion decks take other time steps, and at the project's
+  charge tolerance their skews part by up to 4 ps over the array (F21).
+- Fix: the end-point line and the near cases come from the conversions' own thresholds (F16); the cell's
+  change is held by the project row cell_lead_shift (at most 0.5 ps a cell over leads 0 to 200 ps).
+- Run: `signoff sim signoff/clivern.toml lead --corner C` at tt, ss_hot, ss_cold, ff_hot and ff_cold, and
+  the tt deck rerun by hand with the bias lines as ideal sources.
