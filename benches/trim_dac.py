@@ -1,4 +1,4 @@
-"""trim bench: the trim DACs are monotonic (project row trim_monotonic; architecture, trim resolution).
+"""trim_dac bench: the trim DACs are monotonic (project row trim_monotonic; architecture, trim resolution).
 
 Sixteen copies of tdc_bias, copy c with trim_s = trim_p = c (pins tied to vdda or vss), each with its own
 10 uA reference and, on each bias line, a replica of the cell's starving device (NMOS 32u/0.2u, PMOS
