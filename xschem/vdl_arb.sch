@@ -30,7 +30,7 @@ would cut it, at the cost of devices or of offset.
 Mismatch rule: the tails W*L = 0.455 um2 (NMOS sigma(Vt) 5.8 mV), cross N 0.26 um2 (7.6 mV); a 5 mV gate-offset
 sensitivity run put the Vt part of the offset at about 0.8 ps (tails 0.49 and 0.40, cross N 0.41 and 0.31,
 pull-ups 0.13 each; all others below 0.01 ps); the arb slice's 7 mismatch samples at tt gave 0.73 ps.
-C1-C8: estimated wire loads.} -420 -1100 0 0 0.3 0.3 {}
+Wire loads come from the drawn stage (layout/vdl_array.tcl); the sheet holds devices only.} -420 -1100 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -620 0 0 {name=p1 lab=d}
 C {devices/ipin.sym} -400 -590 0 0 {name=p2 lab=clk}
 C {devices/opin.sym} -300 -620 0 0 {name=p3 lab=q}
@@ -156,35 +156,3 @@ C {devices/lab_pin.sym} 4180 -280 0 0 {name=p87 lab=q}
 C {devices/lab_pin.sym} 4220 -250 0 0 {name=p88 lab=vss}
 C {devices/lab_pin.sym} 4220 -280 0 0 {name=p89 lab=vss}
 T {ML4 W=0.5u L=0.13u ng=1 m=1: keeper, qb low: strong, a low trip so q rising flips qb early} 4260 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 500 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 0 470 0 0 {name=p90 lab=x1}
-C {devices/lab_pin.sym} 0 530 0 0 {name=p91 lab=vss}
-T {wire x1: 1 fF} 20 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 500 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 400 470 0 0 {name=p92 lab=x2}
-C {devices/lab_pin.sym} 400 530 0 0 {name=p93 lab=vss}
-T {wire x2: 1 fF} 420 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 500 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 800 470 0 0 {name=p94 lab=g1}
-C {devices/lab_pin.sym} 800 530 0 0 {name=p95 lab=vss}
-T {wire g1: 1 fF} 820 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 500 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 470 0 0 {name=p96 lab=g2}
-C {devices/lab_pin.sym} 1200 530 0 0 {name=p97 lab=vss}
-T {wire g2: 1 fF} 1220 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 500 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 470 0 0 {name=p98 lab=q}
-C {devices/lab_pin.sym} 1600 530 0 0 {name=p99 lab=vss}
-T {wire q: 2 fF} 1620 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 500 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 2000 470 0 0 {name=p100 lab=qb}
-C {devices/lab_pin.sym} 2000 530 0 0 {name=p101 lab=vss}
-T {wire qb: 1 fF} 2020 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 500 0 0 {name=C7 model=cparasitic C=0.5f spiceprefix=X}
-C {devices/lab_pin.sym} 2400 470 0 0 {name=p102 lab=s1}
-C {devices/lab_pin.sym} 2400 530 0 0 {name=p103 lab=vss}
-T {wire s1: 0.5 fF} 2420 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 500 0 0 {name=C8 model=cparasitic C=0.5f spiceprefix=X}
-C {devices/lab_pin.sym} 2800 470 0 0 {name=p104 lab=s2}
-C {devices/lab_pin.sym} 2800 530 0 0 {name=p105 lab=vss}
-T {wire s2: 0.5 fF} 2820 490 0 0 0.2 0.2 {}

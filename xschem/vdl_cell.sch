@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} -20 720 0 0 {name=l30 lab=vbn}
 C {devices/lab_pin.sym} 20 720 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l32 lab=vss}
 T {M8 NMOS starver, untimed: same as M4 (W*L = 6.4 um2, L matched to the vbn diode) so both inverters load vbn alike} 140 710 0 0 0.22 0.22 {}
-T {loads: node caps and estimated wire loads} 1300 -330 0 0 0.3 0.3 {}
+T {loads: node caps (wire loads come from the drawn stage, layout/vdl_array.tcl)} 1300 -330 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 -200 0 0 {name=C1 model=cap_cmim w=2.3e-6 l=2.3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -230 0 0 {name=l33 lab=x}
 C {devices/lab_pin.sym} 1300 -170 0 0 {name=l34 lab=vss}
@@ -76,27 +76,3 @@ C {sg13g2_pr/cap_cmim.sym} 1300 -60 0 0 {name=C2 model=cap_cmim w=2.3e-6 l=2.3e-
 C {devices/lab_pin.sym} 1300 -90 0 0 {name=l35 lab=out}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l36 lab=vss}
 T {C2 on out: 2.3u x 2.3u = 5.3 um2 (R7 >= 5 um2) = 7.9 fF, same as C1} 1420 -70 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 80 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1300 50 0 0 {name=l37 lab=x}
-C {devices/lab_pin.sym} 1300 110 0 0 {name=l38 lab=vss}
-T {C3 wire estimate of x (M3/M2 drains to M6/M7 gates and C1): 2 fF} 1420 70 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 220 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1300 190 0 0 {name=l39 lab=out}
-C {devices/lab_pin.sym} 1300 250 0 0 {name=l40 lab=vss}
-T {C4 wire estimate of out inside the cell (M6/M7 drains to C2 and the pin): 2 fF} 1420 210 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 360 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1300 330 0 0 {name=l41 lab=np1}
-C {devices/lab_pin.sym} 1300 390 0 0 {name=l42 lab=vss}
-T {C5 wire estimate of the stack node np1 (M1 drain to M2 source): 1 fF} 1420 350 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 500 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1300 470 0 0 {name=l43 lab=nn1}
-C {devices/lab_pin.sym} 1300 530 0 0 {name=l44 lab=vss}
-T {C6 wire estimate of the stack node nn1: 1 fF} 1420 490 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 640 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1300 610 0 0 {name=l45 lab=np2}
-C {devices/lab_pin.sym} 1300 670 0 0 {name=l46 lab=vss}
-T {C7 wire estimate of the stack node np2: 1 fF} 1420 630 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 780 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1300 750 0 0 {name=l47 lab=nn2}
-C {devices/lab_pin.sym} 1300 810 0 0 {name=l48 lab=vss}
-T {C8 wire estimate of the stack node nn2: 1 fF} 1420 770 0 0 0.22 0.22 {}
