@@ -21,11 +21,11 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 # The drawn vernier stage and its array: one Magic script with the kit's device generators; writes
 # build/layout/vdl_stage.gds (and .mag) and vdl_array.gds. Started clean, as Magic would read old .mag files.
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/vdl_stage.gds
-build/layout/vdl_stage.gds: layout/vdl_array.tcl
+layout: build/layout/vdl_array.gds
+build/layout/vdl_array.gds: layout/vdl_array.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vdl_array.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
-	@test -s $@ || { echo "magic wrote no $@ (see build/layout/magic.log)"; exit 1; }
+	@test -s build/layout/vdl_stage.gds -a -s $@ || { echo "magic wrote no GDS (see build/layout/magic.log)"; exit 1; }
 
 # The encoder compiled for Icarus; the cosim wrapper (first, for its timescale) is what d_cosim loads.
 rtl: build/rtl/tdc_enc.vvp build/rtl/tdc_enc_cosim.vvp

@@ -1,6 +1,6 @@
 # vdl_array.tcl: the drawn vernier stage (vdl_stage) and the 42-stage array (vdl_array) of clivern.
 # Run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-#   ../../layout/vdl_array.tcl   (writes vdl_stage.gds/.mag and vdl_array.gds in the current folder)
+#   ../../layout/vdl_array.tcl   (writes vdl_stage.gds/.mag and vdl_array.gds/.mag in the current folder)
 #
 # Floorplan of one stage (x is the chain direction; the stage abuts its neighbours left and right):
 #   vdda rail        ------------------------------------------------------------------ top
@@ -14,10 +14,11 @@
 #   vdda rail        ------------------------------------------------------------------ bottom
 # The start and stop sides are one drawing each (vdl_cell, arb_half) placed twice, the second mirrored,
 # so every start node sees the mirror image of its stop twin's neighbours, taps included.
-# Layers: M1 devices and rails, M2 device strips and vertical wires, M3 buses and tracks, M4 bias lines
-# and crossings between the arbiter halves, M5/TopMetal1 (m6) the cmim plates.
-
-set pdk $::env(PDK_ROOT)/ihp-sg13g2
+# Layers: M1 devices, gate links and rails; M2 the chain wire, taps, trunks and stubs; M3 buses, tracks
+# and the vdda strap; M4 bias lines and the crossings between the arbiter halves; M5/TopMetal1 (m6) the
+# cmim plates, and an M5 sheet (vss) over the arbiter joining the two cells' bottom plates.
+# The array's ends hold the decoupling (see vdl_array below); the q outputs are labelled on their M3
+# track inside each stage and are not yet brought out of the array.
 drc off
 snap internal
 
@@ -172,7 +173,7 @@ foreach {n p} {M3 M2 M7 M6} {
 # chain wire on M2 through the gap: in -> B gates, B drains (x) -> C gates, C drains (out) -> right edge
 hw m2 $yW 0 [expr {$xB + 0.145}]
 hw m2 $yW [expr {[col M2 2] - 0.1}] [expr {$xC + 0.145}]
-hw m2 $yW [expr {[col M6 2] - 0.1}] $WC
+hw m2 $yW [expr {[col M6 2] - 0.1}] [expr {$WC - 0.6}]   ;# the stage bridges the last 0.6 um
 # x and out trunks: the right drain strip of each inverter pair joined across the gap
 foreach {n p} {M3 M2 M7 M6} {
     set x [col $p 2]
@@ -249,7 +250,8 @@ set xc3 13.5
 set xc4 14.1
 
 load arb_half
-# place by gate contact: draw once at y = 0 to learn the offset, then the real one
+# gdev: a one-finger device placed by its gate contact's centre (X, YGATE), gate contact on top (TOP 1)
+# or at the bottom; the generator's cell is made once to measure the contact's offset, then placed
 proc gdev {inst type w l x ygate top} {
     global D
     # conn_gates 0: with one finger the generator would otherwise widen the gate contact's metal1 over
@@ -422,36 +424,133 @@ set QY $tMo
 
 # ---------------------------------------------------------------------------------------------- vdl_stage
 # stop cell (mirrored) at the bottom, the arbiter, the start cell on top; ports labelled on metal here
-load vdl_stage
 set yArb [expr {$HC + $HA}]
 set ySt  [expr {$HC + 2 * $HA}]
 set HS   [expr {2 * $HC + 2 * $HA}]
-box values 0 0 0 0
-getcell vdl_cell v child 0 0 parent 0 $HC
-identify xstop
-box values 0 0 0 0
-getcell vdl_arb child 0 0 parent 0 $yArb
-identify xarb
-box values 0 0 0 0
-getcell vdl_cell child 0 0 parent 0 $ySt
-identify xstart
-# M5 sheet over the arbiter: joins the two cells' cmim bottom plates (vss)
-r m5 [expr {$xA - 1.75}] [expr {$HC - $yCap}] [expr {$xD + 1.75}] [expr {$ySt + $yCap}]
-set yWs [expr {$ySt + $yW}]
-set yWp [expr {$HC - $yW}]
-pin s_in  m2 0.1 $yWs 1
-pin p_in  m2 0.1 $yWp 2
-pin s_out m2 [expr {$WC - 0.1}] $yWs 3
-pin p_out m2 [expr {$WC - 0.1}] $yWp 4
-pin q     m3 $QX [expr {$yArb + $QY}] 5
-pin vbn_s m4 0.3 [expr {$ySt + $yVbn}] 6
-pin vbp_s m4 0.3 [expr {$ySt + $yVbp}] 7
-pin vbn_p m4 0.3 [expr {$HC - $yVbn}] 8
-pin vbp_p m4 0.3 [expr {$HC - $yVbp}] 9
-pin vdda  m1 [expr {$WC / 2}] [expr {$HS - 0.4}] 10
-pin vss   m1 [expr {$WC / 2}] [expr {$ySt + 0.4}] 11
-save vdl_stage
+set yWs  [expr {$ySt + $yW}]
+set yWp  [expr {$HC - $yW}]
+# stage NAME BRIDGE: BRIDGE 0 leaves out the last 0.6 um of s_out/p_out (the cells stop short of the
+# edge), which is how the array's head dummy stays off stage 1's inputs (spice/vdl_array.spice: its
+# outputs go nowhere, s0/p0 come from tdc_inbuf); every other stage is drawn with BRIDGE 1
+proc stage {name bridge} {
+    global HC HA yArb ySt HS yWs yWp WC xA xD yCap QX QY yVbn yVbp
+    load $name
+    box values 0 0 0 0
+    getcell vdl_cell v child 0 0 parent 0 $HC
+    identify xstop
+    box values 0 0 0 0
+    getcell vdl_arb child 0 0 parent 0 $yArb
+    identify xarb
+    box values 0 0 0 0
+    getcell vdl_cell child 0 0 parent 0 $ySt
+    identify xstart
+    # M5 sheet over the arbiter: joins the two cells' cmim bottom plates (vss)
+    r m5 [expr {$xA - 1.75}] [expr {$HC - $yCap}] [expr {$xD + 1.75}] [expr {$ySt + $yCap}]
+    pin s_in  m2 0.1 $yWs 1
+    pin p_in  m2 0.1 $yWp 2
+    if {$bridge} {
+        hw m2 $yWs [expr {$WC - 0.7}] $WC
+        hw m2 $yWp [expr {$WC - 0.7}] $WC
+        pin s_out m2 [expr {$WC - 0.1}] $yWs 3
+        pin p_out m2 [expr {$WC - 0.1}] $yWp 4
+    } else {
+        pin s_out m2 [expr {$WC - 0.7}] $yWs 3
+        pin p_out m2 [expr {$WC - 0.7}] $yWp 4
+    }
+    pin q     m3 $QX [expr {$yArb + $QY}] 5
+    pin vbn_s m4 0.3 [expr {$ySt + $yVbn}] 6
+    pin vbp_s m4 0.3 [expr {$ySt + $yVbp}] 7
+    pin vbn_p m4 0.3 [expr {$HC - $yVbn}] 8
+    pin vbp_p m4 0.3 [expr {$HC - $yVbp}] 9
+    pin vdda  m1 [expr {$WC / 2}] [expr {$HS - 0.4}] 10
+    pin vss   m1 [expr {$WC / 2}] [expr {$ySt + 0.4}] 11
+}
+stage vdl_stage_head 0
+stage vdl_stage 1
 gds write vdl_stage.gds
 puts "STAGE size: $WC x $HS um"
+
+# ---------------------------------------------------------------------------------------------- vdl_array
+# 42 stages stepped by WC (abutment joins chains, bias lines and rails), and at each end a block of cmim
+# decoupling: vbn_s and vbn_p to vss, vbp_s and vbp_p to vdda (the PMOS gate bias is held against its
+# source, as in tdc_bias), and vdda to vss. 8 um x 8 um plates (96 fF): five stacked fill the stage's
+# height; they keep the lines quiet against the chains' edges near the array's ends, the bulk
+# decoupling (pF) being in tdc_bias.
+set NS 42
+set WE 11.8  ;# end block width: a 9.2 um cap bottom plate, 2.1 um for the landings, 0.5 um margin
+set uL 1.5   ;# landing column, from the array's edge
+set uC 6.7   ;# cap centres
+load vdl_array
+set names xdummy_head
+for {set k 1} {$k <= 40} {incr k} {lappend names xstage_$k}
+lappend names xdummy_tail
+for {set k 0} {$k < $NS} {incr k} {
+    box values 0 0 0 0
+    getcell [expr {$k ? "vdl_stage" : "vdl_stage_head"}] child 0 0 parent [expr {$k * $WC}] 0
+    identify [lindex $names $k]
+}
+set cap8 [magic::gencell_makecell sg13g2::cap_cmim w 8 l 8]
+# stage-frame heights of the rails and bias lines
+set rVddB 0.4
+set rVssP [expr {$HC - 0.4}]
+set rVddA $yArb
+set rVssS [expr {$ySt + 0.4}]
+set rVddT [expr {$HS - 0.4}]
+set lVbnS [expr {$ySt + $yVbn}]
+set lVbpS [expr {$ySt + $yVbp}]
+set lVbnP [expr {$HC - $yVbn}]
+set lVbpP [expr {$HC - $yVbp}]
+# end block at the array edge X0, growing in direction DIR (-1 left, +1 right); u is the distance out
+proc X {u} {global X0 DIR; return [expr {$X0 + $DIR * $u}]}
+proc ru {layer u1 y1 u2 y2} {r $layer [expr {min([X $u1], [X $u2])}] $y1 [expr {max([X $u1], [X $u2])}] $y2}
+proc endblock {x0 dir} {
+    global WE uL uC cap8 rVddB rVssP rVddA rVssS rVddT lVbnS lVbpS lVbnP lVbpP X0 DIR
+    set X0 $x0
+    set DIR $dir
+    foreach y [list $rVddB $rVssP $rVddA $rVssS $rVddT] {ru m1 0 [expr {$y - 0.4}] $WE [expr {$y + 0.4}]}
+    # cap: centre height, bias line (or "" for the vdda-vss cap), the rail under its bottom plate
+    foreach {yc line rail} [list 4.6 $lVbpP $rVddB  14.5 $lVbnP $rVssP  25.5 "" $rVssS \
+                                 35.6 $lVbnS $rVssS  46.4 $lVbpS $rVddT] {
+        box values 0 0 0 0
+        getcell $cap8 child 0 0 parent [X $uC] $yc
+        # bottom plate (M5) down to its rail
+        set y1 [expr {min($yc - 4.6, $rail - 0.4)}]
+        set y2 [expr {max($yc + 4.6, $rail + 0.4)}]
+        ru m5 [expr {$uC - 4.6}] $y1 [expr {$uC + 4.6}] $y2
+        foreach du {-2.5 2.5} {stack [X [expr {$uC + $du}]] $rail 1 5}
+        # top plate (TopMetal1) to the landing column: TopVia1 on an M5 island, via4 to M4
+        ru m6 [expr {$uL - 0.63}] [expr {$yc - 0.82}] $uC [expr {$yc + 0.82}]
+        ru m5 [expr {$uL - 0.31}] [expr {$yc - 0.31}] [expr {$uL + 0.31}] [expr {$yc + 0.31}]
+        via via5 [X $uL] $yc 0.62 0.62
+        if {$line ne ""} {
+            stack [X $uL] $yc 4 5
+            ru m4 0 [expr {$line - 0.2}] [expr {$uL + 0.2}] [expr {$line + 0.2}]
+            vw m4 [X $uL] [expr {min($yc, $line) - 0.2}] [expr {max($yc, $line) + 0.2}] 0.4
+        } else {
+            stack [X $uL] $yc 1 5   ;# the vdda-vss cap: top plate onto the axis vdda rail
+        }
+    }
+}
+endblock 0 -1
+endblock [expr {$NS * $WC}] 1
+# the head dummy's inputs tied to vss: its in wires carried out and down (up) to the nearest vss rail
+foreach {yw rail} [list $yWs $rVssS $yWp $rVssP] {
+    hw m2 $yw -0.645 0 0.3
+    vw m2 -0.5 [expr {min($yw, $rail) - 0.145}] [expr {max($yw, $rail) + 0.145}] 0.29
+    via via1 -0.5 $rail
+}
+pin s0 m2 [expr {$WC + 0.1}] $yWs 1
+pin p0 m2 [expr {$WC + 0.1}] $yWp 2
+for {set k 40} {$k >= 1} {incr k -1} {pin q$k m3 [expr {$k * $WC + $QX}] [expr {$yArb + $QY}] [expr {43 - $k}]}
+pin vbn_s m4 -0.3 $lVbnS 43
+pin vbp_s m4 -0.3 $lVbpS 44
+pin vbn_p m4 -0.3 $lVbnP 45
+pin vbp_p m4 -0.3 $lVbpP 46
+pin vdda  m1 -3 $rVddT 47
+pin vss   m1 -3 $rVssS 48
+gds write vdl_array.gds
+# every cell as .mag too (the stage and array reference the cells and devices)
+writeall force
+puts "ARRAY size: [expr {$NS * $WC + 2 * $WE}] x $HS um"
 
 quit -noprompt

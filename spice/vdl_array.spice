@@ -49,4 +49,17 @@ xstage_38 s37 p37 s38 p38 q38 vbn_s vbp_s vbn_p vbp_p vdda vss vdl_stage
 xstage_39 s38 p38 s39 p39 q39 vbn_s vbp_s vbn_p vbp_p vdda vss vdl_stage
 xstage_40 s39 p39 s40 p40 q40 vbn_s vbp_s vbn_p vbp_p vdda vss vdl_stage
 xdummy_tail s40 p40 s_dt p_dt q_dt vbn_s vbp_s vbn_p vbp_p vdda vss vdl_stage
+* end decoupling, drawn at both ends of the array (layout/vdl_array.tcl): cmim 8u x 8u = 96 fF each, the
+* largest five that stack in the stage's height; local charge for the chains' edges near the ends, the
+* bulk decoupling (pF) is in tdc_bias. vbp is held to vdda, its PMOS source, as in tdc_bias.
+xcdec_vbns_head vbn_s vss cap_cmim w=8e-6 l=8e-6 m=1
+xcdec_vbps_head vbp_s vdda cap_cmim w=8e-6 l=8e-6 m=1
+xcdec_vbnp_head vbn_p vss cap_cmim w=8e-6 l=8e-6 m=1
+xcdec_vbpp_head vbp_p vdda cap_cmim w=8e-6 l=8e-6 m=1
+xcdec_vdda_head vdda vss cap_cmim w=8e-6 l=8e-6 m=1
+xcdec_vbns_tail vbn_s vss cap_cmim w=8e-6 l=8e-6 m=1
+xcdec_vbps_tail vbp_s vdda cap_cmim w=8e-6 l=8e-6 m=1
+xcdec_vbnp_tail vbn_p vss cap_cmim w=8e-6 l=8e-6 m=1
+xcdec_vbpp_tail vbp_p vdda cap_cmim w=8e-6 l=8e-6 m=1
+xcdec_vdda_tail vdda vss cap_cmim w=8e-6 l=8e-6 m=1
 .ends vdl_array
