@@ -6,9 +6,9 @@ LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 CONFIG     := signoff/clivern.toml
 
-.PHONY: all netlists rtl python test test-all signoff sim conv clean enc flow layout
+.PHONY: all netlists rtl python test test-all signoff sim conv clean enc flow layout pex
 
-all: netlists rtl
+all: netlists rtl layout pex
 
 # Leaf schematics to SPICE. xschem wants a $HOME/.xschem of its own and the IHP kit named in PDK.
 netlists: $(NETLISTS)
@@ -26,6 +26,13 @@ build/layout/vdl_array.gds: layout/vdl_array.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vdl_array.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s build/layout/vdl_stage.gds -a -s $@ || { echo "magic wrote no GDS (see build/layout/magic.log)"; exit 1; }
+
+# The drawn cells' simulation netlists: the sign-off's extraction (Magic, matched to the schematic), then
+# each device's fingers joined into one device (clivern.pex); the sign-off matches the result again.
+pex: build/pex/vdl_stage.spice
+build/pex/vdl_stage.spice: build/layout/vdl_array.gds $(NETLISTS) clivern/pex.py
+	signoff extract layout/extract.toml vdl_stage
+	python3 -m clivern.pex build/extracted/vdl_stage.spice $@
 
 # The encoder compiled for Icarus; the cosim wrapper (first, for its timescale) is what d_cosim loads.
 rtl: build/rtl/tdc_enc.vvp build/rtl/tdc_enc_cosim.vvp

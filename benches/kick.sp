@@ -1,9 +1,9 @@
 * kick: disturbance of the four bias lines of tdc_bias (with its decoupling cmim) while an edge runs down both chains.
 * The load is the converter's own: vdl_array (spice/), 40 stages and an end dummy at each end, each stage a start cell,
-* a stop cell and their vdl_arb (review V8: the first bench had 35 cells and a stand-in arbiter). tt from the tool.
+* a stop cell and their vdl_arb (review V8: the first bench had 35 cells and a stand-in arbiter), vdl_stage the drawn
+* stage's extraction from the sign-off's netlist. tt from the tool.
 * Start edge (50 ohm, 30 ps) at 1 ns, stop edge 500 ps later; rising edges only (the timed ones); mid trim 8/8.
 * Prints kick_<line>_mv: the largest |v(line) - v(line) at 0.95 ns| from 1 ns to 6 ns, and kick_max_mv, the largest of the four.
-.include spice/vdl_stage.spice
 .include spice/vdl_array.spice
 .param ts=8 tp=8
 .param b3s={floor(ts/8)} b2s={floor(ts/4)-2*floor(ts/8)} b1s={floor(ts/2)-2*floor(ts/4)} b0s={ts-2*floor(ts/2)}

@@ -42,7 +42,7 @@ def main():
     delays = [flip + (lead - slice_.TSU) for lead in LEADS] + [slice_.TAPS]
     name = "lead"
     body = slice_.body(MID, MID, vdd, delays) + TIGHT
-    spicerun.run(name, spicerun.deck("clivern slice: cell delay against the lead", body, levels=("vdl_stage.spice",)),
+    spicerun.run(name, spicerun.deck("clivern slice: cell delay against the lead", body, levels=()),
                  raw=name + ".raw")
     raw = spicerun.read_raw(spicerun.environment()[2] / (name + ".raw"))
     t, half = raw["time"], vdd / 2

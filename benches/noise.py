@@ -72,7 +72,7 @@ def slews(vdd, nodes, extra=""):
     """dV/dt (V/s) at the 50% rising or falling crossing of each node, in the transient of the slice."""
     text = slice_.body(MID, MID, vdd, [slice_.TAPS]).replace(".save v(s1) v(s2) v(p1) v(p2) v(q2)",
                                                            ".save " + " ".join(f"v({node})" for node in nodes)) + extra
-    spicerun.run("slews", spicerun.deck("noise: slews of the slice", text, levels=("vdl_stage.spice",)), raw="slews.raw")
+    spicerun.run("slews", spicerun.deck("noise: slews of the slice", text, levels=()), raw="slews.raw")
     raw = spicerun.read_raw(spicerun.environment()[2] / "slews.raw")
     t, found = raw["time"], {}
     for node in nodes:
@@ -110,10 +110,10 @@ def main():
     parts = {}
     # cells: inverter 1 (node x) and inverter 2 (node out) of a start cell and a stop cell
     cell_sq = 0.0
-    slope = slews(vdd, ["xstage_2.xstart.x", "s2", "xstage_2.xstop.x", "p2"])
+    slope = slews(vdd, [spicerun.inner("xstage_2.xstart.x"), "s2", spicerun.inner("xstage_2.xstop.x"), "p2"])
     for chain, lines, tap in (("start", "vbn_s vbp_s", "s2"), ("stop", "vbn_p vbp_p", "p2")):
         instance = f"xdut in out {lines} vdda 0 vdl_cell\nxload out load {lines} vdda 0 vdl_cell"
-        for node, key in (("xdut.x", f"xstage_2.x{chain}.x"), ("out", tap)):
+        for node, key in (("xdut.x", spicerun.inner(f"xstage_2.x{chain}.x")), ("out", tap)):
             level = trip_point(vdd, instance, node)
             noise = sigma_v(vdd, instance, node, level, 1e6, 1e11)
             cell_sq += STAGES * (noise / slope[key]) ** 2
@@ -130,11 +130,12 @@ def main():
     # The slice's taps transient has d first at every stage, so only x1 switches there: both sides are the
     # same devices, and x2's slew is taken as x1's.
     arb_sq = 0.0
-    slope = slews(vdd, ["xstage_2.xarb.x1", "xinbuf.sm", "s0", "xinbuf.pm", "p0"])
+    arb_x1 = spicerun.inner("xstage_2.xarb.x1")
+    slope = slews(vdd, [arb_x1, "xinbuf.sm", "s0", "xinbuf.pm", "p0"])
     for pin, node in (("d", "x1"), ("clk", "x2")):
         instance = "xdut " + ("in vss_d" if pin == "d" else "vss_d in") + " q vdda 0 vdl_arb\nvssd vss_d 0 0"
         level = trip_point(vdd, instance, f"xdut.{node}")
-        arb_sq += (sigma_v(vdd, instance, f"xdut.{node}", level, 1e6, 1e11) / slope["xstage_2.xarb.x1"]) ** 2
+        arb_sq += (sigma_v(vdd, instance, f"xdut.{node}", level, 1e6, 1e11) / slope[arb_x1]) ** 2
     parts["arbiter"] = np.sqrt(arb_sq)
     buf_sq = 0.0
     for side, (first, last) in (("start", ("xinbuf.sm", "s0")), ("stop", ("xinbuf.pm", "p0"))):

@@ -98,7 +98,7 @@ def rising(t, v, level, after=0.0):
 
 def _run(name, trim_s, trim_p, vdd, delays):
     spicerun.run(name, spicerun.deck(f"clivern slice: {name}", body(trim_s, trim_p, vdd, delays),
-                                     levels=("vdl_stage.spice",)), raw=name + ".raw")
+                                     levels=()), raw=name + ".raw")
     return spicerun.read_raw(spicerun.environment()[2] / (name + ".raw"))
 
 

@@ -37,6 +37,25 @@ def environment():
         raise SimulationError(f"{missing} is not set: run this bench through 'signoff sim' or 'signoff run'") from None
 
 
+def stage_is_flat():
+    """True when the sign-off's netlist brings vdl_stage as an extraction (flat: its start cell's net x is
+    xstart_x), False when it brings the schematic (xstart.x). The extraction holds no vdl_cell instance."""
+    _, netlist, _ = environment()
+    text = netlist.read_text().lower()
+    begin = text.find(".subckt vdl_stage ")
+    if begin < 0:
+        raise SimulationError(f"{netlist}: no vdl_stage in the sign-off's netlist")
+    block = text[begin:text.find(".ends", begin)]
+    return not re.search(r"\svdl_cell\s", block)
+
+
+def inner(path):
+    """A net inside a vdl_stage instance as the simulator names it: 'xstage_2.xarb.x1' from the schematic,
+    'xstage_2.xarb_x1' from the extraction (the levels below a drawn cell joined with '_')."""
+    head, _, rest = path.partition(".")
+    return f"{head}.{rest.replace('.', '_')}" if rest and stage_is_flat() else path
+
+
 def corner():
     """Name, supply (V) and temperature (C) of the corner this run is at."""
     return os.environ.get("SIGNOFF_CORNER", "?"), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])

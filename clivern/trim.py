@@ -87,7 +87,7 @@ xstage_1 0 0 s1 p1 q1 vbn_s vbp_s vbn_p vbp_p vdda 0 vdl_stage
 xload_1 ql1 q1 vddd 0 sg13g2_buf_1
 {slice_.bias_nodesets(trim_s, trim_p, vdd)}
 """
-    found = spicerun.operating_point(f"nodes_{trim_s}_{trim_p}", text, levels=("vdl_stage.spice",))
+    found = spicerun.operating_point(f"nodes_{trim_s}_{trim_p}", text, levels=())
     lines = [slice_.bias_nodesets(trim_s, trim_p, vdd, core)]
     inner = {name.split(".", 1)[1]: value for name, value in found.items() if name.startswith("xstage_1.")}
     if not inner:

@@ -1,7 +1,7 @@
 * tdc_core: the analog macro: matched input buffer, bias with trim, and the stage array.
 * ports: start stop iref trim_s[3:0] trim_p[3:0] q[40:1] vdda vss
-* assumes: iref is sunk from the bench (10 uA); trim bits are vdda/vss levels; q drives the encoder's first cells.
-.include vdl_stage.spice
+* assumes: iref is sunk from the bench (10 uA); trim bits are vdda/vss levels; q drives the encoder's first cells;
+* the deck has vdl_stage (a drawn cell: the sign-off's netlist brings its extraction).
 .include vdl_array.spice
 .subckt tdc_core start stop iref trim_s[3] trim_s[2] trim_s[1] trim_s[0] trim_p[3] trim_p[2] trim_p[1] trim_p[0]
 + q40 q39 q38 q37 q36 q35 q34 q33 q32 q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21

@@ -1,0 +1,105 @@
+"""array bench: the mean LSB of the drawn stage array in the converter's core (clivern_array, row lsb).
+
+The core as tdc_core has it (tdc_inbuf, tdc_bias, the 42-stage vdl_array), every q loaded by the encoder's
+first cell (sg13g2_buf_1 on vddd), from 50 ohm sources with 30 ps edges; vdl_array is whatever the
+sign-off's netlist gives: the extraction of the drawn array under signoff/clivern_array.toml. The stop is
+launched 1000 ps after the start, so every arbiter sees D first (the array check of clivern.trim), and
+
+    T_k - T_1 = (ts_k - tp_k) - (ts_1 - tp_1)     (the arbiter's own t_su is alike in each stage and cancels)
+    lsb = (T_40 - T_1) / 39
+
+The best trim is found on the array itself: at codes 0, 8 and 15 (both chains at the same code) each run
+gives both chains' per-stage delays t1(c) and t2(c) (the mean slope of the tap times over the 40 stages); a
+parabola through the three gives every code, the pair whose predicted LSB lies nearest 12 ps is chosen,
+and one more run at that pair gives the row's figure. Prints lsb_ps, fs_taps_ps (T_40 - T_1), the pair and
+the predicted LSB at it. Four runs of the whole core a corner.
+"""
+
+import numpy as np
+
+from clivern import slice as slice_, spicerun, trim
+
+CODES = (0, 8, 15)
+STAGES = trim.STAGES
+
+
+def body(trim_s, trim_p, vdd, nodesets, stop_ns=6):
+    launch = 0.2e-9
+    qs = " ".join(f"q{k}" for k in range(STAGES, 0, -1))
+    loads = "\n".join(f"xload_{k} ql{k} q{k} vddd 0 sg13g2_buf_1" for k in range(1, STAGES + 1))
+    taps = " ".join(f"v(s{k}) v(p{k})" for k in range(1, STAGES + 1))
+    return f"""
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vdd}
+iiref vdda iref dc 10u
+{spicerun.trim_sources(trim_s, trim_p, vdd)}
+vstart start_src 0 pwl({spicerun.pwl_edges([launch], [], vdd, slice_.EDGE)})
+rstart start_src start 50
+vstop stop_src 0 pwl({spicerun.pwl_edges([launch + slice_.TAPS], [], vdd, slice_.EDGE)})
+rstop stop_src stop 50
+xinbuf start stop s0 p0 vdda 0 tdc_inbuf
+xbias iref {spicerun.trim_pins()} vbn_s vbp_s vbn_p vbp_p vdda 0 tdc_bias
+xarray s0 p0 {qs} vbn_s vbp_s vbn_p vbp_p vdda 0 vdl_array
+{loads}
+{nodesets}
+.save {taps}
+.tran 200p {stop_ns}n
+"""
+
+
+def nodesets(trim_s, trim_p, vdd):
+    """clivern.trim's rest state (one stage's operating point copied to every stage, and the bias's), named for
+    this deck: xarray's inner nets are xstage_k.net in a hierarchical netlist, xstage_k_net in a flat
+    extraction (the sign-off's extracted netlists join the levels of a name with '_')."""
+    _, netlist, _ = spicerun.environment()
+    flat = ".subckt vdl_stage" not in netlist.read_text().lower()
+    lines = []
+    for line in trim.nodesets(trim_s, trim_p, vdd, "xcore").splitlines():
+        line = line.replace("v(xcore.", "v(")
+        if flat and "v(xarray." in line:
+            name, value = line[len(".nodeset v(xarray."):].split(")=")
+            line = f".nodeset v(xarray.{name.replace('.', '_')})={value}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def taps(trim_s, trim_p, vdd):
+    """(ts, tp): 50% rising crossings at the 40 stages' start and stop taps (array ports s_k, p_k), seconds."""
+    name = f"array_{trim_s}_{trim_p}"
+    text = body(trim_s, trim_p, vdd, nodesets(trim_s, trim_p, vdd))
+    spicerun.run(name, spicerun.deck("clivern drawn array in the core", text, levels=()), raw=name + ".raw")
+    raw = spicerun.read_raw(spicerun.environment()[2] / (name + ".raw"))
+    t = raw["time"]
+    ts = np.array([slice_.rising(t, raw[f"v(s{k})"], vdd / 2) for k in range(1, STAGES + 1)])
+    tp = np.array([slice_.rising(t, raw[f"v(p{k})"], vdd / 2) for k in range(1, STAGES + 1)])
+    return ts, tp
+
+
+def slopes(ts, tp):
+    """(t1, t2): the least-squares slope of each chain's tap times over the stages, seconds a stage."""
+    stages = np.arange(1, STAGES + 1)
+    return float(np.polyfit(stages, ts, 1)[0]), float(np.polyfit(stages, tp, 1)[0])
+
+
+def main():
+    _, vdd, _ = spicerun.corner()
+    measured = {code: slopes(*taps(code, code, vdd)) for code in CODES}
+    t1 = np.polyval(np.polyfit(CODES, [measured[c][0] for c in CODES], 2), np.arange(16))
+    t2 = np.polyval(np.polyfit(CODES, [measured[c][1] for c in CODES], 2), np.arange(16))
+    pair = min(((cs, cp) for cs in range(16) for cp in range(16)), key=lambda p: abs(t1[p[0]] - t2[p[1]] - trim.LSB))
+    ts, tp = taps(*pair, vdd)
+    levels = (ts - tp) - (ts[0] - tp[0])
+    ps = 1e12
+    for code in CODES:
+        print(f"t1_code{code}_ps = {measured[code][0] * ps:.4f}")
+        print(f"t2_code{code}_ps = {measured[code][1] * ps:.4f}")
+    print(f"trim_s = {pair[0]}")
+    print(f"trim_p = {pair[1]}")
+    print(f"predicted_lsb_ps = {(t1[pair[0]] - t2[pair[1]]) * ps:.4f}")
+    print(f"fs_taps_ps = {levels[-1] * ps:.4f}")
+    print(f"lsb_ps = {levels[-1] / (STAGES - 1) * ps:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    spicerun.bench_main(main)
