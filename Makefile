@@ -29,10 +29,10 @@ build/layout/vdl_array.gds: layout/vdl_array.tcl
 
 # The drawn cells' simulation netlists: the sign-off's extraction (Magic, matched to the schematic), then
 # each device's fingers joined into one device (clivern.pex); the sign-off matches the result again.
-pex: build/pex/vdl_stage.spice
-build/pex/vdl_stage.spice: build/layout/vdl_array.gds $(NETLISTS) clivern/pex.py
-	signoff extract layout/extract.toml vdl_stage
-	python3 -m clivern.pex build/extracted/vdl_stage.spice $@
+pex: build/pex/vdl_stage.spice build/pex/vdl_array.spice
+build/pex/%.spice: build/layout/vdl_array.gds $(NETLISTS) clivern/pex.py spice/vdl_stage.spice spice/vdl_array.spice
+	signoff extract layout/extract.toml $*
+	python3 -m clivern.pex build/extracted/$*.spice $@
 
 # The encoder compiled for Icarus; the cosim wrapper (first, for its timescale) is what d_cosim loads.
 rtl: build/rtl/tdc_enc.vvp build/rtl/tdc_enc_cosim.vvp

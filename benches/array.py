@@ -12,7 +12,7 @@ The best trim is found on the array itself: at codes 0, 8 and 15 (both chains at
 gives both chains' per-stage delays t1(c) and t2(c) (the mean slope of the tap times over the 40 stages); a
 parabola through the three gives every code, the pair whose predicted LSB lies nearest 12 ps is chosen,
 and one more run at that pair gives the row's figure. Prints lsb_ps, fs_taps_ps (T_40 - T_1), the pair and
-the predicted LSB at it. Four runs of the whole core a corner.
+the predicted LSB at it. Four runs of the whole core a corner, the first three side by side.
 """
 
 import numpy as np
@@ -27,7 +27,7 @@ def body(trim_s, trim_p, vdd, nodesets, stop_ns=6):
     launch = 0.2e-9
     qs = " ".join(f"q{k}" for k in range(STAGES, 0, -1))
     loads = "\n".join(f"xload_{k} ql{k} q{k} vddd 0 sg13g2_buf_1" for k in range(1, STAGES + 1))
-    taps = " ".join(f"v(s{k}) v(p{k})" for k in range(1, STAGES + 1))
+    taps = " ".join(f"v(xarray.s{k}) v(xarray.p{k})" for k in range(1, STAGES + 1))
     return f"""
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vdd}
@@ -49,10 +49,14 @@ xarray s0 p0 {qs} vbn_s vbp_s vbn_p vbp_p vdda 0 vdl_array
 
 def nodesets(trim_s, trim_p, vdd):
     """clivern.trim's rest state (one stage's operating point copied to every stage, and the bias's), named for
-    this deck: xarray's inner nets are xstage_k.net in a hierarchical netlist, xstage_k_net in a flat
-    extraction (the sign-off's extracted netlists join the levels of a name with '_')."""
+    this deck: xarray's inner nets are xstage_k.net when vdl_array is the schematic, xstage_k_net when it is
+    the flat extraction of the drawn array (the sign-off's extractions join the levels of a name with '_')."""
     _, netlist, _ = spicerun.environment()
-    flat = ".subckt vdl_stage" not in netlist.read_text().lower()
+    text = netlist.read_text().lower()
+    begin = text.find(".subckt vdl_array ")
+    if begin < 0:
+        raise spicerun.SimulationError(f"{netlist}: no vdl_array in the sign-off's netlist")
+    flat = " vdl_stage" not in text[begin:text.find(".ends", begin)]
     lines = []
     for line in trim.nodesets(trim_s, trim_p, vdd, "xcore").splitlines():
         line = line.replace("v(xcore.", "v(")
@@ -63,16 +67,20 @@ def nodesets(trim_s, trim_p, vdd):
     return "\n".join(lines)
 
 
-def taps(trim_s, trim_p, vdd):
-    """(ts, tp): 50% rising crossings at the 40 stages' start and stop taps (array ports s_k, p_k), seconds."""
-    name = f"array_{trim_s}_{trim_p}"
-    text = body(trim_s, trim_p, vdd, nodesets(trim_s, trim_p, vdd))
-    spicerun.run(name, spicerun.deck("clivern drawn array in the core", text, levels=()), raw=name + ".raw")
-    raw = spicerun.read_raw(spicerun.environment()[2] / (name + ".raw"))
-    t = raw["time"]
-    ts = np.array([slice_.rising(t, raw[f"v(s{k})"], vdd / 2) for k in range(1, STAGES + 1)])
-    tp = np.array([slice_.rising(t, raw[f"v(p{k})"], vdd / 2) for k in range(1, STAGES + 1)])
-    return ts, tp
+def taps(pairs, vdd):
+    """{(trim_s, trim_p): (ts, tp)}: 50% rising crossings at the 40 stages' start and stop taps (seconds), one
+    run a pair, side by side (one ngspice thread each)."""
+    jobs = [(f"array_{cs}_{cp}", spicerun.deck("clivern drawn array in the core", body(cs, cp, vdd, nodesets(cs, cp, vdd)),
+                                              levels=()), f"array_{cs}_{cp}.raw") for cs, cp in pairs]
+    spicerun.run_many(jobs, minutes=20)
+    found = {}
+    for (cs, cp), (name, _, raw_name) in zip(pairs, jobs):
+        raw = spicerun.read_raw(spicerun.environment()[2] / raw_name)
+        t = raw["time"]
+        ts = np.array([slice_.rising(t, raw[f"v(xarray.s{k})"], vdd / 2) for k in range(1, STAGES + 1)])
+        tp = np.array([slice_.rising(t, raw[f"v(xarray.p{k})"], vdd / 2) for k in range(1, STAGES + 1)])
+        found[(cs, cp)] = (ts, tp)
+    return found
 
 
 def slopes(ts, tp):
@@ -83,11 +91,12 @@ def slopes(ts, tp):
 
 def main():
     _, vdd, _ = spicerun.corner()
-    measured = {code: slopes(*taps(code, code, vdd)) for code in CODES}
+    runs = taps([(code, code) for code in CODES], vdd)
+    measured = {code: slopes(*runs[(code, code)]) for code in CODES}
     t1 = np.polyval(np.polyfit(CODES, [measured[c][0] for c in CODES], 2), np.arange(16))
     t2 = np.polyval(np.polyfit(CODES, [measured[c][1] for c in CODES], 2), np.arange(16))
     pair = min(((cs, cp) for cs in range(16) for cp in range(16)), key=lambda p: abs(t1[p[0]] - t2[p[1]] - trim.LSB))
-    ts, tp = taps(*pair, vdd)
+    ts, tp = runs[pair] if pair in runs else taps([pair], vdd)[pair]
     levels = (ts - tp) - (ts[0] - tp[0])
     ps = 1e12
     for code in CODES:
