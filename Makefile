@@ -6,7 +6,7 @@ LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 CONFIG     := signoff/clivern.toml
 
-.PHONY: all netlists rtl python test test-all signoff sim conv clean enc flow
+.PHONY: all netlists rtl python test test-all signoff sim conv clean enc flow crossings
 
 all: netlists rtl
 
@@ -54,6 +54,25 @@ test-all: all
 # One bench at typical while designing: make sim BENCH=lsb
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner tt
+
+# Each block's shortest bench at the crossings, outside CI (specification, The sign-off check; architecture,
+# Corners): one signoff sim at a time, at most two ngspice runs at once, fixed seeds. Every run goes on whatever
+# it gives (a failure is a result); its console, exit status and seconds stay beside its out folder, and
+# crossings/report.py writes docs/crossings.md from them. Its configuration lives outside signoff/, which CI runs.
+CROSS_CONFIG  := crossings/clivern_crossings.toml
+CROSS_CORNERS := tt ss_hv_cold ff_lv_hot sf_tt fs_tt ff_pass_wcs ss_pass_bcs
+CROSS_BENCHES := bias_op inbuf cell arb_dev kick
+crossings: netlists
+	@rm -rf build/crossings && mkdir -p build/crossings && date +%s > build/crossings/start
+	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
+	  run=build/crossings/$${bench}_$${corner}; t0=$$(date +%s); \
+	  echo "signoff sim $(CROSS_CONFIG) $$bench --corner $$corner -j 2 --out $$run"; \
+	  signoff sim $(CROSS_CONFIG) $$bench --corner $$corner -j 2 --out $$run > $$run.log 2>&1; \
+	  echo $$? > $$run.rc; echo $$(( $$(date +%s) - t0 )) > $$run.seconds; \
+	  grep '^row ' $$run.log | sed 's/^/    /' || true; \
+	done; done
+	@date +%s > build/crossings/end
+	python3 crossings/report.py
 
 clean:
 	rm -rf build
