@@ -78,7 +78,7 @@ sim: all
 CROSS_CONFIG  := crossings/clivern_crossings.toml
 CROSS_CORNERS := tt ss_hv_cold ff_lv_hot sf_tt fs_tt ff_pass_wcs ss_pass_bcs
 CROSS_BENCHES := bias_op inbuf cell arb_dev kick
-crossings: netlists
+crossings: netlists layout pex
 	@rm -rf build/crossings && mkdir -p build/crossings && date +%s > build/crossings/start
 	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
 	  run=build/crossings/$${bench}_$${corner}; t0=$$(date +%s); \
