@@ -24,6 +24,10 @@ rst gst s0 50
 vsp gsp 0 pwl(0 0 1.5n 0 1.53n {vdd})
 rsp gsp p0 50
 xarray s0 p0 q40 q39 q38 q37 q36 q35 q34 q33 q32 q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 vbn_s vbp_s vbn_p vbp_p vdda 0 vdl_array
+* starting guesses for the operating point, the bias's tt values at mid trim: without them the whole array's
+* operating point stopped with 'trouble with node iref' at ff, 1.08 V, 85 C (the crossings, docs/crossings.md;
+* F11 for the same at ss_cold in the command benches, which take the bias's own solution)
+.nodeset v(iref)=0.298 v(vbn_s)=0.711 v(vbp_s)=0.572 v(vbn_p)=0.700 v(vbp_p)=0.435
 .save v(vbn_s) v(vbp_s) v(vbn_p) v(vbp_p)
 .tran 2p 6n
 .control
