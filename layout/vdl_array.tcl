@@ -107,7 +107,9 @@ set xC   9.75
 set xD   13.58
 set yNt  5.2  ;# top of the NMOS diffusions (gate contacts above)
 set yPb  6.9  ;# bottom of the PMOS diffusions (gate contacts below)
-set yW   6.05 ;# chain wire (M2) in the gap
+set yW   6.05 ;# x chain wire (M2) in the gap, and the nwell's edge
+set yC   0.4  ;# s_in and s_out (M2) over the vss rail, away from the starvers' gate bars
+set xU   6.6  ;# where s_in climbs to the first inverter's gate, between column A and column B
 set yVbn 5.485 ;# vbn line (M4) and its via stacks: 0.145 over the NMOS gate bars' bottom edge (5.34)
 set yVbp 6.615 ;# vbp line (M4): 0.145 under the PMOS gate bars' top edge (6.76)
 set yBn1 3.2  ;# NMOS-row buses (M3): nn1, nn2 (at yBn3), x and out (at yBn2)
@@ -147,33 +149,68 @@ r nsc 0.3 15.6 [expr {$WC - 0.3}] 15.8
 foreach m {M1 M5} {foreach i {0 2 4 6 8} {vw m1 [col $m $i] $D($m,s2) 15.4 0.26}}
 foreach m {M4 M8} {foreach i {0 2 4 6 8} {vw m1 [col $m $i] 0.7 $D($m,s1) 0.26}}
 
-# gate bars to the bias lines: via1 pad under (PMOS) / over (NMOS) the generator's bar, then via2 and via3
-foreach m {M1 M5} {
-    set x $D($m,x)
-    r m1 [expr {$x - 0.145}] [expr {$D($m,g2) - 0.29}] [expr {$x + 0.145}] $D($m,g2)
-    r m2 [expr {$x - 0.26}] [expr {$yVbp - 0.145}] [expr {$x + 0.26}] [expr {$yVbp + 0.145}]
-    r m3 [expr {$x - 0.26}] [expr {$yVbp - 0.145}] [expr {$x + 0.26}] [expr {$yVbp + 0.145}]
-    foreach v {via1 via2 via3} {via $v $x $yVbp}
+# Shields (M3) between the bias lines and the chain wires under them: vss under vbn (it also covers the
+# chain wire), vdda under vbp, so that an edge's charge returns to a rail and not to a bias line (each line
+# took ~1.3 fF from its chain per stage). Holes for the bias via stacks (drawn next); the vdda one joins the strap,
+# the vss one reaches the cmim bottom plates (M5, vss) by a via3/via4 beside each cap.
+set yShn1 4.79 ;# clear of the x/out buses at yBn2 (M3, 0.24 for a long run)
+set yShn2 6.25
+set yShp1 6.46
+set yShp2 7.6  ;# clear of the x/out buses at yBp2 (M3)
+r m3 0.96 $yShn1 $WC $yShn2
+r m3 0.25 $yShp1 $WC $yShp2
+foreach x [list $xA $xD] {
+    box values [s [expr {$x - 0.36}]] 4.6 [s [expr {$x + 0.36}]] 5.84
+    erase m3
+    box values [s [expr {$x - 0.36}]] 6.26 [s [expr {$x + 0.36}]] 7.305
+    erase m3
 }
-foreach m {M4 M8} {
-    set x $D($m,x)
-    r m1 [expr {$x - 0.145}] $D($m,g1) [expr {$x + 0.145}] [expr {$D($m,g1) + 0.29}]
-    r m2 [expr {$x - 0.26}] [expr {$yVbn - 0.145}] [expr {$x + 0.26}] [expr {$yVbn + 0.145}]
-    r m3 [expr {$x - 0.26}] [expr {$yVbn - 0.145}] [expr {$x + 0.26}] [expr {$yVbn + 0.145}]
-    foreach v {via1 via2 via3} {via $v $x $yVbn}
+# vss over the NMOS starvers' gates (vbn): metal1 from the rail over the gates' lower ends, where the chain
+# passes, and a metal2 sheet over the starvers (holes for the nn buses' and the bias line's vias), so that the
+# wires above them (taps, buses, cap landings) see vss and not the gates
+foreach {m x1 x2} [list M4 1.2 6.1 M8 10.8 16.1] {
+    r m1 [expr {$x1 - 0.1}] 0.8 $x2 1.5
+    r m2 $x1 1.5 $x2 5.6  ;# 0.45 and more from the chain wires: a sheet's edge beside them is their load
+    foreach i {1 3 5 7} {
+        box values [s [expr {[col $m $i] - 0.355}]] 2.73 [s [expr {[col $m $i] + 0.355}]] 4.07
+        erase m2
+    }
+    box values [s [expr {$D($m,x) - 0.46}]] 4.795 [s [expr {$D($m,x) + 0.46}]] 5.6
+    erase m2
 }
+foreach x [list [expr {$xA - 1.45}] [expr {$xD + 1.45}]] {
+    r m3 [expr {$x - 0.2}] 4.1 [expr {$x + 0.2}] $yShn1
+    r m4 [expr {$x - 0.2}] 4.1 [expr {$x + 0.2}] 4.5
+    via via3 $x 4.3
+    via via4 $x 4.3
+}
+# gate bars to the bias lines: the generator's bar (metal1) lengthened away from the gap into the row, where
+# via1/via2 sit 0.6 from the chain wire (an M2 pad beside it took ~0.09 fF of edge), then M3 back to via3
+proc biasvia {x ybar yv yline} {
+    r m1 [expr {$x - 0.145}] [expr {min($ybar, $yv - 0.15)}] [expr {$x + 0.145}] [expr {max($ybar, $yv + 0.15)}]
+    r m2 [expr {$x - 0.25}] [expr {$yv - 0.145}] [expr {$x + 0.25}] [expr {$yv + 0.145}]
+    r m3 [expr {$x - 0.145}] [expr {min($yv, $yline) - 0.145}] [expr {$x + 0.145}] [expr {max($yv, $yline) + 0.145}]
+    via via1 $x $yv
+    via via2 $x $yv
+    via via3 $x $yline
+}
+foreach m {M1 M5} {biasvia $D($m,x) $D($m,g1) 6.95 $yVbp}
+foreach m {M4 M8} {biasvia $D($m,x) $D($m,g2) 5.15 $yVbn}
 hw m4 $yVbn 0 $WC 0.4
 hw m4 $yVbp 0 $WC 0.4
 
 # inverter gates: one metal1 link from the NMOS bar to the PMOS bar, fed from the chain wire by a via1
-foreach {n p} {M3 M2 M7 M6} {
-    vw m1 $D($n,x) $D($n,g1) $D($p,g2) 0.3
-    via via1 $D($n,x) $yW
-}
-# chain wire on M2 through the gap: in -> B gates, B drains (x) -> C gates, C drains (out) -> right edge
-hw m2 $yW 0 [expr {$xB + 0.145}]
+foreach {n p} {M3 M2 M7 M6} {vw m1 $D($n,x) $D($n,g1) $D($p,g2) 0.3}
+# chain wire on M2: in over the vss rail, up at xU to the B gates' link; B drains (x) through the gap to the
+# C gates' link; C drains (out) down the tap strip and over the vss rail to the right edge. Only x runs in
+# the gap: in and out beside the starvers' gate bars took ~0.1 fF each from every bias line.
+hw m2 $yC 0 [expr {$xU + 0.1}] 0.2  ;# minimum width over the rail: less load on the chain
+vw m2 $xU [expr {$yC - 0.1}] 5.745 0.2
+hw m2 5.6 $xU [expr {$xB + 0.145}]
+via via1 $xB 5.6
 hw m2 $yW [expr {[col M2 2] - 0.1}] [expr {$xC + 0.145}]
-hw m2 $yW [expr {[col M6 2] - 0.1}] [expr {$WC - 0.6}]   ;# the stage bridges the last 0.6 um
+via via1 $xC $yW
+hw m2 $yC [expr {[col M6 2] - 0.1}] [expr {$WC - 0.6}] 0.2   ;# the stage bridges the last 0.6 um
 # x and out trunks: the right drain strip of each inverter pair joined across the gap
 foreach {n p} {M3 M2 M7 M6} {
     set x [col $p 2]
@@ -201,27 +238,33 @@ vw m2 [col M2 1] [expr {$D(M2,s1) + 0.1}] [expr {$yBp1 + 0.145}] 0.29
 via via1 [col M2 1] [expr {$D(M2,s1) + 0.245}]
 via via2 [col M2 1] $yBp1
 bus $yBp1 [list [col M5 1] [col M5 3] [col M5 5] [col M5 7] [col M6 1]]          ;# np2
-bus $yBp2 [list [col M2 0] [col M2 2]] [expr {$xA - 0.2}]                        ;# x, to C1's landing
-bus $yBp2 [list [col M6 0] [col M6 2]] {} [expr {$xD + 0.2}]                     ;# out, to C2's landing
+bus $yBp2 [list [col M2 0] [col M2 2]]                                           ;# x
+bus $yBp2 [list [col M6 0] [col M6 2]]                                           ;# out
 bus $yBn1 [list [col M4 1] [col M4 3] [col M4 5] [col M4 7] [col M3 1]]          ;# nn1
 bus $yBn3 [list [col M8 1] [col M8 3] [col M8 5] [col M8 7] [col M7 1]]          ;# nn2
+set xL1 [expr {$xA + 2.5}] ;# C1's and C2's landings, beside their bottom plates, off the starvers
+set xL2 [expr {$xD - 2.68}]
 bus $yBn2 [list [col M3 0] [col M3 2]]                                           ;# x
 bus $yBn2 [list [col M7 0] [col M7 2]]                                           ;# out
+set yL 2.4  ;# the landings' height: under nn1/nn2 (M3) and 2.9 um from the vbn line (M4)
+bus $yL [list [col M3 0]] [expr {$xL1 - 0.2}]                                    ;# x to C1's landing
+hw m3 $yL [expr {[col M6 2] - 0.145}] [expr {$xL2 + 0.2}]                         ;# out (the tap, M2) to C2's
+via via2 [col M6 2] $yL
 
 # cmim: C1 (x) over column A, C2 (out) over column D. Bottom plates (M5) reach down over the vss rail
-# and are stacked to it; top plates (TopMetal1) run up to a TopVia1 landing over the PMOS row, on the
-# x/out M3 bus, clear of the bottom plates.
+# and are stacked to it; top plates (TopMetal1) reach sideways to a TopVia1 landing beside the bottom plate,
+# on the x/out M3 bus of the NMOS row, and so stay off the gap and the bias lines.
 set cap [magic::gencell_makecell sg13g2::cap_cmim w 2.3 l 2.3]
-foreach {inst xc} [list C1 $xA C2 $xD] {
+foreach {inst xc xl m} [list C1 $xA $xL1 M4 C2 $xD $xL2 M8] {
     box values 0 0 0 0
     getcell $cap child 0 0 parent $xc $yCap
     identify $inst
     r m5 [expr {$xc - 1.75}] 0 [expr {$xc + 1.75}] $yCap
-    foreach dx {-1.0 1.0} {stack [expr {$xc + $dx}] 0.4 1 5}
-    r m6 [expr {$xc - 0.82}] $yCap [expr {$xc + 0.82}] [expr {$yBp2 + 0.63}]
-    r m5 [expr {$xc - 0.31}] [expr {$yBp2 - 0.31}] [expr {$xc + 0.31}] [expr {$yBp2 + 0.31}]
-    via via5 $xc $yBp2 0.62 0.62
-    stack $xc $yBp2 3 5
+    foreach i {2 6} {stack [col $m $i] 1.5 1 5}   ;# on two starver drain strips (vss): the rail carries the chain
+    r m6 [expr {min($xc, $xl) - 0.82}] [expr {$yL - 1.01}] [expr {max($xc, $xl) + 0.82}] [expr {$yL + 0.63}]
+    r m5 [expr {$xl - 0.31}] [expr {$yL - 0.31}] [expr {$xl + 0.31}] [expr {$yL + 0.31}]
+    via via5 $xl $yL 0.62 0.62
+    stack $xl $yL 3 5
 }
 # vdda strap (M3) in the left channel: joins the stage's three vdda rails
 vw m3 0.5 0 $HC 0.5
@@ -427,8 +470,8 @@ set QY $tMo
 set yArb [expr {$HC + $HA}]
 set ySt  [expr {$HC + 2 * $HA}]
 set HS   [expr {2 * $HC + 2 * $HA}]
-set yWs  [expr {$ySt + $yW}]
-set yWp  [expr {$HC - $yW}]
+set yWs  [expr {$ySt + $yC}]
+set yWp  [expr {$HC - $yC}]
 # stage NAME BRIDGE: BRIDGE 0 leaves out the last 0.6 um of s_out/p_out (the cells stop short of the
 # edge), which is how the array's head dummy stays off stage 1's inputs (spice/vdl_array.spice: its
 # outputs go nowhere, s0/p0 come from tdc_inbuf); every other stage is drawn with BRIDGE 1
@@ -444,13 +487,14 @@ proc stage {name bridge} {
     box values 0 0 0 0
     getcell vdl_cell child 0 0 parent 0 $ySt
     identify xstart
-    # M5 sheet over the arbiter: joins the two cells' cmim bottom plates (vss)
-    r m5 [expr {$xA - 1.75}] [expr {$HC - $yCap}] [expr {$xD + 1.75}] [expr {$ySt + $yCap}]
+    # M5 sheet over the arbiter: joins the two cells' cmim bottom plates (vss); it stops at the cells' vss
+    # rails, clear of the cap landings
+    r m5 [expr {$xA - 1.75}] [expr {$HC - 0.8}] [expr {$xD + 1.75}] [expr {$ySt + 0.8}]
     pin s_in  m2 0.1 $yWs 1
     pin p_in  m2 0.1 $yWp 2
     if {$bridge} {
-        hw m2 $yWs [expr {$WC - 0.7}] $WC
-        hw m2 $yWp [expr {$WC - 0.7}] $WC
+        hw m2 $yWs [expr {$WC - 0.7}] $WC 0.2
+        hw m2 $yWp [expr {$WC - 0.7}] $WC 0.2
         pin s_out m2 [expr {$WC - 0.1}] $yWs 3
         pin p_out m2 [expr {$WC - 0.1}] $yWp 4
     } else {
@@ -533,11 +577,10 @@ proc endblock {x0 dir} {
 }
 endblock 0 -1
 endblock [expr {$NS * $WC}] 1
-# the head dummy's inputs tied to vss: its in wires carried out and down (up) to the nearest vss rail
-foreach {yw rail} [list $yWs $rVssS $yWp $rVssP] {
+# the head dummy's inputs tied to vss: its in wires (over the vss rails) carried out to a via1 on the rail
+foreach yw [list $yWs $yWp] {
     hw m2 $yw -0.645 0 0.3
-    vw m2 -0.5 [expr {min($yw, $rail) - 0.145}] [expr {max($yw, $rail) + 0.145}] 0.29
-    via via1 -0.5 $rail
+    via via1 -0.5 $yw
 }
 pin s0 m2 [expr {$WC + 0.1}] $yWs 1
 pin p0 m2 [expr {$WC + 0.1}] $yWp 2
