@@ -4,19 +4,20 @@
 #
 # Floorplan of one stage (x is the chain direction; the stage abuts its neighbours left and right):
 #   vdda rail        ------------------------------------------------------------------ top
-#   start vdl_cell   PMOS row (M1 M2 M6 M5) | gap: s chain wire (M2), vbp_s/vbn_s (M4) | NMOS row, cmim (M5/TM1)
-#   vss rail
-#   arbiter half A   NMOS (d side) | channel (M3 tracks) | PMOS        output stage on the left
-#   vdda rail (axis) ...........................................................................
+#   start vdl_cell   PMOS row (M1 M2 M6 M5) | gap: x (M2), vbp_s/vbn_s (M4) over shields (M3) | NMOS row, cmim
+#   vss rail         with s_in/s_out (M3) over it
+#   arbiter half A   T over N beside the axis, K and the inverter to the left, Rs/Rt to the right (d side);
+#   axis             nwell band and island across it, vdda rail; the x, xo and m crossings; output stage left
 #   arbiter half B   the mirror image of half A (clk side)
-#   vss rail
+#   vss rail         with p_in/p_out (M3) over it
 #   stop vdl_cell    the same cell as the start one, mirrored about the stage's horizontal axis
 #   vdda rail        ------------------------------------------------------------------ bottom
 # The start and stop sides are one drawing each (vdl_cell, arb_half) placed twice, the second mirrored,
 # so every start node sees the mirror image of its stop twin's neighbours, taps included.
-# Layers: M1 devices, gate links and rails; M2 the chain wire, taps, trunks and stubs; M3 buses, tracks
-# and the vdda strap; M4 bias lines and the crossings between the arbiter halves; M5/TopMetal1 (m6) the
-# cmim plates, and an M5 sheet (vss) over the arbiter joining the two cells' bottom plates.
+# Layers: M1 devices, gate links and rails; M2 the x wire, taps, trunks, the arbiter's tracks and a vss sheet
+# over the NMOS starvers; M3 buses, s_in/s_out, the shields under the bias lines, the arbiter's crossings and
+# the vdda strap; M4 bias lines; M5/TopMetal1 (m6) the cmim plates, and an M5 sheet (vss) over the arbiter
+# joining the two cells' bottom plates.
 # The array's ends hold the decoupling (see vdl_array below); the q outputs are labelled on their M3
 # track inside each stage and are not yet brought out of the array.
 drc off
@@ -33,9 +34,9 @@ proc via {type x y {w 0.29} {h 0.29}} {
     r $type [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
 }
 # Via stack from metal lo to metal hi at (x, y); middle metals get 0.4 um pads (area >= 0.144 um2)
-proc stack {x y lo hi} {
+proc stack {x y lo hi {w 0.4} {h 0.4}} {
     for {set m [expr {$lo + 1}]} {$m < $hi} {incr m} {
-        r m$m [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        r m$m [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
     }
     for {set m $lo} {$m < $hi} {incr m} {via via$m $x $y}
 }
@@ -97,8 +98,8 @@ proc col {inst i} {global D; return [lindex $D($inst,cols) $i]}
 # ---------------------------------------------------------------------------------------------- vdl_cell
 # One non-inverting delay cell (xschem/vdl_cell.sch): vss rail at y = 0, vdda rail at the top.
 # Columns: A = M1 over M4 (starvers of inverter 1), B = M2 over M3 (inverter 1), C = M6 over M7
-# (inverter 2), D = M5 over M8 (starvers of inverter 2); the chain wire in -> x -> out runs through the
-# gap between the rows on M2, the bias lines run over the gap on M4.
+# (inverter 2), D = M5 over M8 (starvers of inverter 2); the bias lines run over the gap between the rows on
+# M4, above shields; in and out run over the vss rail, only x (between columns B and C) in the gap.
 set WC   16.8 ;# stage pitch: four device columns, the vdda strap channel (x < 1) and 0.75 um to the edge
 set HC   16.3 ;# cell height: rail, 4 um NMOS row, gap, 8 um PMOS row, rail
 set xA   3.8
@@ -108,7 +109,7 @@ set xD   13.58
 set yNt  5.2  ;# top of the NMOS diffusions (gate contacts above)
 set yPb  6.9  ;# bottom of the PMOS diffusions (gate contacts below)
 set yW   6.05 ;# x chain wire (M2) in the gap, and the nwell's edge
-set yC   0.4  ;# s_in and s_out (M2) over the vss rail, away from the starvers' gate bars
+set yC   0.4  ;# s_in and s_out (M3) over the vss rail, away from the starvers' gate bars
 set xU   6.6  ;# where s_in climbs to the first inverter's gate, between column A and column B
 set yVbn 5.485 ;# vbn line (M4) and its via stacks: 0.145 over the NMOS gate bars' bottom edge (5.34)
 set yVbp 6.615 ;# vbp line (M4): 0.145 under the PMOS gate bars' top edge (6.76)
@@ -149,10 +150,10 @@ r nsc 0.3 15.6 [expr {$WC - 0.3}] 15.8
 foreach m {M1 M5} {foreach i {0 2 4 6 8} {vw m1 [col $m $i] $D($m,s2) 15.4 0.26}}
 foreach m {M4 M8} {foreach i {0 2 4 6 8} {vw m1 [col $m $i] 0.7 $D($m,s1) 0.26}}
 
-# Shields (M3) between the bias lines and the chain wires under them: vss under vbn (it also covers the
-# chain wire), vdda under vbp, so that an edge's charge returns to a rail and not to a bias line (each line
-# took ~1.3 fF from its chain per stage). Holes for the bias via stacks (drawn next); the vdda one joins the strap,
-# the vss one reaches the cmim bottom plates (M5, vss) by a via3/via4 beside each cap.
+# Shields (M3) between the bias lines and what runs under them (x, the gate links, the trunks): vss under
+# vbn (it also covers x), vdda under vbp, so that an edge's charge returns to a rail and not to a bias line
+# (with the chain in the gap each line took ~1.3 fF from its chain per stage). Holes for the bias via stacks
+# (drawn next); the vdda one joins the strap, the vss one reaches the cmim bottom plates (M5) beside each cap.
 set yShn1 4.79 ;# clear of the x/out buses at yBn2 (M3, 0.24 for a long run)
 set yShn2 6.25
 set yShp1 6.46
@@ -185,7 +186,7 @@ foreach x [list [expr {$xA - 1.45}] [expr {$xD + 1.45}]] {
     via via4 $x 4.3
 }
 # gate bars to the bias lines: the generator's bar (metal1) lengthened away from the gap into the row, where
-# via1/via2 sit 0.6 from the chain wire (an M2 pad beside it took ~0.09 fF of edge), then M3 back to via3
+# via1/via2 sit 0.6 from the gap's middle (an M2 pad beside the chain there took ~0.09 fF), then M3 to via3
 proc biasvia {x ybar yv yline} {
     r m1 [expr {$x - 0.145}] [expr {min($ybar, $yv - 0.15)}] [expr {$x + 0.145}] [expr {max($ybar, $yv + 0.15)}]
     r m2 [expr {$x - 0.25}] [expr {$yv - 0.145}] [expr {$x + 0.25}] [expr {$yv + 0.145}]
@@ -201,23 +202,31 @@ hw m4 $yVbp 0 $WC 0.4
 
 # inverter gates: one metal1 link from the NMOS bar to the PMOS bar, fed from the chain wire by a via1
 foreach {n p} {M3 M2 M7 M6} {vw m1 $D($n,x) $D($n,g1) $D($p,g2) 0.3}
-# chain wire on M2: in over the vss rail, up at xU to the B gates' link; B drains (x) through the gap to the
-# C gates' link; C drains (out) down the tap strip and over the vss rail to the right edge. Only x runs in
-# the gap: in and out beside the starvers' gate bars took ~0.1 fF each from every bias line.
-hw m2 $yC 0 [expr {$xU + 0.1}] 0.2  ;# minimum width over the rail: less load on the chain
-vw m2 $xU [expr {$yC - 0.1}] 5.745 0.2
+# chain wire: in over the vss rail (M3, 0.2 wide; M2 under the strap), up at xU (M2) to the B gates' link;
+# B drains (x) through the gap (M2) to the C gates' link; C drains (out) down the tap strip and over the vss
+# rail to the right edge. Only x runs in the gap: in and out there, beside the starvers' gate bars, took
+# ~0.1 fF each from every bias line.
+hw m2 $yC 0 1.15 0.2
+via via2 1.15 $yC
+hw m3 $yC 1.15 $xU 0.2
+via via2 $xU $yC
+vw m2 $xU [expr {$yC - 0.145}] 5.745 0.2
 hw m2 5.6 $xU [expr {$xB + 0.145}]
 via via1 $xB 5.6
 hw m2 $yW [expr {[col M2 2] - 0.1}] [expr {$xC + 0.145}]
 via via1 $xC $yW
-hw m2 $yC [expr {[col M6 2] - 0.1}] [expr {$WC - 0.6}] 0.2   ;# the stage bridges the last 0.6 um
+via via2 [col M6 2] $yC
+hw m3 $yC [col M6 2] [expr {$WC - 0.4}] 0.2
+via via2 [expr {$WC - 0.4}] $yC   ;# the stage bridges the last 0.25 um on M2
+r m2 [expr {$WC - 0.545}] [expr {$yC - 0.25}] [expr {$WC - 0.255}] [expr {$yC + 0.25}]   ;# M2 area
 # x and out trunks: the right drain strip of each inverter pair joined across the gap
 foreach {n p} {M3 M2 M7 M6} {
     set x [col $p 2]
     vw m2 $x $yBn2 [expr {$D($p,s1) + 0.29}] 0.29
     via via1 $x [expr {$D($p,s1) + 0.145}]
 }
-# tap: out carries on down the same strip, through the NMOS row and the vss rail, to the arbiter's input
+# tap: out carries on down the same strip, through the NMOS row, to its wire over the vss rail (the arbiter
+# takes its input from that wire)
 vw m2 [col M6 2] 0 $yBn2
 
 # M3 buses, with a via2 on each strip they join
@@ -272,33 +281,40 @@ stack 0.5 15.7 1 3
 
 # ---------------------------------------------------------------------------------------------- arb_half
 # One half of the arbiter (xschem/vdl_arb.sch), drawn once and placed mirrored for the clk side. In half
-# A's names: T = MT1 (s, in, vss), N = MN1 (x, xo, s), In = MI2 (g, x, vss), K = MK1 (x, g, vdda),
-# Rs = MR2 (x, in, m_own), Rt = MR3 (m_other, in, vdda), Ip = MI1 (g, x, vdda); in = d for half A.
-# y = 0 is the axis (its vdda rail belongs to vdl_arb); the NMOS row meets the cell's vss rail at y = HA.
-# Channel tracks (M3): g, x, m_own, m_other, xo. The tap from the cell comes down on M2 at T's gate.
-set xT  [col M6 2]      ;# under the tap
-set xN  [expr {$xT - 1.1}]
-set xI  [expr {$xT - 2.4}]
-set xR  [expr {$xT + 1.2}]
-set yGp 1.9             ;# PMOS gate contacts (top of the PMOS row)
-set yGn 5.0             ;# NMOS gate contacts (bottom of the NMOS row)
-set tG  2.45           ;# tracks: 0.29 wide at 0.52 pitch (M3.b 0.21)
-set tX  2.97
-set tMo 3.49
-set tMt 4.01
-set tXo 4.53
-set xc1 12.3 ;# crossings (M4, 0.3 wide at 0.6 pitch) between the halves, see vdl_arb
-set xc2 12.9
-set xc3 13.5
-set xc4 14.1
+# A's names: T = MT1 (s, in, vss), N = MN1 (x, xo, s), In = MI2 (g, x, vss), Ip = MI1 (g, x, vdda),
+# K = MK1 (x, g, vdda), Rs = MR2 (x, in, m_own), Rt = MR3 (m_other, in, vdda); in = d for half A.
+# y = 0 is the axis. Drawn tight about the latch node x: N sits at the axis with its gate contact (xo)
+# toward the other half's N; K and the inverter (Ip over In) sit to its left, in an nwell band along the
+# axis (vdda rail on the axis), Rs and Rt to its right in an nwell island; T stands on N. x and xo reach the
+# other half through two short crossings at the axis, m_own and m_other through two more (vdl_arb).
+# The input comes down on M2 from the chain wire over the cell's vss rail; vss is taken up to the M5 sheet.
+set xN  9.4              ;# N (and T above it)
+set xK  [expr {$xN - 1.45}] ;# K: nwell 0.31 from N's diffusion
+set xI  [expr {$xK - 1.6}]  ;# Ip/In, with a channel to K for g
+set xR  [expr {$xN + 1.8}]  ;# Rs, Rt in the island, 0.64 apart (m_own beside m_other)
+set xRt [expr {$xR + 1.5}]
+set xd  [expr {($xR + $xRt) / 2}] ;# the input's M2, between Rs and Rt
+set yGp 1.9              ;# PMOS gate contacts, on top
+set yNg 1.15             ;# N's gate contact, toward the axis
+set yIg 2.24             ;# In's gate contact above the band, 0.18 from Ip's (their pads merge)
+set yG1 [expr {$yIg + 0.46}] ;# g's M2 across to K, on In's drain
+set YW  2.0              ;# top of the nwell band and island
+set tx  0.45             ;# M2 tracks at the axis, 0.6 apart or more: x (and m_own) ...
+set tg  $yNg             ;# ... xo (N's gate contact) ...
+set tmt 1.2              ;# ... and m_other
+set c1  [expr {$xN - 0.255}]  ;# N's drain column
+set c2  [expr {$xN + 0.25}]   ;# x/xo crossings (M3, 0.7 pitch), see vdl_arb
+set c3  [expr {$c2 + 0.7}]
+set c4  [expr {$xR + 0.8}]    ;# m crossings
+set c5  [expr {$c4 + 0.7}]
 
 load arb_half
 # gdev: a one-finger device placed by its gate contact's centre (X, YGATE), gate contact on top (TOP 1)
 # or at the bottom; the generator's cell is made once to measure the contact's offset, then placed
-proc gdev {inst type w l x ygate top} {
+proc gdev {inst type w l x ygate top {orient 0}} {
     global D
     # conn_gates 0: with one finger the generator would otherwise widen the gate contact's metal1 over
-    # the source and drain (M1.b against the contacts of ML2, 0.15u/0.3u)
+    # the source and drain
     set par [list w $w l $l nf 1 topc [expr {$top ? 1 : 0}] botc [expr {$top ? 0 : 1}] conn_gates 0]
     set p [dict merge {guard 0 viasrc 0 viadrn 0 viagate 0 doports 0 conn_gates 1} $par]
     set cell [magic::gencell_makecell sg13g2::$type {*}$p]
@@ -310,88 +326,89 @@ proc gdev {inst type w l x ygate top} {
     select clear
     load $parent
     set off [expr {([lindex $pc 1] + [lindex $pc 3]) / 2.0 - ([lindex $fet 1] + [lindex $fet 3]) / 2.0}]
-    dev $inst $type $x [expr {$ygate - $off}] 0 $par
+    dev $inst $type $x [expr {$ygate - $off}] $orient $par
     set D($inst,gtop) $top
 }
-gdev T  sg13_lv_nmos 3.5  0.13 $xT $yGn 0
-gdev N  sg13_lv_nmos 2    0.13 $xN $yGn 0
-gdev In sg13_lv_nmos 0.4  0.13 $xI $yGn 0
-gdev K  sg13_lv_pmos 0.7  0.13 $xN $yGp 1
-gdev Rs sg13_lv_pmos 0.15 0.13 $xT $yGp 1
-gdev Rt sg13_lv_pmos 0.15 0.13 $xR $yGp 1
-gdev Ip sg13_lv_pmos 0.6  0.13 $xI $yGp 1
-r nwell 0 0 $WC 3.0
-# rail pins: sources to vss (up to HA) and to vdda (down to the axis rail, which ends at 0.4)
-foreach {m i} {T 1 In 1} {vw m1 [col $m $i] $D($m,s2) [expr {$HA + 0.1}] 0.26}
-foreach {m i} {K 1 Rt 1 Ip 1} {vw m1 [col $m $i] 0.3 $D($m,s1) 0.26}
-# s: T's drain to N's source on metal1
-hw m1 [expr {$yGn + 1.0}] [expr {[col N 1] - 0.13}] [expr {[col T 0] + 0.13}] 0.3
-# in: T's gate to Rs's gate (metal1 link), Rs's gate to Rt's gate; the tap lands on the link
-vw m1 $xT $D(Rs,g1) $D(T,g2) 0.3
-hw m1 $yGp $xT $xR 0.21
-vw m2 $xT [expr {$yGn - 0.2}] [expr {$HA + 0.1}]
-via via1 $xT [expr {$yGn - 0.2}]
-# x: In/Ip gate link, jogged to its via stack on the x track
-vw m1 $xI $D(Ip,g1) $D(In,g2) 0.3
-hw m1 $tX $xI [expr {$xI + 0.445}] 0.29
-# channel pins: stub X Y0 TRACK: M2 from a via1 at (X, Y0) to a via2 on the track
-proc stub {x y0 yt} {
-    vw m2 $x [expr {min($y0, $yt) - 0.145}] [expr {max($y0, $yt) + 0.145}] 0.29
-    via via1 $x $y0
-    via via2 $x $yt
-}
-# source/drain pin I of INST to a track: the strip is lengthened away from the gate to 0.4 um where the
-# device is narrow (M1.d), and the via1 sits at that far end, clear of the gate contact (M1.b)
-proc sdpin {inst i yt} {
+# strip INST I (metal1 of a source/drain column) lengthened to Y
+proc ext {inst i y} {
     global D
     set x [col $inst $i]
-    if {$D($inst,gtop)} {
-        set y1 [expr {min($D($inst,s1), $D($inst,s2) - 0.4)}]
-        r m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $D($inst,s2)
-        stub $x [expr {$y1 + 0.145}] $yt
-    } else {
-        set y2 [expr {max($D($inst,s2), $D($inst,s1) + 0.4)}]
-        r m1 [expr {$x - 0.13}] $D($inst,s1) [expr {$x + 0.13}] $y2
-        stub $x [expr {$y2 - 0.145}] $yt
-    }
+    r m1 [expr {$x - 0.13}] [expr {min($y, $D($inst,s1))}] [expr {$x + 0.13}] [expr {max($y, $D($inst,s2))}]
 }
-# gate pin of INST to a track: the gate contact's metal1 widened away from the strips and over the
-# source side (a rail pin), where its via1 sits
-proc gpinx {inst} {global D; return [expr {$D($inst,x) + 0.3}]}
-proc gpin {inst yt} {
-    global D
-    set x [expr {$D($inst,x) + 0.3}]
-    if {$D($inst,gtop)} {
-        set y1 $D($inst,g1); set y2 [expr {$y1 + 0.29}]
-    } else {
-        set y2 $D($inst,g2); set y1 [expr {$y2 - 0.29}]
-    }
-    r m1 [expr {$D($inst,x) - 0.1}] $y1 [expr {$x + 0.145}] $y2
-    stub $x [expr {($y1 + $y2) / 2}] $yt
-    return $x
+# a via1 (and the via2 above it when TWO) with its M2 pad at (X, Y)
+proc v12 {x y {two 0}} {
+    r m2 [expr {$x - 0.145}] [expr {$y - 0.25}] [expr {$x + 0.145}] [expr {$y + 0.25}]
+    via via1 $x $y
+    if {$two} {via via2 $x $y}
 }
-sdpin K 0  $tX      ;# K drain -> x
-sdpin N 0  $tX      ;# N drain -> x
-sdpin Rs 0 $tX      ;# Rs drain -> x
-sdpin Rs 1 $tMo     ;# Rs source -> m_own
-sdpin Rt 0 $tMt     ;# Rt drain -> m_other
-sdpin Ip 0 $tG      ;# Ip drain -> g
-sdpin In 0 $tG      ;# In drain -> g
-gpin K $tG          ;# K gate <- g
-gpin N $tXo         ;# N gate <- xo
-r m2 [expr {$xI + 0.3 - 0.145}] [expr {$tX - 0.26}] [expr {$xI + 0.3 + 0.145}] [expr {$tX + 0.26}]
-via via1 [expr {$xI + 0.3}] $tX
-via via2 [expr {$xI + 0.3}] $tX
-# tracks
-hw m3 $tG  [expr {[col In 0] - 0.145}] [expr {$xN + 0.445}]
-hw m3 $tX  [expr {$xI + 0.155}] [expr {$xc2 + 0.2}]
-hw m3 $tMo [expr {[col Rs 1] - 0.145}] [expr {$xc4 + 0.2}]
-hw m3 $tMt [expr {[col Rt 0] - 0.145}] [expr {$xc4 + 0.2}]
-hw m3 $tXo [expr {$xN + 0.155}] [expr {$xc2 + 0.2}]
+gdev N  sg13_lv_nmos 2    0.13 $xN  $yNg 0
+gdev T  sg13_lv_nmos 3.5  0.13 $xN  [expr {$D(N,y2) + 0.6 + 3.5 + 0.22}] 1  ;# gates' ends 0.24 apart
+gdev K  sg13_lv_pmos 0.7  0.13 $xK  $yGp 1
+gdev Ip sg13_lv_pmos 0.6  0.13 $xI  $yGp 1
+gdev In sg13_lv_nmos 0.4  0.13 $xI  $yIg 0
+gdev Rs sg13_lv_pmos 0.15 0.13 $xR  $yGp 1
+gdev Rt sg13_lv_pmos 0.15 0.13 $xRt $yGp 1
+# vdda: PMOS sources down to the axis rail (drawn in vdl_arb)
+foreach {m i} {K 0 Ip 0 Rt 1} {ext $m $i 0.3}
+# vss: T's and In's sources up to a via stack onto the stage's M5 sheet
+set yTs [expr {($D(T,s1) + $D(T,s2)) / 2}]
+stack [col T 0] $yTs 1 5
+ext In 0 3.8
+stack [col In 0] 3.6 1 5
+# s: T's drain onto N's source
+vw m1 [col N 1] $D(N,s2) $D(T,s1) 0.26
+# x: K's drain to N's drain (metal1 under K's gate contact), on to the axis (M2 down N's drain column) and
+# to Rs's drain (the x track, M2); up to the inverter's gates on M3
+r m1 [expr {[col K 1] - 0.13}] 1.44 [expr {$c1 + 0.13}] 1.61
+vw m2 $c1 [expr {$tx - 0.145}] 1.745 0.29
+via via1 $c1 1.6
+hw m2 $tx [expr {$c1 - 0.145}] [expr {[col Rs 0] + 0.145}]
+ext Rs 0 1.21
+vw m2 [col Rs 0] [expr {$tx - 0.145}] 1.5 0.29
+via via1 [col Rs 0] 1.355
+r m1 [expr {$xI - 0.6}] 1.82 [expr {$xI + 0.13}] [expr {$yIg + 0.08}]   ;# Ip's and In's gate contacts, one pad
+r poly [expr {$xI - 0.15}] $yGp [expr {$xI + 0.15}] $yIg
+v12 [expr {$xI - 0.45}] 2.0 1
+hw m3 2.0 [expr {$xI - 0.6}] [expr {[col K 1] + 0.145}]
+vw m2 [col K 1] 1.255 2.145 0.29
+via via1 [col K 1] 1.4
+via via2 [col K 1] 2.0
+# xo: N's gate contact widened to the xo track (M2) at c2..c3
+r m1 [expr {$xN - 0.13}] [expr {$tg - 0.105}] [expr {$c3 + 0.145}] [expr {$tg + 0.105}]
+via via1 $c3 $tg   ;# clear of N's source strip
+hw m2 $tg [expr {$c2 - 0.145}] [expr {$c3 + 0.145}]
+# g: Ip's and In's drains joined on M2, over to K's gate contact (lengthened up to it)
+ext In 1 [expr {$yG1 + 0.2}]
+vw m2 [col Ip 1] 1.205 [expr {$yG1 + 0.145}] 0.29
+via via1 [col Ip 1] 1.35
+via via1 [col Ip 1] $yG1
+hw m2 $yG1 [expr {[col Ip 1] - 0.145}] [expr {$xK + 0.145}]
+r m1 [expr {$xK - 0.13}] 1.82 [expr {$xK + 0.13}] [expr {$yG1 + 0.15}]
+via via1 $xK $yG1
+# m_own (Rs's source) and m_other (Rt's drain) down to their tracks at the axis
+ext Rs 1 1.21
+ext Rt 0 1.21
+vw m2 [col Rs 1] [expr {$tx - 0.145}] 1.5 0.29
+via via1 [col Rs 1] 1.355
+hw m2 $tx [expr {[col Rs 1] - 0.145}] [expr {$c5 + 0.145}]
+vw m2 [col Rt 0] [expr {$tmt - 0.145}] 1.5 0.29
+via via1 [col Rt 0] 1.355
+hw m2 $tmt [expr {$c4 - 0.145}] [expr {$c5 + 0.145}]
+# in: Rs's and Rt's gate contacts joined; the input's M2 comes down from the chain wire (over the cell's
+# vss rail, HA + 0.4) by T's gate contact (widened to it) to them
+r m1 [expr {$xR - 0.13}] [expr {$yGp - 0.105}] [expr {$xRt + 0.13}] [expr {$yGp + 0.105}]
+set yTg [expr {($D(T,g1) + $D(T,g2)) / 2}]
+r m1 [expr {$xN - 0.13}] [expr {$yTg - 0.105}] [expr {$xd + 0.145}] [expr {$yTg + 0.105}]
+vw m2 $xd [expr {$yGp - 0.145}] [expr {$HA + 0.545}] 0.29
+via via2 $xd [expr {$HA + 0.4}]
+via via1 $xd $yGp
+via via1 $xd $yTg
 
 # ---------------------------------------------------------------------------------------------- vdl_arb
-# Both halves about the axis (y = 0) with the shared vdda rail, the crossings (M4) and the output stage
-# (MW1, MW2, ML1-ML4: xschem/vdl_arb.sch) on the left of half A, with its q and qb tracks.
+# Both halves about the axis (y = 0): the nwell band and island across the axis with their vdda rail (joined
+# to the stage's vdda strap), the four crossings, and the output stage (xschem/vdl_arb.sch: MW1, MW2,
+# ML1-ML4) on the left: MW1 (gate x1) and the keeper in half A beside the inverter, MW2 (gate g2) in half B
+# below the band, beside the other inverter.
 load vdl_arb
 box values 0 0 0 0
 getcell arb_half child 0 0 parent 0 0
@@ -399,71 +416,89 @@ identify xa
 box values 0 0 0 0
 getcell arb_half v child 0 0 parent 0 0
 identify xb
-r m1 0 -0.4 $WC 0.4
-r nsd 0.25 -0.25 [expr {$WC - 0.25}] 0.25
-r nsc 0.3 -0.1 [expr {$WC - 0.3}] 0.1
-r nwell 0 -0.5 $WC 0.5
+set bx2 [expr {$xK + 0.735}]        ;# band: nwell 0.31 clear of N's diffusion
+set ix1 [expr {$xR - 0.745}]        ;# island
+set ix2 [expr {$xRt + 0.745}]
+r nwell 0.9 [expr {-$YW}] $bx2 $YW
+r nwell $ix1 [expr {-$YW}] $ix2 $YW
+r m1 0 -0.4 $WC 0.4   ;# the full width: the array's ends take vdda from it
+foreach {a b} [list 1.15 [expr {$bx2 - 0.25}] [expr {$ix1 + 0.25}] [expr {$ix2 - 0.25}]] {
+    r nsd $a -0.25 $b 0.25
+    r nsc [expr {$a + 0.05}] -0.1 [expr {$b - 0.05}] 0.1
+}
 vw m3 0.5 [expr {-$HA}] $HA 0.5
 stack 0.5 0 1 3
-# crossings: x1 -> MN2 gate (c1), x2 -> MN1 gate (c2), m1 (c3), m2 (c4); each spans the same length
+# crossings (M3) at the axis: x1 -> MN2's gate (c2), x2 -> MN1's gate (c3), m1 (c4), m2 (c5); the two of a
+# pair are the same length and see the same tracks
 proc cross {x ya yb} {
-    vw m4 $x [expr {min($ya, $yb) - 0.2}] [expr {max($ya, $yb) + 0.2}] 0.3
-    via via3 $x $ya
-    via via3 $x $yb
+    vw m3 $x [expr {min($ya, $yb) - 0.145}] [expr {max($ya, $yb) + 0.145}] 0.29
+    via via2 $x $ya
+    via via2 $x $yb
 }
-cross $xc1 $tX  [expr {-$tXo}]
-cross $xc2 $tXo [expr {-$tX}]
-cross $xc3 $tMo [expr {-$tMt}]
-cross $xc4 $tMt [expr {-$tMo}]
-# vss shields (M4, via4 to the stage's M5 sheet) outside c1 and c4, so each crossing has two neighbours
-foreach x [list [expr {$xc1 - 0.6}] [expr {$xc4 + 0.6}]] {
-    vw m4 $x [expr {-$tXo - 0.2}] [expr {$tXo + 0.2}] 0.3
-    via via4 $x 0
-}
-# output stage in half A's rows: o1 = MW1/MW2, o2 = ML1/ML2, o3 = ML3/ML4
-set o1 2.3
-set o2 3.7
-set o3 5.1
+cross $c2 $tx [expr {-$tg}]
+cross $c3 $tg [expr {-$tx}]
+cross $c4 $tx [expr {-$tmt}]
+cross $c5 $tmt [expr {-$tx}]
+# output stage. MW1 in the band beside Ip, its gate on the inverter's pad (x1); MW2 under the band in half B,
+# its gate from g2 (M3 from half B's g column). Keeper: ML1 over ML2 (gate qb, out q), ML3 over ML4 (gate
+# q, out qb), as the inverter is drawn. q on M2 (MW2 to MW1 across the axis, and the keeper), its track (M3)
+# to ML3/ML4's gates; qb on M2.
+set o1 [expr {$xI - 1.05}]
+set o2 [expr {$o1 - 1.2}]
+set o3 [expr {$o2 - 1.2}]
+set oW [expr {$o2 + 0.37 + 0.255}]  ;# MW2's drain under ML2's
 gdev MW1 sg13_lv_pmos 1    0.13 $o1 $yGp 1
 gdev ML1 sg13_lv_pmos 0.2  0.13 $o2 $yGp 1
+gdev ML2 sg13_lv_nmos 0.15 0.3  $o2 $yIg 0
 gdev ML3 sg13_lv_pmos 0.15 0.13 $o3 $yGp 1
-gdev MW2 sg13_lv_nmos 0.6  0.13 $o1 $yGn 0
-gdev ML2 sg13_lv_nmos 0.15 0.3  $o2 $yGn 0
-gdev ML4 sg13_lv_nmos 0.5  0.13 $o3 $yGn 0
-foreach m {MW1 ML1 ML3} {vw m1 [col $m 1] 0.3 $D($m,s1) 0.26}
-foreach m {MW2 ML2 ML4} {vw m1 [col $m 1] $D($m,s2) [expr {$HA + 0.1}] 0.26}
-# q track (m_own's height, free on this side) and qb track (m_other's height)
-sdpin MW1 0 $tMo
-sdpin MW2 0 $tMo
-sdpin ML1 0 $tMo
-sdpin ML2 0 $tMo
-sdpin ML3 0 $tMt
-sdpin ML4 0 $tMt
-# gate links: ML1/ML2 (qb) and ML3/ML4 (q), jogged to their stacks
-foreach {n p t} [list ML2 ML1 $tMt ML4 ML3 $tMo] {
-    vw m1 $D($n,x) $D($p,g1) $D($n,g2) 0.26
-    hw m1 $t $D($n,x) [expr {$D($n,x) + 0.445}] 0.29
-    r m2 [expr {$D($n,x) + 0.155}] [expr {$t - 0.26}] [expr {$D($n,x) + 0.445}] [expr {$t + 0.26}]
-    via via1 [expr {$D($n,x) + 0.3}] $t
-    via via2 [expr {$D($n,x) + 0.3}] $t
-}
-hw m3 $tMo [expr {[col MW1 0] - 0.145}] [expr {$o3 + 0.445}]
-hw m3 $tMt [expr {[col ML3 0] - 0.145}] [expr {$o2 + 0.445}]
-# MW1 gate <- x1 (half A's x track, carried left); MW2 gate <- g2 (half B's g track, carried left and up
-# through c5 onto the xo height, free on this side)
-set gx [gpin MW1 $tX]
-hw m3 $tX [expr {$gx - 0.145}] [expr {$xI + 0.3}]
-set gx [gpin MW2 $tXo]
-set xc5 6.4
-hw m3 $tXo [expr {$gx - 0.145}] [expr {$xc5 + 0.2}]
-hw m3 [expr {-$tG}] [expr {$xc5 - 0.2}] [expr {[col In 0] + 0.145}]
-cross $xc5 $tXo [expr {-$tG}]
-# the same track lengths on the other side (x2 and g1 carried as far), so that only the output stage's
-# gates and the c5 crossing load one side more than the other
-hw m3 [expr {-$tX}] [expr {[gpinx MW1] - 0.145}] [expr {$xI + 0.3}]
-hw m3 $tG [expr {$xc5 - 0.2}] [expr {[col In 0] + 0.145}]
-set QX [expr {$o3 + 0.3}]
-set QY $tMo
+gdev ML4 sg13_lv_nmos 0.5  0.13 $o3 $yIg 0
+gdev MW2 sg13_lv_nmos 0.6  0.13 $oW [expr {-$yIg}] 1
+foreach {m i} {MW1 0 ML1 0 ML3 0} {ext $m $i 0.3}
+r m1 [expr {$o1 - 0.13}] 1.82 [expr {$xI - 0.6}] 1.98         ;# MW1's gate onto the inverter's pad
+# q: one M2 column from MW2's drain (half B) across the axis to ML2's drain, with MW1's and ML1's drains
+set xq [col ML2 1]
+ext ML2 1 [expr {$yG1 + 0.2}]
+vw m2 $xq [expr {-$yG1 - 0.145}] [expr {2.9 + 0.145}] 0.29
+via via1 $xq [expr {-$yG1}]
+via via1 $xq $yG1
+ext MW1 1 0.75
+hw m2 1.0 [expr {$xq - 0.145}] [expr {[col MW1 1] + 0.145}]
+via via1 [col MW1 1] 1.0
+ext ML1 1 1.21
+v12 [col ML1 1] 1.355
+# q track (M3) to ML3/ML4's gates (one pad, widened left)
+via via2 $xq 2.9
+hw m3 2.9 [expr {$o3 - 0.545}] [expr {$xq + 0.145}]
+r m1 [expr {$o3 - 0.55}] 1.82 [expr {$o3 + 0.13}] [expr {$yIg + 0.08}]
+foreach x [list $o2 $o3] {r poly [expr {$x - 0.15}] $yGp [expr {$x + 0.15}] $yIg}
+v12 [expr {$o3 - 0.4}] 2.0
+vw m2 [expr {$o3 - 0.4}] 1.75 [expr {2.9 + 0.145}] 0.29
+via via2 [expr {$o3 - 0.4}] 2.9
+# qb: ML3's and ML4's drains (M2), to ML1/ML2's gates (one pad, widened left below ML2's strips)
+ext ML3 1 1.21
+ext ML4 1 [expr {$yG1 + 0.2}]
+vw m2 [col ML3 1] 1.21 [expr {$yG1 + 0.145}] 0.29
+via via1 [col ML3 1] 1.355
+via via1 [col ML4 1] $yG1
+r m1 [expr {$o2 - 0.55}] 1.795 [expr {$o2 + 0.13}] 2.085
+r m1 [expr {$o2 - 0.13}] 1.82 [expr {$o2 + 0.13}] [expr {$yIg + 0.08}]
+hw m2 1.94 [expr {[col ML3 1] - 0.145}] [expr {$o2 - 0.255}]
+via via1 [expr {$o2 - 0.4}] 1.94
+# vss of the keeper's NMOS and of MW2: up (down) to stacks onto the M5 sheet
+foreach m {ML2 ML4} {ext $m 0 3.9; stack [col $m 0] 3.7 1 5}
+ext MW2 1 -3.9
+stack [col MW2 1] -3.65 1 5 0.29 0.5
+# g2 to MW2's gate: from half B's g column (M2) on M3, then M2 up to MW2's gate contact (widened right)
+set yG2 -2.6   ;# between half B's x (M3, -2.0) and In's vss stack
+via via2 [col Ip 1] $yG2
+hw m3 $yG2 [expr {$oW + 0.155}] [expr {[col Ip 1] + 0.145}]
+r m1 [expr {$oW - 0.13}] [expr {-$yIg - 0.08}] [expr {$oW + 0.445}] [expr {-$yIg + 0.08}]
+r m1 [expr {$oW + 0.155}] [expr {-$yIg - 0.08}] [expr {$oW + 0.445}] -1.805   ;# up, clear of MW2's strips
+via via2 [expr {$oW + 0.3}] $yG2
+vw m2 [expr {$oW + 0.3}] [expr {$yG2 - 0.145}] -1.805 0.29
+via via1 [expr {$oW + 0.3}] -1.95
+set QX [expr {$o3 - 0.4}]
+set QY 2.9
 
 # ---------------------------------------------------------------------------------------------- vdl_stage
 # stop cell (mirrored) at the bottom, the arbiter, the start cell on top; ports labelled on metal here
@@ -472,7 +507,7 @@ set ySt  [expr {$HC + 2 * $HA}]
 set HS   [expr {2 * $HC + 2 * $HA}]
 set yWs  [expr {$ySt + $yC}]
 set yWp  [expr {$HC - $yC}]
-# stage NAME BRIDGE: BRIDGE 0 leaves out the last 0.6 um of s_out/p_out (the cells stop short of the
+# stage NAME BRIDGE: BRIDGE 0 leaves out the last 0.4 um of s_out/p_out (the cells stop short of the
 # edge), which is how the array's head dummy stays off stage 1's inputs (spice/vdl_array.spice: its
 # outputs go nowhere, s0/p0 come from tdc_inbuf); every other stage is drawn with BRIDGE 1
 proc stage {name bridge} {
@@ -493,13 +528,13 @@ proc stage {name bridge} {
     pin s_in  m2 0.1 $yWs 1
     pin p_in  m2 0.1 $yWp 2
     if {$bridge} {
-        hw m2 $yWs [expr {$WC - 0.7}] $WC 0.2
-        hw m2 $yWp [expr {$WC - 0.7}] $WC 0.2
+        hw m2 $yWs [expr {$WC - 0.4}] $WC 0.2
+        hw m2 $yWp [expr {$WC - 0.4}] $WC 0.2
         pin s_out m2 [expr {$WC - 0.1}] $yWs 3
         pin p_out m2 [expr {$WC - 0.1}] $yWp 4
     } else {
-        pin s_out m2 [expr {$WC - 0.7}] $yWs 3
-        pin p_out m2 [expr {$WC - 0.7}] $yWp 4
+        pin s_out m2 [expr {$WC - 0.4}] $yWs 3
+        pin p_out m2 [expr {$WC - 0.4}] $yWp 4
     }
     pin q     m3 $QX [expr {$yArb + $QY}] 5
     pin vbn_s m4 0.3 [expr {$ySt + $yVbn}] 6
