@@ -255,7 +255,7 @@ set xL1 [expr {$xA + 2.5}] ;# C1's and C2's landings, beside their bottom plates
 set xL2 [expr {$xD - 2.68}]
 bus $yBn2 [list [col M3 0] [col M3 2]]                                           ;# x
 bus $yBn2 [list [col M7 0] [col M7 2]]                                           ;# out
-set yL 2.4  ;# the landings' height: under nn1/nn2 (M3) and 2.9 um from the vbn line (M4)
+set yL 2.0  ;# the landings' height: under nn1/nn2 (M3), 3.3 um from the vbn line (M4)
 bus $yL [list [col M3 0]] [expr {$xL1 - 0.2}]                                    ;# x to C1's landing
 hw m3 $yL [expr {[col M6 2] - 0.145}] [expr {$xL2 + 0.2}]                         ;# out (the tap, M2) to C2's
 via via2 [col M6 2] $yL
@@ -290,7 +290,7 @@ stack 0.5 15.7 1 3
 # The input comes down on M2 from the chain wire over the cell's vss rail; vss is taken up to the M5 sheet.
 set xN  9.4              ;# N (and T above it)
 set xK  [expr {$xN - 1.45}] ;# K: nwell 0.31 from N's diffusion
-set xI  [expr {$xK - 1.6}]  ;# Ip/In, with a channel to K for g
+set xI  [expr {$xK - 1.1}]  ;# Ip/In, 0.29 from K (diffusion)
 set xR  [expr {$xN + 1.8}]  ;# Rs, Rt in the island, 0.64 apart (m_own beside m_other)
 set xRt [expr {$xR + 1.5}]
 set xd  [expr {($xR + $xRt) / 2}] ;# the input's M2, between Rs and Rt
@@ -523,8 +523,10 @@ proc stage {name bridge} {
     getcell vdl_cell child 0 0 parent 0 $ySt
     identify xstart
     # M5 sheet over the arbiter: joins the two cells' cmim bottom plates (vss); it stops at the cells' vss
-    # rails, clear of the cap landings
+    # rails, clear of the cap landings, and is open over the latch and the output stage (-0.2 fF on x1/x2)
     r m5 [expr {$xA - 1.75}] [expr {$HC - 0.8}] [expr {$xD + 1.75}] [expr {$ySt + 0.8}]
+    box values 2.4 [expr {$yArb - 3.1}] 14.0 [expr {$yArb + 3.1}]
+    erase m5
     pin s_in  m2 0.1 $yWs 1
     pin p_in  m2 0.1 $yWp 2
     if {$bridge} {
