@@ -278,3 +278,24 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   change is held by the project row cell_lead_shift (at most 0.5 ps a cell over leads 0 to 200 ps).
 - Run: `signoff sim signoff/clivern.toml lead --corner C` at tt, ss_hot, ss_cold, ff_hot and ff_cold, and
   the tt deck rerun by hand with the bias lines as ideal sources.
+
+## F23. The drawn stage: the arbiter resolves too slowly, and the bias lines pick up the chains
+- Symptom: on the first extraction of the drawn stage (`make layout pex`, benches on build/pex/vdl_stage.spice)
+  the arbiter's settle time at the threshold rose from 0.33 to 0.50 ns at tt and to 0.71 ns at ss_cold
+  (`signoff sim signoff/clivern.toml arb --corner ss_cold --samples 0`, 0.05 ps from threshold), and the
+  bias kick from 0.40 to 1.80 mV at tt (`signoff sim signoff/clivern.toml kick --corner tt`).
+- Cause: wire. The decision nodes x1/x2 carried 10.6 and 9.3 fF of wire (1 fF estimated on the sheet), the
+  precharge middle nodes 7.4 fF; each bias line coupled about 1.3 fF a stage to the chain's switching nets.
+- Attempts on the resolution (ss_cold, row arbiter_resolution, 0.5 ns, 0.012 ps from threshold):
+  1. Device sizes, with the wire of a compact drawing put on the sheet's nodes (benches/arb_dev.py
+     --corner ss_cold --tol 0.05 --cells VARIANT): cross pair and tails 1.5 times wider 0.541 ns against
+     0.551; pull-ups twice as wide 0.648; output stage halved 0.700, doubled 0.567; inverters halved 0.621;
+     a weaker keeper with the doubled output 0.513. None lands clearly below 0.5 ns (the figure moves by a
+     few hundredths with where the bisection stops).
+  2. The arbiter drawn again, compact and mirrored (x1/x2 3.5 and 3.4 fF, m1/m2 1.5 fF): 0.5013 ns at
+     ss_cold in the lsb bench; the bias lines shielded (0.144 fF a stage): kick 0.29 mV at tt.
+  3. The same layout with the wire on x1/x2 removed by hand in the netlist: 0.34 ns (0.05 ps from
+     threshold), against 0.44 ns drawn: the 3.5 fF left is the lever, and a latch that regenerates through
+     both its N and P devices is the next design.
+- State: arbiter_resolution stands in signoff/pending at 0.5013 ns; kick met.
+- Run: `signoff sim signoff/clivern.toml lsb --corner ss_cold` and kick at tt on the committed layout.
