@@ -25,9 +25,18 @@ stands in signoff/pending (arbiter_tspc).
 
 LSB = t1 - t2. Blocks: `xschem/` holds the leaves (tdc_inbuf, vdl_cell, vdl_arb, tdc_bias; `xschem/rival/`
 keeps the TSPC arbiter that was tried, not netlisted), `spice/` the levels above (vdl_stage, vdl_array,
-tdc_core, clivern), `rtl/` the encoder, `benches/` the benches, `flow/` the encoder's OpenROAD flow,
-`clivern/` the measurements (Python, tested by pytest), `signoff/` the sign-off configuration and the
-pending list, `docs/` the failures met and the review table, `doc/` the second review's cases.
+tdc_core, clivern), `layout/` the drawn stage and its 42-stage array (one Magic Tcl script with the kit's
+device generators, `make layout`; `make pex` extracts them through the sign-off and joins each device's
+fingers, clivern/pex.py), `rtl/` the encoder, `benches/` the benches, `flow/` the encoder's OpenROAD flow,
+`crossings/` the block benches at the crossings (outside CI, `make crossings`, docs/crossings.md),
+`clivern/` the measurements (Python, tested by pytest), `signoff/` the sign-off configurations (clivern,
+and clivern_array for the drawn array alone) and the pending list, `docs/` the failures met, the review
+table, the crossings and pictures of the layout (docs/layout_stage.png, docs/layout_array.png), `doc/`
+the second review's cases.
+
+The drawn stage is 16.8 x 51.0 um; the array 729.2 x 51.0 um (0.037 mm2), DRC clean and matched (LVS) in
+`signoff run signoff/clivern_array.toml`. Every bench of clivern that lists vdl_stage simulates its
+extraction (capacitance only); tdc_inbuf and tdc_bias are not drawn and simulate their schematics.
 
 ## Results
 
@@ -81,7 +90,7 @@ $PDK_ROOT (the `chip` machine has them all). Only a last line
 Set-up, two commands (the benches run as modules from the project's root, `python3 -m benches.NAME`):
 
     python3 -m pip install -e . pytest
-    make netlists rtl
+    make netlists rtl layout pex
 
 The main job, the whole circuit at typical (trim search, then 25 conversions from 0 to 420 ps; prints
 each interval and its code):

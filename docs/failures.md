@@ -299,3 +299,18 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
      both its N and P devices is the next design.
 - State: arbiter_resolution stands in signoff/pending at 0.5013 ns; kick met.
 - Run: `signoff sim signoff/clivern.toml lsb --corner ss_cold` and kick at tt on the committed layout.
+
+## F24. Clean-clone CI on the drawn stage: two arb samples stop with 'Timestep too small'
+- Symptom: `bash .ci/run` on a clean clone at commit a76656f ended SIGNOFF FAIL (24.9 minutes of wall time,
+  183 minutes of user time): the arb bench's decks stopped with 'Timestep too small ... trouble with node
+  iref' in tt sample 29 (bisection step 7, at 21.3 ns, in the third conversion) and ss_cold sample 15
+  (step 2), so arbiter_offset, arbiter_offset_budget, arbiter_offset_slow and
+  arbiter_hysteresis_mismatch had no value for those samples. clivern_array's configuration did not run
+  (make test-all stops at the first failing configuration).
+- Cause: not found yet. The same failure met the lsb bench at ss_cold once on an intermediate layout
+  (F23's runs). A rerun by hand was not finished in this session.
+- Also in that run: arbiter_resolution 0.5386 ns at ss_hot (0.5013 at ss_cold in the design run);
+  near_case_skew 0.564 ps at ss_cold with one more try a near case (AGAIN = 1); conversion_tt exactly
+  1.0 LSB at tt (met, on the edge; 0.54 LSB in the design run before the arbiter was drawn again).
+- Fix: open.
+- Run: `bash .ci/run` on a clean clone at a76656f.
