@@ -40,6 +40,15 @@ extraction (capacitance only); tdc_inbuf and tdc_bias are not drawn and simulate
 
 ## Results
 
+The latest clean-clone run (`bash .ci/run` at commit a76656f, the stage drawn and every bench of clivern on
+its extraction) ended **SIGNOFF FAIL**: two of the arb bench's 60 mismatch runs stopped with a time-step
+error (docs/failures.md F24), and clivern_array did not run. Its figures on the extracted stage:
+conversion_tt 1.0 LSB (tt, on the edge), conversion_corners 0.612 LSB (ss_cold), lsb 11.85 to 12.15 ps,
+full_scale >= 468 ps, valid_time 4.25 ns (ss_cold), power 0.693 mW (tt), arbiter_resolution 0.5386 ns
+(ss_hot, missed: pending), near_case_skew 0.564 ps (ss_cold, pending), cell_lead_shift 0.319 ps (ss_hot),
+trim_grid 0.148 ps, bias_headroom 0.056 V, bias_kick 0.294 mV (tt), 24.9 minutes and 183 core-minutes in
+all. The table below is the earlier schematic run.
+
 All figures are from the schematic (no block is drawn yet: every analog block is transistors, the
 encoder is its RTL behind its first kit cells, and the encoder's own rows are from its RTL and its routed
 netlist), from one whole run of `bash .ci/run` on a clean clone at commit c60b716
