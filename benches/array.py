@@ -51,12 +51,7 @@ def nodesets(trim_s, trim_p, vdd):
     """clivern.trim's rest state (one stage's operating point copied to every stage, and the bias's), named for
     this deck: xarray's inner nets are xstage_k.net when vdl_array is the schematic, xstage_k_net when it is
     the flat extraction of the drawn array (the sign-off's extractions join the levels of a name with '_')."""
-    _, netlist, _ = spicerun.environment()
-    text = netlist.read_text().lower()
-    begin = text.find(".subckt vdl_array ")
-    if begin < 0:
-        raise spicerun.SimulationError(f"{netlist}: no vdl_array in the sign-off's netlist")
-    flat = " vdl_stage" not in text[begin:text.find(".ends", begin)]
+    flat = spicerun.is_flat("vdl_array", "vdl_stage")
     lines = []
     for line in trim.nodesets(trim_s, trim_p, vdd, "xcore").splitlines():
         line = line.replace("v(xcore.", "v(")

@@ -56,7 +56,7 @@ def parse_mos(line):
 
 def merge(lines):
     """The netlist's lines with the fingers of each device joined (see the module's docstring)."""
-    groups, order, out = {}, [], []
+    groups, out = {}, []
     for line in lines:
         if line.startswith("+"):
             raise NetlistError("continuation lines are not read here: " + line)
@@ -70,7 +70,6 @@ def merge(lines):
         if key not in groups:
             groups[key] = {"name": name, "d": d, "s": s, "g": g, "b": b, "model": model, "l": params["l"],
                            "w": 0.0, "ng": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "rest": {}}
-            order.append(key)
             out.append(key)
         group = groups[key]
         swapped = d != group["d"]

@@ -37,23 +37,23 @@ def environment():
         raise SimulationError(f"{missing} is not set: run this bench through 'signoff sim' or 'signoff run'") from None
 
 
-def stage_is_flat():
-    """True when the sign-off's netlist brings vdl_stage as an extraction (flat: its start cell's net x is
-    xstart_x), False when it brings the schematic (xstart.x). The extraction holds no vdl_cell instance."""
+def is_flat(cell, child):
+    """True when the sign-off's netlist brings `cell` as a flat extraction, False when it brings the
+    schematic: the schematic's .subckt instantiates `child` (vdl_stage holds vdl_cell, vdl_array holds
+    vdl_stage), the extraction holds only devices and capacitors."""
     _, netlist, _ = environment()
     text = netlist.read_text().lower()
-    begin = text.find(".subckt vdl_stage ")
+    begin = text.find(f".subckt {cell} ")
     if begin < 0:
-        raise SimulationError(f"{netlist}: no vdl_stage in the sign-off's netlist")
-    block = text[begin:text.find(".ends", begin)]
-    return not re.search(r"\svdl_cell\s", block)
+        raise SimulationError(f"{netlist}: no {cell} in the sign-off's netlist")
+    return not re.search(rf"\s{child}\s", text[begin:text.find(".ends", begin)])
 
 
 def inner(path):
     """A net inside a vdl_stage instance as the simulator names it: 'xstage_2.xarb.x1' from the schematic,
     'xstage_2.xarb_x1' from the extraction (the levels below a drawn cell joined with '_')."""
     head, _, rest = path.partition(".")
-    return f"{head}.{rest.replace('.', '_')}" if rest and stage_is_flat() else path
+    return f"{head}.{rest.replace('.', '_')}" if rest and is_flat("vdl_stage", "vdl_cell") else path
 
 
 def corner():
