@@ -31,7 +31,7 @@ def body(trim_s, trim_p, vdd, nodesets, stop_ns=6):
     return f"""
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vdd}
-iiref vdda iref dc 10u
+{spicerun.iref_source()}
 {spicerun.trim_sources(trim_s, trim_p, vdd)}
 vstart start_src 0 pwl({spicerun.pwl_edges([launch], [], vdd, slice_.EDGE)})
 rstart start_src start 50

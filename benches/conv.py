@@ -69,7 +69,7 @@ def body(pair, vdd, intervals, model, nodesets, end=None):
 .model tdc_enc_rtl d_cosim simulation="ivlng" sim_args=["{model}"] delay=1p
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vdd}
-iiref vdda iref dc 10u
+{spicerun.iref_source()}
 {spicerun.trim_sources(*pair, vdd)}
 vstart start_src 0 pwl({spicerun.pwl_edges(starts, falls, vdd, EDGE)})
 rstart start_src start 50

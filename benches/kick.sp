@@ -10,6 +10,8 @@
 .param b3p={floor(tp/8)} b2p={floor(tp/4)-2*floor(tp/8)} b1p={floor(tp/2)-2*floor(tp/4)} b0p={tp-2*floor(tp/2)}
 vdd vdda 0 {vdd}
 iref vdda iref 10u
+* the reference source's own capacitance and the pin's wire, as in every transient bench (spicerun.iref_source)
+ciref iref 0 1p
 vs3 ts3 0 {vdd*b3s}
 vs2 ts2 0 {vdd*b2s}
 vs1 ts1 0 {vdd*b1s}

@@ -42,7 +42,7 @@ def bias_point(trim_s, trim_p, vdd):
     """
     text = f"""
 vvdda vdda 0 {vdd}
-iiref vdda iref dc 10u
+{spicerun.iref_source()}
 {spicerun.trim_sources(trim_s, trim_p, vdd)}
 xbias iref {spicerun.trim_pins()} vbn_s vbp_s vbn_p vbp_p vdda 0 tdc_bias
 """
@@ -70,7 +70,7 @@ def body(trim_s, trim_p, vdd, delays, stop_ns=None):
     return f"""
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vdd}
-iiref vdda iref dc 10u
+{spicerun.iref_source()}
 {spicerun.trim_sources(trim_s, trim_p, vdd)}
 vstart start_src 0 pwl({spicerun.pwl_edges(starts, falls, vdd, EDGE)})
 rstart start_src start 50

@@ -174,6 +174,14 @@ def pwl_edges(rises, falls, vdd, edge=30e-12, start_low=True):
     return " ".join(points)
 
 
+def iref_source():
+    """The reference that feeds the iref pin in every transient bench: 10 uA sunk from vdda, and 1 pF to ground
+    for the source's own output capacitance and the pin's wire. With the current alone, the iref node was held
+    by device capacitance only, and two of 60 mismatch runs of the arb bench stopped there with 'Timestep too
+    small ... trouble with node iref' (docs/failures.md F24)."""
+    return "iiref vdda iref dc 10u\nciref iref 0 1p"
+
+
 def trim_sources(trim_s, trim_p, vdd, prefix=""):
     """DC sources for the 4-bit trim pins at vdda levels: trim_s[3:0] and trim_p[3:0]."""
     lines = []

@@ -7,6 +7,12 @@
                the LSB nearest 12 ps
     array:     T_k = t_su + (ts_k - tp_k) + 1000 ps  (stop launched 1000 ps late: D first everywhere)
                lsb = (T_40 - T_1) / 39,   fs = T_40
+    again:     the pair is chosen again from the last array run's thresholds and measured, until its LSB lies
+               within NEAR of 12 ps (the plan's budget: 0.1 ps at tt, 0.3 ps elsewhere) or the choice repeats,
+               at most ARRAY_RUNS array runs; the pair kept is the measured one that scores best on its own
+               thresholds. A slice pair's LSB moves by up to 0.17 ps from slice to array (clean-clone run at
+               a76656f, tt: 12.02 -> 12.18 ps at one pair, 11.86 -> 11.85 at the next), so one correction
+               left the array at 11.85 ps and conversion_tt at 1.0 LSB.
 """
 
 import numpy as np
@@ -19,6 +25,8 @@ CODES = range(16)
 INTERVALS = np.linspace(0, 420e-12, 25)      # the conversion test's intervals (conv bench)
 SWEEP = np.arange(0, 420.25e-12, 0.25e-12)    # the pair choice's dense sweep (architecture, Trim; review V4)
 CELLS = slice_.CELLS
+NEAR = {True: 0.1e-12, False: 0.3e-12}        # the array's LSB budget at best trim: tt, other corners
+ARRAY_RUNS = 3
 
 
 def predicted_codes(lsb, intervals=INTERVALS):
@@ -49,16 +57,20 @@ def choose_pair(t1, t2, typical, levels=None, pair=None):
     def score(candidate):
         slice_lsb = t1[candidate[0]] - t2[candidate[1]]
         if measured is None:
-            lsb, predicted = slice_lsb, (stages - 0.5) * slice_lsb
-        else:
-            lsb = array_lsb + slice_lsb - measured
-            predicted = base + stages * (slice_lsb - measured)
-        nearness = abs(lsb - LSB)
-        if not typical:
-            return (nearness,)
-        codes = np.sum(SWEEP[:, None] > predicted[None, :], axis=1)
-        return (round(code_error(codes, SWEEP), 4), nearness)
+            return levels_score((stages - 0.5) * slice_lsb, typical)
+        return levels_score(base + stages * (slice_lsb - measured), typical)
     return min(((cs, cp) for cs in CODES for cp in CODES), key=score)
+
+
+def levels_score(levels, typical):
+    """A pair's score from its thresholds T_1..T_40 (predicted or measured): at tt the worst |code(T) - T/12 ps|
+    over the dense sweep, then the LSB's distance from 12 ps; elsewhere that distance alone. Lower is better."""
+    levels = np.asarray(levels)
+    nearness = abs((levels[-1] - levels[0]) / (STAGES - 1) - LSB)
+    if not typical:
+        return (nearness,)
+    codes = np.sum(SWEEP[:, None] > levels[None, :], axis=1)
+    return (round(code_error(codes, SWEEP), 4), nearness)
 
 
 def grid_step(t1, t2, around=1e-12):
@@ -80,7 +92,7 @@ def nodesets(trim_s, trim_p, vdd, core):
     text = f"""
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vdd}
-iiref vdda iref dc 10u
+{spicerun.iref_source()}
 {spicerun.trim_sources(trim_s, trim_p, vdd)}
 xbias iref {spicerun.trim_pins()} vbn_s vbp_s vbn_p vbp_p vdda 0 tdc_bias
 xstage_1 0 0 s1 p1 q1 vbn_s vbp_s vbn_p vbp_p vdda 0 vdl_stage
@@ -106,7 +118,7 @@ def array_body(trim_s, trim_p, vdd, delay=slice_.TAPS, stop_ns=6):
     return f"""
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vdd}
-iiref vdda iref dc 10u
+{spicerun.iref_source()}
 {spicerun.trim_sources(trim_s, trim_p, vdd)}
 vstart start_src 0 pwl({spicerun.pwl_edges([launch], [], vdd, slice_.EDGE)})
 rstart start_src start 50
@@ -133,7 +145,8 @@ def array_taps(trim_s, trim_p, vdd, delay=slice_.TAPS):
 
 def calibrate(vdd, typical, say=print):
     """Trim search on the slice, the arbiter's mean threshold there, then the array: measured at the slice's
-    choice, the pair chosen again from the array's thresholds, and measured again where that pair differs.
+    choice, the pair chosen again from the array's thresholds and measured where it differs, and once more
+    where that array's LSB misses NEAR (the module's 'again'); the best measured pair is kept.
 
     Returns a dict: t1, t2 (per code), pair, tsu (mean of tsu_after0 and tsu_after1, the thresholds after a
     previous 0 and 1), hysteresis, thresholds T_k (seconds), lsb, fs, reach, grid.
@@ -144,14 +157,23 @@ def calibrate(vdd, typical, say=print):
     first = choose_pair(t1, t2, typical)
     found = slice_.thresholds(*first, vdd, guess=slice_.stage_delays(*first, vdd)[2])
     tsu = (found["after0"] + found["after1"]) / 2
-    ts, tp = array_taps(*first, vdd)
-    levels = tsu + (ts - tp) + slice_.TAPS
-    pair = choose_pair(t1, t2, typical, levels, first)
-    say(f"slice_pair_lsb_ps = {(t1[first[0]] - t2[first[1]]) * 1e12:.4f}")
-    say(f"slice_pair_array_lsb_ps = {(levels[-1] - levels[0]) / (STAGES - 1) * 1e12:.4f}")
-    if pair != first:
+    def measure(pair):
         ts, tp = array_taps(*pair, vdd)
-        levels = tsu + (ts - tp) + slice_.TAPS
+        return tsu + (ts - tp) + slice_.TAPS
+    measured = {first: measure(first)}
+    say(f"slice_pair_lsb_ps = {(t1[first[0]] - t2[first[1]]) * 1e12:.4f}")
+    say(f"slice_pair_array_lsb_ps = {(measured[first][-1] - measured[first][0]) / (STAGES - 1) * 1e12:.4f}")
+    last = first
+    while len(measured) < ARRAY_RUNS:
+        pair = choose_pair(t1, t2, typical, measured[last], last)
+        lsb = (measured[last][-1] - measured[last][0]) / (STAGES - 1)
+        if pair in measured or last != first and abs(lsb - LSB) <= NEAR[typical]:
+            break
+        measured[pair] = measure(pair)
+        last = pair
+    pair = min(measured, key=lambda candidate: levels_score(measured[candidate], typical))
+    levels = measured[pair]
+    say(f"trim_array_runs = {len(measured)}")
     say(f"trim_s = {pair[0]}")
     say(f"trim_p = {pair[1]}")
     return {"t1": t1, "t2": t2, "pair": pair, "tsu": tsu, "tsu_after0": found["after0"], "tsu_after1": found["after1"],

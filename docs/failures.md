@@ -307,10 +307,22 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   (step 2), so arbiter_offset, arbiter_offset_budget, arbiter_offset_slow and
   arbiter_hysteresis_mismatch had no value for those samples. clivern_array's configuration did not run
   (make test-all stops at the first failing configuration).
-- Cause: not found yet. The same failure met the lsb bench at ss_cold once on an intermediate layout
-  (F23's runs). A rerun by hand was not finished in this session.
-- Also in that run: arbiter_resolution 0.5386 ns at ss_hot (0.5013 at ss_cold in the design run);
-  near_case_skew 0.564 ps at ss_cold with one more try a near case (AGAIN = 1); conversion_tt exactly
-  1.0 LSB at tt (met, on the edge; 0.54 LSB in the design run before the arbiter was drawn again).
-- Fix: open.
-- Run: `bash .ci/run` on a clean clone at a76656f.
+- Cause: numerical, at a quiet time. The failing deck, rerun alone with the sign-off's start-up file, stops
+  the same way at 21.31 ns, where every node is still (iref steady at 0.2977 V, the lines within 0.2 mV):
+  the step grew to about 60 ps and Newton then failed at iref, a node held only by device capacitance and
+  fed by an ideal current source. Any small change to the deck (1 fF of 100 at iref, a 50 or 100 ps step
+  limit, gmin 1e-11, abstol 1e-11) lets both failing decks finish, so the rate, not the deck, is the thing
+  to mend.
+- Fix: every transient bench feeds iref from spicerun.iref_source(): 10 uA and 1 pF to ground, the
+  reference source's own output capacitance and the pin's wire (the kick deck too). Then all 60 samples of
+  `signoff sim signoff/clivern.toml arb --corner tt,ss_cold --samples 30 -j 3` finished (two of 60 had
+  stopped before). The datasheet states the pin's condition.
+- Found by the same 60 runs, on the extracted stage: the arbiter's offset sigma is 1.09 ps at tt (budget
+  1.3) but 1.81 ps at ss_cold (budget 1.6, row arbiter_offset_slow; 1.25 ps on the schematic before the
+  drawing): the drawn decision nodes slow the regeneration, as for the resolution (F23).
+- Also: conversion_tt at exactly 1.0 LSB came from the trim: the pair chosen again from the array's
+  thresholds was predicted at 12.02 ps and measured at 11.85 (slice to array moved 0.16 ps at one pair and
+  -0.01 ps at the next). clivern/trim.py now chooses again from the last array run while its LSB misses the
+  plan's budget (0.1 ps at tt, 0.3 ps elsewhere), at most three array runs, and keeps the best measured
+  pair: `signoff sim signoff/clivern.toml lsb --corner tt` gave 12.043 ps at (9, 5) in two array runs.
+- Run: `bash .ci/run` on a clean clone at a76656f (the failure); the arb and lsb runs above (the fix).
