@@ -38,6 +38,8 @@ The drawn stage is 16.8 x 51.0 um; the array 729.2 x 51.0 um (0.037 mm2), DRC cl
 `signoff run signoff/clivern_array.toml`. Every bench of clivern that lists vdl_stage simulates its
 extraction (capacitance only); tdc_inbuf and tdc_bias are not drawn and simulate their schematics.
 
+The datasheet, with each figure's source and run: docs/datasheet.md (plots by `python3 docs/plots.py RUNFOLDER`).
+
 ## Results
 
 The latest clean-clone run (`bash .ci/run` at commit a76656f, the stage drawn and every bench of clivern on
