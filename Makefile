@@ -6,7 +6,7 @@ LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 CONFIG     := signoff/clivern.toml
 
-.PHONY: all netlists rtl python test test-all signoff sim conv clean enc flow layout pex crossings
+.PHONY: all netlists rtl python test test-all signoff sim conv clean enc flow layout pex crossings pictures
 
 all: netlists rtl layout pex
 
@@ -29,6 +29,10 @@ build/layout/vdl_array.gds: layout/vdl_array.tcl
 
 # The drawn cells' simulation netlists: the sign-off's extraction (Magic, matched to the schematic), then
 # each device's fingers joined into one device (clivern.pex); the sign-off matches the result again.
+# The docs' pictures of the drawn stage and array (committed PNGs; not part of CI)
+pictures: layout
+	$${PYTHON_EXE:-python3} layout/pictures.py build/layout docs
+
 pex: build/pex/vdl_stage.spice build/pex/vdl_array.spice
 build/pex/%.spice: build/layout/vdl_array.gds $(NETLISTS) clivern/pex.py spice/vdl_stage.spice spice/vdl_array.spice
 	signoff extract layout/extract.toml $*
