@@ -31,7 +31,8 @@ Prints:
     iref_pin_v, iref_headroom_v   at tt only: the iref pin's voltage, and vdda less it
     near_K_skew_ps  each near case's pin skew less its arbiter's threshold (after the bit it held)
     near_skew_ps   the largest |near_K_skew_ps| (project row near_case_skew: the worst case of R1 is run)
-and each conversion's T and code. Figures are the schematic's (no cell is drawn yet).
+and each conversion's T and code. The stages are the drawn vdl_stage's extraction (signoff/clivern.toml);
+tdc_inbuf, tdc_bias and the encoder's first cells are schematics.
 """
 
 import numpy as np

@@ -5,7 +5,8 @@ arbiter's mean threshold on that slice, then the whole tdc_core at the chosen pa
     lsb_ps = (T_40 - T_1) / 39,  fs_ps = T_40,  T_k = t_su + ts_k - tp_k + 1000 ps.
 Also prints the trim pair, the pair grid near 12 ps and the trim reach (R3, R4), and at tt the LSB
 with start and stop launched together, to show what the late launch changes (R8).
-Run by `signoff sim signoff/clivern.toml lsb --corner tt`; figures are the schematic's.
+Run by `signoff sim signoff/clivern.toml lsb --corner tt`; the stages are the drawn vdl_stage's extraction, the
+bias and the input buffer their schematics.
 """
 
 from clivern import spicerun, trim
