@@ -1,0 +1,161 @@
+"""The model's parameters, measured by block benches at the sign-off's corner and mismatch sample (R9: never
+from the array's LSB). Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST (clivern.spicerun.deck), so
+the stages are the drawn vdl_stage's extraction. ngspice draws a sample's mismatch in the order of a deck's
+devices: decks of one structure (the same circuit, other source values) hold the same draw, which the trim
+curves and the arbiters' bisection rely on, as the arb bench's bisection does.
+
+a. Trim curves (trim_curves): the three-stage slice of clivern.slice, stop 1000 ps after start (D first),
+       t1(c) = ts_2 - ts_1,   t2(c) = tp_2 - tp_1      at trim_s = trim_p = c, c = 0..15
+   one deck a code (slice.stage_delays), four at a time. In a sample run they are one instance's curves.
+b. Stage mismatch (stage_sigma): the 40 stages of one array transient (tdc_core, the trim search's array
+   check) at the model's pair, stop 1000 ps late; the stage differences d_k = (ts_k - ts_k-1) - (tp_k - tp_k-1)
+   for k = 2..40, less their straight-line fit along the array (the bias lines' drift as edges pass is the
+   same in every instance: not mismatch), give sigma_stage = their standard deviation (37 degrees of freedom).
+   The same transient gives the array's LSB (levels ts_k - tp_k, end to end) for the row model_agreement.
+c. Arbiter offsets (arbiter_offsets): ARBITERS independent slices in one deck, each a stage under test
+   driven by smooth edges (a sum of logistic steps written with tanh, 35 ps from 10 to 90%: no breakpoints) and loaded by a
+   second stage, its q by the encoder's first cell, on ideal bias lines at the bias's operating point. Each
+   transient holds four conversions a slice, as the arb bench's: a clear 0 (stop 200 ps early), the trial
+   after a 0, a clear 1 (stop 200 ps late), the trial after a 1. ROUNDS transients bisect every slice's two
+   launch delays side by side from guess +- SPAN; the offset is the pin skew tp - ts at the stage's outputs
+   (the arbiter's D and CLK), the mean of the two trials that close each bracket (final bracket SPAN*2/2^ROUNDS).
+d. Chain gain (bias_gains): BIASES tdc_bias instances at the pair in one operating point, each instance's
+   line voltages less their mean over the instances, turned into t1 and t2 errors by the slopes that the
+   bias_mismatch bench uses (measured at tt, 8/8: the lines' slopes at other corners are not measured here):
+       g1 = (-0.0315 dv_vbn_s + 0.1815 dv_vbp_s) / t1(cs),   g2 = (-0.0435 dv_vbn_p + 0.0365 dv_vbp_p) / t2(cp)
+   in ps and mV. A gain error moves a whole chain, so against the end-point line it shows only through the
+   trim's choice.
+A nominal run (no mismatch) measures (a) and the array alone; its sigmas are zero by construction.
+"""
+
+import json
+import math
+import os
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from clivern import slice as slice_, spicerun, trim
+
+ARBITERS = 20
+ROUNDS = 7
+SPAN = 12e-12                 # first bracket of the launch delay about its guess: final bracket 0.19 ps
+PERIOD = 4e-9                 # one slice conversion: 2 ns high (a near tie resolves within 1 ns at ss_cold)
+LAUNCH = 0.3e-9
+TAU = 8e-12                   # logistic edge: 10-90% = 4.39 tau = 35 ps, as a starved cell's output
+BIASES = 40
+SLOPES = {"vbn_s": -0.0315, "vbp_s": 0.1815, "vbn_p": -0.0435, "vbp_p": 0.0365}   # ps of t1 (s lines) or t2 (p lines) per mV
+LINES = ("vbn_s", "vbp_s", "vbn_p", "vbp_p")
+
+
+def sampled():
+    """True in a mismatch-sample run of the sign-off (SIGNOFF_SEED set), False in the nominal run."""
+    return bool(os.environ.get("SIGNOFF_SEED", "").strip())
+
+
+def trim_curves(vdd):
+    """t1, t2 (16 codes each, s) from the slice, one deck a code."""
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        found = list(pool.map(lambda code: slice_.stage_delays(code, code, vdd), trim.CODES))
+    return np.array([f[0] for f in found]), np.array([f[1] for f in found])
+
+
+def array_run(pair, vdd):
+    """(array LSB, sigma_stage) in s from one array transient at the pair (see the docstring, b)."""
+    ts, tp = trim.array_taps(*pair, vdd)
+    levels = ts - tp
+    lsb = (levels[-1] - levels[0]) / (trim.STAGES - 1)
+    d = np.diff(levels)
+    k = np.arange(d.size)
+    residual = d - np.polyval(np.polyfit(k, d, 1), k)
+    return float(lsb), float(np.sqrt(np.sum(residual ** 2) / (d.size - 2)))
+
+
+def _edges(rises, falls, vdd):
+    """A B-source expression: vdd times a sum of logistic steps up at rises and down at falls."""
+    step = lambda t: f"tanh((time-{t:.15g})/{2 * TAU:g})"      # logistic = (1 + tanh(x / 2)) / 2, no overflow
+    up = "+".join(step(t) for t in rises)
+    down = "".join(f"-{step(t)}" for t in falls)
+    return f"{vdd / 2}*({len(rises) - len(falls)}+{up}{down})"
+
+
+def arbiter_deck(vdd, lines, delays):
+    """ARBITERS slices, each with its four conversions' launch delays (delays[j], s)."""
+    starts = [n * PERIOD + LAUNCH for n in range(4)]
+    falls = [t + PERIOD / 2 for t in starts]
+    parts = [f"vvdda vdda 0 {vdd}", f"vvddd vddd 0 {vdd}"] + [f"v{line} {line} 0 {lines[line]:.9g}" for line in LINES]
+    saved = []
+    for j, launch in enumerate(delays):
+        parts += [f"bs_{j} si_{j} 0 v={_edges(starts, falls, vdd)}",
+                  f"bp_{j} pi_{j} 0 v={_edges([t + d for t, d in zip(starts, launch)], falls, vdd)}",
+                  f"xa_{j} si_{j} pi_{j} s_{j} p_{j} q_{j} vbn_s vbp_s vbn_p vbp_p vdda 0 vdl_stage",
+                  f"xl_{j} s_{j} p_{j} so_{j} po_{j} ql_{j} vbn_s vbp_s vbn_p vbp_p vdda 0 vdl_stage",
+                  f"xb_{j} qb_{j} q_{j} vddd 0 sg13g2_buf_1"]
+        saved += [f"v(s_{j})", f"v(p_{j})", f"v(q_{j})"]
+    parts += [f".save {' '.join(saved)}", f".tran 200p {4 * PERIOD * 1e9:.6g}n"]
+    return "\n".join(parts)
+
+
+def _decisions(raw, vdd, j):
+    """[(pin skew tp - ts, bit)] of slice j's four conversions; an unresolved q raises."""
+    t, half, found = raw["time"], vdd / 2, []
+    for n in range(4):
+        begin, end = n * PERIOD, n * PERIOD + LAUNCH + PERIOD / 2 - 0.05e-9
+        ts = slice_.rising(t, raw[f"v(s_{j})"], half, begin)
+        tp = slice_.rising(t, raw[f"v(p_{j})"], half, begin)
+        q = float(np.interp(end, t, raw[f"v(q_{j})"]))
+        if 0.1 * vdd < q < 0.9 * vdd:
+            raise spicerun.SimulationError(f"arbiter slice {j}: q is {q:.3f} V at the end of conversion {n}: never resolved")
+        found.append((tp - ts, int(q > half)))
+    return found
+
+
+def arbiter_offsets(pair, vdd, guess):
+    """(after0, after1): each slice's threshold pin skew (s) after a previous 0 and after a previous 1."""
+    lines = {name: value for name, value in slice_.bias_point(*pair, vdd).items() if name in LINES}
+    low = np.full((ARBITERS, 2), guess - SPAN)
+    high = np.full((ARBITERS, 2), guess + SPAN)
+    seen = [[{}, {}] for _ in range(ARBITERS)]
+    for step in range(ROUNDS):
+        trial = (low + high) / 2
+        delays = [(-200e-12, trial[j, 0], 200e-12, trial[j, 1]) for j in range(ARBITERS)]
+        name = f"arbiters_{step}"
+        spicerun.run(name, spicerun.deck(f"clivern model: arbiter slices, round {step}", arbiter_deck(vdd, lines, delays),
+                                         levels=()), raw=name + ".raw", minutes=20)
+        raw = spicerun.read_raw(spicerun.environment()[2] / (name + ".raw"))
+        for j in range(ARBITERS):
+            result = _decisions(raw, vdd, j)
+            if result[0][1] != 0 or result[2][1] != 1:
+                raise spicerun.SimulationError(f"arbiter slice {j}: the clear decisions came out wrong")
+            for side, (skew, bit) in enumerate((result[1], result[3])):
+                (high if bit else low)[j, side] = trial[j, side]
+                seen[j][side][bit] = skew
+    for j in range(ARBITERS):
+        for side in (0, 1):
+            if len(seen[j][side]) < 2:
+                raise spicerun.SimulationError(f"arbiter slice {j}: no flip within +-{SPAN * 1e12:.0f} ps of the guess")
+    after = np.array([[(seen[j][side][0] + seen[j][side][1]) / 2 for side in (0, 1)] for j in range(ARBITERS)])
+    return after[:, 0], after[:, 1]
+
+
+def bias_gains(pair, vdd, t1, t2):
+    """(g1, g2): relative chain gain errors of BIASES independent bias instances at the pair."""
+    parts = [f"vvdda vdda 0 {vdd}", spicerun.trim_sources(*pair, vdd)]
+    for j in range(BIASES):
+        parts += [f"iiref_{j} vdda iref_{j} dc 10u",
+                  f"xbias_{j} iref_{j} {spicerun.trim_pins()} vbn_s_{j} vbp_s_{j} vbn_p_{j} vbp_p_{j} vdda 0 tdc_bias"]
+    nodesets = slice_.bias_point(*pair, vdd)
+    for j in range(BIASES):
+        parts += [f".nodeset v({'iref_' + str(j) if name == 'iref' else name.replace('xbias.', f'xbias_{j}.') if name.startswith('xbias.') else name + '_' + str(j)})={value}"
+                  for name, value in nodesets.items()]
+    found = spicerun.operating_point("bias_instances", "\n".join(parts))
+    volts = {line: np.array([found[f"{line}_{j}"] for j in range(BIASES)]) for line in LINES}
+    dv = {line: (volts[line] - volts[line].mean()) * 1e3 for line in LINES}                  # mV
+    t1_err = (SLOPES["vbn_s"] * dv["vbn_s"] + SLOPES["vbp_s"] * dv["vbp_s"]) * 1e-12
+    t2_err = (SLOPES["vbn_p"] * dv["vbn_p"] + SLOPES["vbp_p"] * dv["vbp_p"]) * 1e-12
+    return t1_err / t1[pair[0]], t2_err / t2[pair[1]]
+
+
+def write(path, **params):
+    """The parameter file that model.equations reads (lists of floats, s or relative)."""
+    path.write_text(json.dumps({key: np.asarray(value, dtype=float).tolist() for key, value in params.items()}, indent=1))
