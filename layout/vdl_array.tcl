@@ -311,11 +311,12 @@ set c5  [expr {$c4 + 0.7}]
 load arb_half
 # gdev: a one-finger device placed by its gate contact's centre (X, YGATE), gate contact on top (TOP 1)
 # or at the bottom; the generator's cell is made once to measure the contact's offset, then placed
-proc gdev {inst type w l x ygate top {orient 0}} {
+proc gdev {inst type w l x ygate top {orient 0} {nf 1}} {
     global D
     # conn_gates 0: with one finger the generator would otherwise widen the gate contact's metal1 over
-    # the source and drain
-    set par [list w $w l $l nf 1 topc [expr {$top ? 1 : 0}] botc [expr {$top ? 0 : 1}] conn_gates 0]
+    # the source and drain; two fingers keep it, joining their gates
+    set par [list w $w l $l nf $nf topc [expr {$top ? 1 : 0}] botc [expr {$top ? 0 : 1}] \
+        conn_gates [expr {$nf > 1}]]
     set p [dict merge {guard 0 viasrc 0 viadrn 0 viagate 0 doports 0 conn_gates 1} $par]
     set cell [magic::gencell_makecell sg13g2::$type {*}$p]
     set parent [cellname list self]
@@ -341,7 +342,7 @@ proc v12 {x y {two 0}} {
     via via1 $x $y
     if {$two} {via via2 $x $y}
 }
-gdev N  sg13_lv_nmos 2    0.13 $xN  $yNg 0
+gdev N  sg13_lv_nmos 2.6  0.13 $xN  $yNg 0
 gdev T  sg13_lv_nmos 3.5  0.13 $xN  [expr {$D(N,y2) + 0.6 + 3.5 + 0.22}] 1  ;# gates' ends 0.24 apart
 gdev K  sg13_lv_pmos 0.7  0.13 $xK  $yGp 1
 gdev Ip sg13_lv_pmos 0.6  0.13 $xI  $yGp 1
@@ -443,17 +444,17 @@ cross $c5 $tmt [expr {-$tx}]
 # its gate from g2 (M3 from half B's g column). Keeper: ML1 over ML2 (gate qb, out q), ML3 over ML4 (gate
 # q, out qb), as the inverter is drawn. q on M2 (MW2 to MW1 across the axis, and the keeper), its track (M3)
 # to ML3/ML4's gates; qb on M2.
-set o1 [expr {$xI - 1.05}]
-set o2 [expr {$o1 - 1.2}]
+set o1 [expr {$xI - 1.35}]   ;# MW1: two fingers
+set o2 [expr {$o1 - 1.5}]
 set o3 [expr {$o2 - 1.2}]
 set oW [expr {$o2 + 0.37 + 0.255}]  ;# MW2's drain under ML2's
-gdev MW1 sg13_lv_pmos 1    0.13 $o1 $yGp 1
+gdev MW1 sg13_lv_pmos 1    0.13 $o1 $yGp 1 0 2   ;# 2 x 1 um
 gdev ML1 sg13_lv_pmos 0.2  0.13 $o2 $yGp 1
 gdev ML2 sg13_lv_nmos 0.15 0.3  $o2 $yIg 0
 gdev ML3 sg13_lv_pmos 0.15 0.13 $o3 $yGp 1
 gdev ML4 sg13_lv_nmos 0.5  0.13 $o3 $yIg 0
-gdev MW2 sg13_lv_nmos 0.6  0.13 $oW [expr {-$yIg}] 1
-foreach {m i} {MW1 0 ML1 0 ML3 0} {ext $m $i 0.3}
+gdev MW2 sg13_lv_nmos 1.2  0.13 $oW [expr {-$yIg}] 1
+foreach {m i} {MW1 0 MW1 2 ML1 0 ML3 0} {ext $m $i 0.3}
 r m1 [expr {$o1 - 0.13}] 1.82 [expr {$xI - 0.6}] 1.98         ;# MW1's gate onto the inverter's pad
 # q: one M2 column from MW2's drain (half B) across the axis to ML2's drain, with MW1's and ML1's drains
 set xq [col ML2 1]

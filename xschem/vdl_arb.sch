@@ -15,7 +15,10 @@ regeneration. The decision is taken at the input edges themselves, with no delay
 symmetry of the two halves (about +1 ps, from the unequal output loads on x1/g1 and x2/g2).
 Self-gated pull-ups MK1/MK2 (gate g = !x, through MI1-MI4): on while their node is high, so during a near tie both
 nodes stop near 0.8 V, where the cross N conduct well even at 1.08 V and -40 C (a CMOS latch balances near 0.5 V there,
-almost off, F5); the node that falls below the inverter's trip turns its own pull-up off and collapses. No static
+almost off, F5); the node that falls below the inverter's trip turns its own pull-up off and collapses: the decision
+regenerates through the cross N and, past the trip, through the P pull-ups. Not a cross-coupled P pair in their place: such a
+latch balances near 0.51 V at 1.08 V and -40 C and regenerates with a time constant near 145 ps (1.1 to 1.75 ns to resolve
+with the drawn wire, docs/failures.md F25). No static
 current once decided: the winner's pull-up is off, the loser's node has no path down (its cross N sees the low node).
 Latching: a node precharges only through a stack of both inputs' P devices, so the grant holds until d AND clk are low;
 whichever input falls first, the other side is never granted. The decision nodes are reset every cycle.
@@ -27,7 +30,7 @@ previous bit does not change them. Open: they still depend on the arrival order 
 drivers: clk 0.59 ps, d 1.08 ps of spread against about 0.1 ps wanted): the second input's tail drain s falls alone
 and fast, the first one's falls with x, so the tail's gate charge differs. An inverter on each pin or a smaller tail
 would cut it, at the cost of devices or of offset.
-Mismatch rule: the tails W*L = 0.455 um2 (NMOS sigma(Vt) 5.8 mV), cross N 0.26 um2 (7.6 mV); a 5 mV gate-offset
+Mismatch rule: the tails W*L = 0.455 um2 (NMOS sigma(Vt) 5.8 mV), cross N 0.34 um2 (6.7 mV; 0.26 um2 in the run below); a 5 mV gate-offset
 sensitivity run put the Vt part of the offset at about 0.8 ps (tails 0.49 and 0.40, cross N 0.41 and 0.31,
 pull-ups 0.13 each; all others below 0.01 ps); the arb slice's 7 mismatch samples at tt gave 0.73 ps.
 Wire loads come from the drawn stage (layout/vdl_array.tcl); the sheet holds devices only.} -420 -1100 0 0 0.3 0.3 {}
@@ -48,18 +51,19 @@ C {devices/lab_pin.sym} -20 -280 0 0 {name=p15 lab=clk}
 C {devices/lab_pin.sym} 20 -250 0 0 {name=p16 lab=vss}
 C {devices/lab_pin.sym} 20 -280 0 0 {name=p17 lab=vss}
 T {MT2 W=3.5u L=0.13u ng=1 m=1: clk tail: the same device as MT1, so both pins see the same gate} 60 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=MN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=MN1 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -190 0 0 {name=p18 lab=x1}
 C {devices/lab_pin.sym} -20 -160 0 0 {name=p19 lab=x2}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=p20 lab=s1}
 C {devices/lab_pin.sym} 20 -160 0 0 {name=p21 lab=vss}
-T {MN1 W=2u L=0.13u ng=1 m=1: cross N of x1: 2u for gm near 0.8 V; W*L = 0.26 um2 (7.6 mV)} 60 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=MN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN1 W=2.6u L=0.13u ng=1 m=1: cross N of x1: gm near the 0.75 V tie; 2.6u, not 2u, as x1/x2 carry 3.5 fF of drawn wire
+that its own gate load does not outgrow (arb_dev.py, ss_hot: 0.50 ns against 0.52); W*L = 0.34 um2 (6.7 mV)} 60 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=MN2 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=p22 lab=x2}
 C {devices/lab_pin.sym} -20 -40 0 0 {name=p23 lab=x1}
 C {devices/lab_pin.sym} 20 -10 0 0 {name=p24 lab=s2}
 C {devices/lab_pin.sym} 20 -40 0 0 {name=p25 lab=vss}
-T {MN2 W=2u L=0.13u ng=1 m=1: cross N of x2: as MN1} 60 -60 0 0 0.2 0.2 {}
+T {MN2 W=2.6u L=0.13u ng=1 m=1: cross N of x2: as MN1} 60 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 80 0 0 {name=MK1 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 50 0 0 {name=p26 lab=vdda}
 C {devices/lab_pin.sym} -20 80 0 0 {name=p27 lab=g1}
@@ -120,18 +124,20 @@ C {devices/lab_pin.sym} 2780 -280 0 0 {name=p63 lab=x2}
 C {devices/lab_pin.sym} 2820 -250 0 0 {name=p64 lab=vss}
 C {devices/lab_pin.sym} 2820 -280 0 0 {name=p65 lab=vss}
 T {MI4 W=0.4u L=0.13u ng=1 m=1: g2 = !x2, N: as MI2} 2860 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -160 0 0 {name=MW1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -160 0 0 {name=MW1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -190 0 0 {name=p66 lab=vdda}
 C {devices/lab_pin.sym} 2780 -160 0 0 {name=p67 lab=x1}
 C {devices/lab_pin.sym} 2820 -130 0 0 {name=p68 lab=q}
 C {devices/lab_pin.sym} 2820 -160 0 0 {name=p69 lab=vdda}
-T {MW1 W=1u L=0.13u ng=1 m=1: set: pulls q up when x1 falls (d won); beats ML2 by about 10x} 2860 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -40 0 0 {name=MW2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MW1 W=2u L=0.13u ng=2 m=1: set: pulls q up when x1 falls (d won); 2u, not 1u: q's load (the encoder's buffer, the keeper,
+1 fF of wire) took 130 ps of the 0.5 ns resolution at ss_cold; two fingers fit the nwell band; beats ML2 by about 20x} 2860 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -40 0 0 {name=MW2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -70 0 0 {name=p70 lab=q}
 C {devices/lab_pin.sym} 2780 -40 0 0 {name=p71 lab=g2}
 C {devices/lab_pin.sym} 2820 -10 0 0 {name=p72 lab=vss}
 C {devices/lab_pin.sym} 2820 -40 0 0 {name=p73 lab=vss}
-T {MW2 W=0.6u L=0.13u ng=1 m=1: reset: pulls q down when g2 rises (clk won); beats ML1 by about 6x} 2860 -60 0 0 0.2 0.2 {}
+T {MW2 W=1.2u L=0.13u ng=1 m=1: reset: pulls q down when g2 rises (clk won); doubled with MW1, so q falls as fast as it rises;
+beats ML1 by about 12x} 2860 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 80 0 0 {name=ML1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 50 0 0 {name=p74 lab=vdda}
 C {devices/lab_pin.sym} 2780 80 0 0 {name=p75 lab=qb}
