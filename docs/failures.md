@@ -314,3 +314,38 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   1.0 LSB at tt (met, on the edge; 0.54 LSB in the design run before the arbiter was drawn again).
 - Fix: open.
 - Run: `bash .ci/run` on a clean clone at a76656f.
+
+## F25. Arbiter, fourth round: a latch regenerating through cross-coupled P does not resolve at ss_cold
+- Symptom: on the extracted stage at 0a2aee5 the arbiter missed arbiter_resolution (0.5013 ns at ss_cold,
+  0.5386 ns at ss_hot, F23, F24) and the project's offset row at ss_cold (1.81 ps against 1.6 ps).
+- Tries, each on the drawn arbiter's devices with the extracted wire on their nodes (the arbiter's part of
+  build/pex/vdl_stage.spice, edited), `python3 -m benches.arb_dev --corner C --tol 0.05 --lo -8 --hi 8
+  --cells VARIANT`, resolve_ns (its figure moves by a few hundredths with where the bisection stops):
+  1. As drawn: 0.508 ns at ss_cold, 0.523 ns at ss_hot.
+  2. Cross-coupled P (gate on the other node) in place of the self-gated pull-ups MK1/MK2: 1.75 ns at
+     ss_cold (0.7 um, inverters kept for the output stage), 1.41 ns (x1's inverter removed), 1.38 ns
+     (2 um), 1.09 ns (4 um), 1.41 ns (2 um with cross N 1 um). The waveform at the threshold shows why:
+     x1 and x2 balance at 0.51 V at 1.08 V and -40 C, where both the cross N and the cross P are near their
+     thresholds, and their difference grows with a time constant of about 145 ps (about 30 ps with the
+     self-gated pull-ups, whose tie sits near 0.75 V).
+  3. Self-gated pull-ups kept and a cross P pair (0.5 um) added: 0.543 ns (its gates load x1/x2, and it is
+     off at the 0.75 V tie).
+  4. The inverters' trip raised toward the tie (MI1/MI3 0.3 or 0.4 um, MI2/MI4 0.8 or 0.6 um): 0.537 ns.
+  5. The output stage: MW1 2 um and MW2 1.2 um 0.477 ns at ss_cold and 0.491 ns at ss_hot (q's load took
+     about 130 ps of the settle time); three times the sizes 0.528 ns at ss_hot. Cross N 2.6 um as well:
+     0.478 ns at ss_cold, 0.464 ns at ss_hot.
+- Cause: a CMOS latch balances where Vtn + |Vtp| is about the supply at ss_cold (the F5 and F18 cause), so
+  regeneration through both N and P is slowest just where the row binds.
+- Fix: the mutex keeps its self-gated pull-ups; cross N 2.6 um, MW1 2 um (two fingers), MW2 1.2 um, drawn
+  (layout/vdl_array.tcl; DRC 0, LVS match, the layout fault caught: `signoff run signoff/clivern_array.toml
+  --only drawn,faults`).
+- Figures on the extracted stage: arbiter_resolution 0.4922 ns at ss_cold and 0.4735 ns at ss_hot (`signoff
+  sim signoff/clivern.toml lsb --corner ss_cold`, `--corner ss_hot`); offset sigma 1.65 ps at ss_cold over 29
+  of 30 samples, hysteresis at most 0.37 ps (`signoff sim signoff/clivern.toml arb --corner ss_cold --samples
+  30 -j 3`; sample 16 stopped with 'Timestep too small', as in F24, so the rows have no value);
+  offset sigma 1.05 ps at tt over 30 samples (1.09 before), hysteresis at most 0.21 ps (`--corner tt --samples 30`);
+  x1 carries 3.8 fF of wire (3.5 before). arb_dev.py at tt on the extracted arbiter: pin-load spread 0.71 ps
+  on clk and 1.18 ps on d (0.60 and 0.99 before; the wider cross N, since the output stage alone gave 0.57
+  and 0.98), energy far from the threshold 56.6 fJ a conversion (52.4 before: +0.007 mW for 40 arbiters).
+- Open: the resolution meets its row without the margin wanted (0.45 ns); the offset at ss_cold misses its
+  1.6 ps row; the pin-load spread grew; the time-step failure of F24.
