@@ -83,7 +83,8 @@ def grid_step(t1, t2, around=1e-12):
 
 
 def nodesets(trim_s, trim_p, vdd, core):
-    """.nodeset lines for every stage of the array under `core` (xcore, xtop.xcore) and its bias lines.
+    """.nodeset lines for every stage of the array under `core` (xcore, xtop.xcore) and its bias lines; with
+    core None, the one stage's rest state itself, {inner node: volts}, for decks that name their stages.
 
     The array's operating point does not converge by itself (42 bistable keepers and their floating
     clocked nodes: docs/failures.md), so it starts from the operating point of one stage with both
@@ -104,6 +105,8 @@ xload_1 ql1 q1 vddd 0 sg13g2_buf_1
     inner = {name.split(".", 1)[1]: value for name, value in found.items() if name.startswith("xstage_1.")}
     if not inner:
         raise spicerun.SimulationError("the one-stage operating point printed no inner node of the stage")
+    if core is None:
+        return inner
     for stage in [f"xstage_{k}" for k in range(1, STAGES + 1)] + ["xdummy_head", "xdummy_tail"]:
         lines += [f".nodeset v({core}.xarray.{stage}.{name})={value}" for name, value in inner.items()]
     return "\n".join(lines)

@@ -37,9 +37,9 @@ import numpy as np
 
 from clivern import slice as slice_, spicerun, trim
 
-ARBITERS = 20
-ROUNDS = 7
-SPAN = 12e-12                 # first bracket of the launch delay about its guess: final bracket 0.19 ps
+ARBITERS = 12                 # 12 independent arbiters: sigma known to about +-21% (one sigma); CI's budget
+ROUNDS = 6
+SPAN = 12e-12                 # first bracket about the guess (tt's setup time): final bracket 0.375 ps
 PERIOD = 4e-9                 # one slice conversion: 2 ns high (a near tie resolves within 1 ns at ss_cold)
 LAUNCH = 0.3e-9
 TAU = 8e-12                   # logistic edge: 10-90% = 4.39 tau = 35 ps, as a starved cell's output
@@ -79,7 +79,7 @@ def _edges(rises, falls, vdd):
     return f"{vdd / 2}*({len(rises) - len(falls)}+{up}{down})"
 
 
-def arbiter_deck(vdd, lines, delays):
+def arbiter_deck(vdd, lines, rest, delays):
     """ARBITERS slices, each with its four conversions' launch delays (delays[j], s)."""
     starts = [n * PERIOD + LAUNCH for n in range(4)]
     falls = [t + PERIOD / 2 for t in starts]
@@ -92,7 +92,13 @@ def arbiter_deck(vdd, lines, delays):
                   f"xl_{j} s_{j} p_{j} so_{j} po_{j} ql_{j} vbn_s vbp_s vbn_p vbp_p vdda 0 vdl_stage",
                   f"xb_{j} qb_{j} q_{j} vddd 0 sg13g2_buf_1"]
         saved += [f"v(s_{j})", f"v(p_{j})", f"v(q_{j})"]
-    parts += [f".save {' '.join(saved)}", f".tran 200p {4 * PERIOD * 1e9:.6g}n"]
+    # 40 stages' keepers do not settle by themselves (as the array's: clivern.trim.nodesets): each starts from
+    # the operating point of one stage with both inputs low
+    parts += [f".nodeset v({stage}_{j}.{node})={value}" for j in range(len(delays)) for stage in ("xa", "xl")
+              for node, value in rest.items()]
+    # a 50 ps step limit: in the quiet half-periods the step grew past 100 ps and Newton then failed at a
+    # keeper's node ('Timestep too small', as in docs/failures.md F24)
+    parts += [f".save {' '.join(saved)}", f".tran 200p {4 * PERIOD * 1e9:.6g}n 0 50p"]
     return "\n".join(parts)
 
 
@@ -113,6 +119,7 @@ def _decisions(raw, vdd, j):
 def arbiter_offsets(pair, vdd, guess):
     """(after0, after1): each slice's threshold pin skew (s) after a previous 0 and after a previous 1."""
     lines = {name: value for name, value in slice_.bias_point(*pair, vdd).items() if name in LINES}
+    rest = trim.nodesets(*pair, vdd, core=None)
     low = np.full((ARBITERS, 2), guess - SPAN)
     high = np.full((ARBITERS, 2), guess + SPAN)
     seen = [[{}, {}] for _ in range(ARBITERS)]
@@ -120,7 +127,7 @@ def arbiter_offsets(pair, vdd, guess):
         trial = (low + high) / 2
         delays = [(-200e-12, trial[j, 0], 200e-12, trial[j, 1]) for j in range(ARBITERS)]
         name = f"arbiters_{step}"
-        spicerun.run(name, spicerun.deck(f"clivern model: arbiter slices, round {step}", arbiter_deck(vdd, lines, delays),
+        spicerun.run(name, spicerun.deck(f"clivern model: arbiter slices, round {step}", arbiter_deck(vdd, lines, rest, delays),
                                          levels=()), raw=name + ".raw", minutes=20)
         raw = spicerun.read_raw(spicerun.environment()[2] / (name + ".raw"))
         for j in range(ARBITERS):
