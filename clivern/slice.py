@@ -61,8 +61,9 @@ def bias_nodesets(trim_s, trim_p, vdd, core=""):
                      for name, value in bias_point(trim_s, trim_p, vdd).items())
 
 
-def body(trim_s, trim_p, vdd, delays, stop_ns=None):
-    """The slice's circuit and sources; one conversion per entry of delays (stop after start, seconds)."""
+def body(trim_s, trim_p, vdd, delays, stop_ns=None, options=""):
+    """The slice's circuit and sources; one conversion per entry of delays (stop after start, seconds);
+    options: more .options lines for this deck alone."""
     starts = [n * PERIOD + LAUNCH for n in range(len(delays))]
     stops = [t + d for t, d in zip(starts, delays)]
     falls = [n * PERIOD + LAUNCH + PERIOD / 2 for n in range(len(delays))]
@@ -86,6 +87,7 @@ xload_1 ql1 q1 vddd 0 sg13g2_buf_1
 xload_2 ql2 q2 vddd 0 sg13g2_buf_1
 xload_3 ql3 q3 vddd 0 sg13g2_buf_1
 .save v(s1) v(s2) v(p1) v(p2) v(q2)
+{options}
 .tran 200p {stop_ns:.6g}n
 """
 
@@ -96,16 +98,16 @@ def rising(t, v, level, after=0.0):
     return crossing(t[keep], v[keep], level, "rise", 1)
 
 
-def _run(name, trim_s, trim_p, vdd, delays):
-    spicerun.run(name, spicerun.deck(f"clivern slice: {name}", body(trim_s, trim_p, vdd, delays),
+def _run(name, trim_s, trim_p, vdd, delays, options=""):
+    spicerun.run(name, spicerun.deck(f"clivern slice: {name}", body(trim_s, trim_p, vdd, delays, options=options),
                                      levels=()), raw=name + ".raw")
     return spicerun.read_raw(spicerun.environment()[2] / (name + ".raw"))
 
 
-def stage_delays(trim_s, trim_p, vdd):
+def stage_delays(trim_s, trim_p, vdd, options=""):
     """(t1, t2, flip) in seconds: the stage under test's delays with stop launched TAPS late, and the
     launch delay at which its arbiter's pins would see the skew TSU (the bisection's first guess)."""
-    raw = _run(f"taps_{trim_s}_{trim_p}", trim_s, trim_p, vdd, [TAPS])
+    raw = _run(f"taps_{trim_s}_{trim_p}", trim_s, trim_p, vdd, [TAPS], options)
     t, half = raw["time"], vdd / 2
     times = {node: rising(t, raw[f"v({node})"], half) for node in ("s1", "s2", "p1", "p2")}
     return times["s2"] - times["s1"], times["p2"] - times["p1"], TAPS - (times["p2"] - times["s2"]) + TSU

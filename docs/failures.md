@@ -361,3 +361,21 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   and 0.98), energy far from the threshold 56.6 fJ a conversion (52.4 before: +0.007 mW for 40 arbiters).
 - Open: the resolution meets its row without the margin wanted (0.45 ns); the offset at ss_cold misses its
   1.6 ps row; the pin-load spread grew.
+
+## F26. The model's first cut: its slice LSB 3.7% off the array's at ss_cold, and its arbiter deck's cost
+- Symptom: `signoff sim signoff/clivern.toml model --corner ss_cold,ss_hot --samples 0`: model_lsb_ps 11.99
+  against array_lsb_ps 12.44 at ss_cold (lsb_err_pct 3.67, row model_agreement 3%), 2.94% at ss_hot, 0.53%
+  at tt. The first arbiter deck (20 slices of two stages, seven rounds) failed its operating point (the
+  keepers), then stopped with 'Timestep too small' at a keeper's node in a quiet half-period, and cost about
+  45 s a round.
+- Cause: the trim curves' slice decks ran at the project's chgtol (1e-14 C), which reads a stage's edge
+  times with an error of a few tenths of a ps (F21); the array's 40 stages and the slice's one stage under
+  test do not carry it alike. The arbiter deck: 40 bistable stages with no rest state given; the step grew
+  in the quiet half-periods (F24's failure).
+- Fix: the model's slice decks at chgtol 1e-16 C (model/blocks.py, CURVES): 0.29% at ss_cold and 0.44% at
+  tt (`--corner ss_cold,tt --samples 0`). The arbiter deck starts each stage from one stage's rest state
+  (clivern.trim.nodesets) with a 50 ps step limit; 12 slices and six rounds for CI's budget (the sigma then
+  known to about 21%).
+- Run: the two `signoff sim` runs above; `--corner tt --samples 2`: dnl_yield 100% in both samples, sigma
+  of the arbiters 0.77 and 0.84 ps, of a stage 0.95 and 1.17 ps.
+
