@@ -42,7 +42,7 @@ the TSPC flip-flop that the specification names (signoff/pending, arbiter_tspc; 
 |---|---|---|---|
 | start | input | CMOS, 0 to vdda | reference edge: a conversion starts on its rising edge; 50% duty at 40 MHz (high 12.5 ns) |
 | stop | input | CMOS, 0 to vdda | the next DCO edge, gated outside the IP: rises T after start, falls with start; T < 0 is legal and gives code 0 |
-| iref | input, current | 10 uA sunk into the pin | the bias's reference; the pin sits at 0.298 V at tt, and at least 0.73 V below vdda at every corner, so a real current source can feed it |
+| iref | input, current | 10 uA sunk into the pin, from a source with about 1 pF of its own and of wire to ground (as every bench feeds it) | the bias's reference; the pin sits at 0.298 V at tt, and at least 0.73 V below vdda at every corner, so a real current source can feed it |
 | trim_s[3:0] | input, static | CMOS, 0 or vdda | coarse trim of the start chain: a higher code gives more current, a shorter t1 and a smaller LSB |
 | trim_p[3:0] | input, static | CMOS, 0 or vdda | fine trim of the stop chain: a higher code gives a shorter t2 and a larger LSB |
 | clk | input | CMOS, 0 to vddd | the reference inverted: its rising edge (as start and stop fall) registers the code |

@@ -3,8 +3,10 @@
 One row for each finding of the design review of the plan (R1 to R12), with the run or test that shows it
 handled, or 'open' and the part it waits for. The findings themselves are in the design review of the
 plan (clivern: design review of the plan, the table of findings); the cases of the second review
-of the plan are in doc/design_review.rst. Figures are from schematic simulations: no block is drawn yet. The rows V1 to V9 are the review of the first cut
-(clivern: design review of the plan, the section Review of the first cut).
+of the plan are in doc/design_review.rst. The rows V1 to V9 are the review of the first cut (clivern: design
+review of the plan, the section Review of the first cut). Figures marked CI are from the clean-clone run
+(`bash .ci/run`) named in the README's Results; the stage is drawn and every bench that lists it simulates its
+extraction, tdc_inbuf and tdc_bias their schematics. Other figures name their design run.
 
 | id | what the plan does about it | run or test that shows it | state |
 |---|---|---|---|
@@ -13,19 +15,19 @@ of the plan are in doc/design_review.rst. Figures are from schematic simulations
 | R3 | coarse start trim (steered shift current), fine stop trim (unit NMOS DAC); the pair chosen over a dense sweep of 0 to 420 ps at tt, never over the test's intervals (V4) | lsb prints trim_s, trim_p and grid_ps (project row trim_grid, 0.2 ps at tt) | grid 0.161 ps at tt in the clean-clone run: met |
 | R4 | one reference, one shared vbp diode; reach required at every corner with 3 sigma + 1 ps of the measured ratio sigma | lsb prints reach_max_ps and reach_min_ps (rows trim_reach_high 16.8 ps, trim_reach_low 7.2 ps); bias_mismatch prints the ratio error (row bias_ratio_sigma) | reach met at every corner (19.65 and 6.04 ps at ff_hot); the ratio sigma is 1.26 ps against 0.4 ps (F17, signoff/pending) |
 | R5 | cascoded bias: cascoded NMOS DACs and steering DAC, mirrors left single argued on the sheet (F17); iref pin voltage printed | bias_op at every corner (project rows bias_headroom, iref_headroom); conv prints iref_pin_v at tt | met at every corner: 0.056 V least margin (ff_hot), iref headroom 0.73 V least (ss_cold) |
-| R6 | budgets at the slow corner too | the model at every corner | open: the model (model/) is not built yet |
-| R7 | every mismatch contributor sized: starvers 6.4 and 8.3 um2, switches 0.42 to 2.6 um2, cmim 5.3 um2; the arbiter's race devices 0.26 to 0.46 um2 | the sheets of vdl_cell and vdl_arb carry each device's reason; arb's 30 samples give the arbiter's share (0.83 ps) | the stage's sigma waits for the model |
+| R6 | budgets at the slow corner too; the model at every corner | model bench: dnl_yield, inl_yield at five corners, two mismatch samples each (CI) | the model is built (model/); yields in the README's Results |
+| R7 | every mismatch contributor sized: starvers 6.4 and 8.3 um2, switches 0.42 to 2.6 um2, cmim 5.3 um2; the arbiter's cross pair 0.34 um2, tails 0.46 um2 | the model prints sigma_stage_ps and sigma_arb_ps from independent stages and arbiters of each sample, and the shares of the DNL variance | sigma of a stage 0.95 and 1.17 ps, of an arbiter 0.77 and 0.84 ps at tt (`signoff sim signoff/clivern.toml model --corner tt --samples 2`, extracted stage); cells and arbiters about half each, the bias none against the end-point line |
 | R8 | tap times with the stop launched late; the LSB printed both ways at tt | lsb prints lsb_together_ps at tt; F7 showed 500 ps was not late enough for 40 stages: 1000 ps | done |
-| R9 | the model takes its parameters from block benches and is compared with the array | model bench | open: the model is not built yet |
+| R9 | the model takes its parameters from block benches (a stage between two stages at each trim code, 12 arbiter slices bisected side by side, 40 bias instances) and is compared with the array of 40 extracted stages at its own trim; the array's LSB never enters it | model bench, lsb_err_pct (row model_agreement); the planted fault bias_decap_slip (a decap entered at a tenth of its side) fails it | 0.44% at tt and 0.29% at ss_cold in design runs (F26); CI in the README |
 | R10 | trim search on a three-stage slice from a near guess, the array checked at the chosen pair; each conversion a deck of its own from the rest state, four at a time | README: the measured time of one conversion and of one conv run, core-minutes by bench | done; the whole run took 213 core-minutes, over the 200 of V6 (F16) |
 | R11 | the .noise estimate counts both chains, the bias lines, the arbiter and the buffer | `signoff sim signoff/clivern.toml noise --corner tt` prints each part | estimate only, as the specification says |
 | R12 | 6.5 pF and 16 pF of cmim on the bias lines | kick bench (project row bias_kick, 0.4 mV) | met at tt |
 | V1 | one vbp diode of three unit instances shared by both chains, the coarse trim a steered current through a kit resistor, unit DACs | bias_mismatch (30 samples at tt, row bias_ratio_sigma); the reach rows from its sigma | open: 1.26 ps against 0.4 ps, inside the trim's reach (F17, signoff/pending) |
-| V2 | the arbiter redesigned: a 20-device latching mutex that decides at the input edges, race devices 0.26 to 0.46 um2 | arb, 30 samples at tt (locked row arbiter_offset); 8 samples at ss_cold and ss_hot in the design runs | 0.82 ps at tt (clean-clone run); 1.25 and 1.26 ps at ss_cold and ss_hot (8 samples, design runs: F18); the slow-corner rows with 30 samples are not built yet; not yet on an extracted stage; a TSPC of the same size missed (F19) |
+| V2 | the arbiter: a 20-device latching mutex that decides at the input edges, cross pair 2.6 um and output stage widened after the drawing (F25) | arb, 30 samples at tt (locked row arbiter_offset) and at ss_cold (project rows) on the extracted stage | 1.05 ps at tt (budget 1.3, met); 1.65 ps at ss_cold (budget 1.6: open, signoff/pending); hysteresis at most 0.37 ps in every sample; a latch regenerating through cross-coupled P was slower (F25) |
 | V3 | conv's end-point line and near cases from the converter's own thresholds, T_k = T - (skew_k - t_su) from the conversions' pin skews; a row on the near cases' distance | conv at every corner (rows conversion_corners, near_case_skew) | conversion_corners met at every corner (0.585 LSB worst, ss_hot); near cases 0.19 ps at ss_cold (F15, signoff/pending); the slice bench of the stop cell's delay against the lead, and its row, are not built yet |
 | V4 | the pair chosen over a dense sweep of 0 to 420 ps at tt (0.25 ps steps), the LSB nearest 12 ps elsewhere | lsb and conv print the pair | done |
 | V5 | cascodes on every DAC, mirrors left single argued on the sheet | bias_op at every corner | met (0.056 V least margin); the crossings are not run yet |
-| V6 | 20-device arbiter, single conversions (no falling half), bisection from a near guess, the power deck at tt only, KLU in conv's decks | README, core-minutes by bench | 29.2 minutes on 8 cores, 213 core-minutes in the clean-clone run at c60b716: over 200 (signoff/pending, ci_core_minutes) |
-| V7 | open: the stage is not drawn yet | lsb, arb, conv on the extracted stage | open (signoff/pending, layout_vdl_array) |
+| V6 | 20-device arbiter, single conversions, bisection from a near guess, the power deck at tt only, KLU in conv's decks; the model's arbiters in one deck | README, core-minutes by bench | open: over 200 core-minutes once the model runs (signoff/pending, ci_core_minutes); figures in the README |
+| V7 | vdl_stage drawn once and stepped 42 times (layout/vdl_array.tcl), cmim decoupling at both ends; clivern.toml lists the stage with its layout, clivern_array.toml the array | `signoff run signoff/clivern_array.toml` (DRC, LVS, the array row lsb at five corners, the layout fault); every clivern bench on the extraction | DRC 0, LVS match (CI); start/stop node capacitance differences <= 0.02 fF; the chains' interleaving is not drawn (signoff/pending, layout_interleave) |
 | V8 | the kick bench loads the array's 42 real stages; unit DAC instances; the tdc_bias sheet notes rewritten from the netlist | kick at tt (0.396 mV); trim_grid row | done |
-| V9 | the model's noise term | noise at tt | open: waits for the model |
+| V9 | the noise bench estimates each switching node's time noise as its noise charge over the transition window (from .noise at eight points along the transition) over the charge the transition moves; each source printed; an estimate | `signoff sim signoff/clivern.toml noise --corner tt` (docs/noise.md) | 0.143 LSB rms at tt (stretch limit 0.3): cells 0.42 ps, bias lines 1.66 ps (over their 0.7 ps budget: the vbp diodes' flicker noise), arbiter 0.10 ps, buffer 0.05 ps |
