@@ -317,6 +317,12 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   reference source's own output capacitance and the pin's wire (the kick deck too). Then all 60 samples of
   `signoff sim signoff/clivern.toml arb --corner tt,ss_cold --samples 30 -j 3` finished (two of 60 had
   stopped before). The datasheet states the pin's condition.
+- The fix did not hold: the clean-clone run at 3b9b1a0 (the arbiter redrawn, F25) stopped two of 60 arb
+  runs the same way (tt sample 16, bisection step 4, at 13.4 ns, 'trouble with node stop'; tt sample 19, at
+  21.3 ns, at iref): the pin capacitance only moved the failures. Both decks, rerun alone, stop again as
+  printed and finish with a 50 ps step limit (`.tran 200p 32n 0 50p`; 20% more time). The slice's decks now
+  carry that limit (clivern/slice.py); the model's arbiter deck had it already (F26). A whole run with it
+  is still to be made.
 - Found by the same 60 runs, on the extracted stage: the arbiter's offset sigma is 1.09 ps at tt (budget
   1.3) but 1.81 ps at ss_cold (budget 1.6, row arbiter_offset_slow; 1.25 ps on the schematic before the
   drawing): the drawn decision nodes slow the regeneration, as for the resolution (F23).
