@@ -42,7 +42,34 @@ The datasheet, with each figure's source and run: docs/datasheet.md (plots by `p
 
 ## Results
 
-@@RESULTS@@
+The latest clean-clone run (`CI=true bash .ci/run` at commit 3b9b1a0, the stage drawn and every bench of
+clivern on its extraction) ended **SIGNOFF FAIL**, 47.2 minutes of wall time and 299 minutes of user time
+on 8 cores: two of the arb bench's 60 mismatch runs stopped with 'Timestep too small' in a quiet half-period
+(docs/failures.md F24), so arbiter_offset, arbiter_offset_budget and arbiter_hysteresis_mismatch have no
+value; clivern_array did not run. The slice decks now carry a 50 ps step limit, which lets both failing decks
+finish; no whole run has been made with it. Every other row of that run (extracted stage unless named):
+
+| row (limit) | worst figure (where) | state |
+|---|---|---|
+| conversion_tt (<= 1 LSB) | 0.542 LSB (tt) | met |
+| conversion_corners (<= 1 LSB) | 0.776 LSB (ss_cold); 0.469 to 0.776 | met |
+| lsb (10.5 to 13.5 ps) | 11.82 to 12.13 ps | met |
+| full_scale (>= 420 ps) | 464.9 ps (ss_hot) | met |
+| valid_time (<= 6 ns) | 4.27 ns (ss_cold) | met |
+| power (<= 1.0 mW) | 0.698 mW (tt) | met |
+| dnl_yield, inl_yield (>= 99 %; model, two samples a corner) | 100 % in all 10 samples | met |
+| model_agreement (<= 3 %; model against the array of 40 extracted stages) | 0.80 % (ff_cold); 0.16 to 0.80 | met |
+| encoder_bench, encoder_reset, encoder_routed | 0, 0, 0 | met |
+| encoder_setup, encoder_hold (>= 0 ns) | 1.504 ns, 0.107 ns | met |
+| arbiter_offset (sigma <= 2 ps, 30 samples at tt) | no value: 2 runs stopped | error |
+| arbiter_offset_slow (project, <= 1.6 ps at ss_cold) | 1.641 ps | missed: pending |
+| arbiter_resolution (project, <= 0.5 ns) | 0.509 ns (ss_hot) | missed: pending |
+| near_case_skew (project, <= 0.1 ps) | 0.316 ps (ss_hot) | missed: pending |
+| bias_ratio_sigma (project, <= 0.4 ps) | 1.262 ps (tt) | missed: pending |
+| cell_lead_shift, arbiter_hysteresis, trim rows, bias_headroom, iref_headroom, bias_kick | 0.336 ps, 0.250 ps, reach 20.05 / 6.19 ps, grid 0.157 ps, 0.056 V, 0.734 V, 0.295 mV | met |
+| faults (fine_trim_bit2_doubled, enc_top_end_one, bias_decap_slip) | 3 of 3 caught | met |
+
+The noise estimate (stretch row time_noise, noise-charge method, docs/noise.md): 0.143 LSB rms at tt.
 
 docs/results.md holds every check, row and fault of that run as the sign-off's report gives them (written by
 docs/results.py from build/signoff/*/report.json); docs/datasheet.md is the datasheet, docs/noise.md the
