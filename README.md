@@ -124,4 +124,5 @@ time of `/usr/bin/time signoff sim ...`, with other work on the machine; the dra
 | lead, noise, kick, bias_op, bias_mismatch, trim_dac, enc, flow, layout and extraction | under 1 each a corner; flow about 2 | | about 12 |
 
 That is about 260 core-minutes in all, over the 200 that CI may take (a 2-core machine would need over two
-hours): signoff/pending, ci_core_minutes. The clean-clone run's own total is given under Results.
+hours): signoff/pending, ci_core_minutes. The clean-clone run at 3b9b1a0 took 299 minutes of user time in all
+(47.2 minutes on 8 cores), with clivern_array not run.

@@ -1,6 +1,9 @@
 # clivern: vernier time-to-digital converter, 12 ps LSB, 6-bit, 40 MS/s, IHP SG13G2
 
-Datasheet, first cut. Every figure names its source and the run that made it (see Sources and runs at
+Datasheet, first cut. Run C is the clean-clone run at 3b9b1a0 (docs/results.md holds all its rows; the
+README's Results its main figures); the rows of the tables below that name run A are from the earlier run at
+a76656f and are not yet retyped from run C, whose main figures differ by a few hundredths (the arbiter was
+redrawn between them: docs/failures.md F25). Every figure names its source and the run that made it (see Sources and runs at
 the end). Figures marked *awaiting the model bench* do not exist yet. The figures are those of one
 sign-off run that ended **SIGNOFF FAIL**; the rows that are unmet, undecided or pending are listed under
 Open rows.
@@ -144,9 +147,9 @@ tdc_bias as schematics, sg13g2_buf_1 the kit's transistor netlist; **S** schemat
 | conversion_corners: the same against the corner's own end-point line | <= 1 LSB | 0.612 LSB (ss_cold) | 0.610 ss_hot, 0.582 tt, 0.526 ff_cold, 0.512 ff_hot | X | A, conv, every corner | met |
 | lsb: mean LSB at the best trim | 10.5 to 13.5 ps | 11.846 ps (tt) | 12.151 ss_cold, 12.103 ss_hot, 11.981 ff_cold, 11.957 ff_hot | X | A, lsb, every corner | met |
 | full_scale: interval at which the code reaches its top | >= 420 ps | 467.98 ps (tt) | 479.34 ss_cold, 474.94 ff_cold, 474.75 ss_hot, 472.44 ff_hot | X | A, lsb, every corner | met |
-| dnl_yield: instances with every \|DNL\| < 1 LSB, 1000 after trim | >= 99 % | *awaiting the model bench* | | M | | pending |
-| inl_yield: \|INL\| <= 2 LSB, end-point line | >= 99 % | *awaiting the model bench* | | M | | pending |
-| model_agreement: model mean LSB against the array's | <= 3 % | *awaiting the model bench* | | M and X | | pending |
+| dnl_yield: instances with every \|DNL\| < 1 LSB, 1000 after trim | >= 99 % | 100 % in every sample | two samples at each of five corners | M | C, model | met |
+| inl_yield: \|INL\| <= 2 LSB, end-point line | >= 99 % | 100 % in every sample | two samples at each of five corners | M | C, model | met |
+| model_agreement: model mean LSB against the array's | <= 3 % | 0.80 % (ff_cold) | 0.16 ff_hot, 0.29 ss_cold, 0.36 ss_hot, 0.44 tt | M and X | C, model | met |
 | arbiter_offset: sigma of one arbiter's threshold, 30 fixed-seed samples | <= 2 ps | none: sample 29 of 30 at tt stopped ('Timestep too small', docs/failures.md F24) | earlier 0.82 ps (30 samples, S, run B) | X | A, arb, tt | undecided: a fail, not on the pending list |
 | valid_time: stop edge to the last q settled | <= 6 ns | 4.249 ns (ss_cold) | 3.893 ss_hot, 2.642 tt, 2.111 ff_cold, 1.974 ff_hot | X | A, conv, every corner | met |
 | power: analog macro at 40 MS/s, 1.2 V, 27 C | <= 1.0 mW | 0.693 mW (tt) | | X | A, conv (power deck), tt | met |
