@@ -154,7 +154,7 @@ tdc_bias as schematics, sg13g2_buf_1 the kit's transistor netlist; **S** schemat
 | valid_time: stop edge to the last q settled | <= 6 ns | 4.249 ns (ss_cold) | 3.893 ss_hot, 2.642 tt, 2.111 ff_cold, 1.974 ff_hot | X | A, conv, every corner | met |
 | power: analog macro at 40 MS/s, 1.2 V, 27 C | <= 1.0 mW | 0.693 mW (tt) | | X | A, conv (power deck), tt | met |
 | time_noise (stretch): single-shot noise, an estimate from .noise | <= 0.3 LSB rms | 0.664 LSB (7.97 ps, tt), an estimate | | S (.noise of vdl_cell, vdl_arb, tdc_inbuf, tdc_bias; slews from X) | A, noise, tt | missed (stretch) |
-| inl1_yield (stretch): \|INL\| <= 1 LSB | >= 99 % | *awaiting the model bench* | | M | | pending |
+| inl1_yield (stretch): \|INL\| <= 1 LSB | >= 99 % | 92.3 % (ss_hot sample 2) | 93.8 to 97.0 at ss_cold and ss_hot; 99.0 to 100 at tt and the fast corners | M | C, model | missed (stretch) |
 | encoder_bench: failed checks against the reference model | 0 | 0 | | L (RTL) | A, enc | met |
 | encoder_reset: unknown output bits after reset | 0 | 0 | | L (RTL) | A, enc | met |
 | encoder_setup: worst setup slack, slow and fast Liberty, 5% derate | >= 0 ns | 1.504 ns (slow) | 4.226 fast | L (routed) | A, flow | met |
@@ -205,6 +205,13 @@ INL come from mean thresholds, and noise is its own figure (time_noise).
 | bias (chain ratio) | the LSB before trim (gain) | ratio 0.5 %, about 0.4 ps of LSB | 1.26 ps of LSB (S, tdc_bias, run A, bias_mismatch, 30 samples at tt) | none after trim by construction; the share of instances that the trim cannot reach: *awaiting the model bench* |
 | trim resolution | the LSB after trim | pair grid 0.2 ps at tt | 0.148 ps grid at tt (X, run A, lsb) | *awaiting the model bench* |
 | total sigma_DNL | | <= 2.6 ps (0.22 LSB) at the slowest corner | *awaiting the model bench* | 100 % |
+
+Run C, the model (M) in its mismatch samples (two a corner; the stages the extraction): sigma of a stage
+0.97 and 1.14 ps at tt, 1.25 and 1.41 ps at ss_cold, 1.24 and 1.45 ps at ss_hot, 0.84 to 1.10 ps at the fast
+corners; sigma of an arbiter (12 slices, after a 0) 0.74 and 0.81 ps at tt, 1.15 and 1.28 ps at ss_cold, 1.21
+and 1.37 ps at ss_hot, 0.57 to 0.65 ps at the fast corners; sigma_DNL 0.117 and 0.135 LSB at tt, at most 0.194
+LSB (2.3 ps) at ss_hot. Shares of the DNL variance: cells 47 and 49 %, arbiters 53 and 51 % at tt; cells 35 to
+37 %, arbiters 63 to 65 % at the slow corners; the bias 0 % (a gain error, which the end-point line removes).
 
 ## Noise (estimate)
 
