@@ -20,7 +20,7 @@ from model import blocks, equations
 
 
 def main():
-    name, vdd, _ = spicerun.corner()
+    _, vdd, _ = spicerun.corner()
     folder = spicerun.environment()[2]
     t1, t2 = blocks.trim_curves(vdd)
     pair, model_lsb = equations.nominal_pair({"t1": t1, "t2": t2})
@@ -39,12 +39,13 @@ def main():
     params = equations.read_parameters(folder / "params.json")
     found = equations.evaluate(params)
     share = equations.shares(params)
+    sigma_arb, sigma_gain = np.std(after0, ddof=1), np.std(g1 - g2, ddof=1)
     print(f"sigma_stage_ps = {sigma_stage * 1e12:.4f}")
-    print(f"sigma_arb_ps = {np.std(after0, ddof=1) * 1e12:.4f}")
+    print(f"sigma_arb_ps = {sigma_arb * 1e12:.4f}")
     print(f"sigma_arb_after1_ps = {np.std(after1, ddof=1) * 1e12:.4f}")
     print(f"arb_tsu_ps = {np.mean((after0 + after1) / 2) * 1e12:.4f}")
     print(f"arb_hyst_max_ps = {np.max(np.abs(after1 - after0)) * 1e12:.4f}")
-    print(f"sigma_gain_pct = {np.std(g1 - g2, ddof=1) * 100:.4f}")
+    print(f"sigma_gain_pct = {sigma_gain * 100:.4f}")
     print(f"sigma_dnl_lsb = {found['sigma_dnl']:.4f}")
     for key in ("cells", "arbiters", "bias"):
         print(f"share_{key}_pct = {share[key]:.2f}")
@@ -53,7 +54,7 @@ def main():
     print(f"inl1_yield_pct = {found['inl1_yield_pct']:.2f}")
     np.savez(folder / "model_result.npz", dnl=found["dnl"], inl=found["inl"], dnl_desc=found["dnl_desc"],
              inl_desc=found["inl_desc"], t1=t1, t2=t2, pair=np.array(pair), sigma_stage=sigma_stage,
-             sigma_arb=np.std(after0, ddof=1), sigma_gain=np.std(g1 - g2, ddof=1))
+             sigma_arb=sigma_arb, sigma_gain=sigma_gain)
     return 0
 
 

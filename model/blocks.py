@@ -30,7 +30,6 @@ A nominal run (no mismatch) measures (a) and the array alone; its sigmas are zer
 """
 
 import json
-import math
 import os
 from concurrent.futures import ThreadPoolExecutor
 
@@ -156,10 +155,11 @@ def bias_gains(pair, vdd, t1, t2):
     for j in range(BIASES):
         parts += [f"iiref_{j} vdda iref_{j} dc 10u",
                   f"xbias_{j} iref_{j} {spicerun.trim_pins()} vbn_s_{j} vbp_s_{j} vbn_p_{j} vbp_p_{j} vdda 0 tdc_bias"]
-    nodesets = slice_.bias_point(*pair, vdd)
-    for j in range(BIASES):
-        parts += [f".nodeset v({'iref_' + str(j) if name == 'iref' else name.replace('xbias.', f'xbias_{j}.') if name.startswith('xbias.') else name + '_' + str(j)})={value}"
-                  for name, value in nodesets.items()]
+    def own(node, j):
+        """A node of the lone bias's operating point as instance j names it: iref_j, xbias_j.*, vbn_s_j ..."""
+        return f"xbias_{j}.{node[len('xbias.'):]}" if node.startswith("xbias.") else f"{node}_{j}"
+    rest = slice_.bias_point(*pair, vdd)
+    parts += [f".nodeset v({own(node, j)})={value}" for j in range(BIASES) for node, value in rest.items()]
     found = spicerun.operating_point("bias_instances", "\n".join(parts))
     volts = {line: np.array([found[f"{line}_{j}"] for j in range(BIASES)]) for line in LINES}
     dv = {line: (volts[line] - volts[line].mean()) * 1e3 for line in LINES}                  # mV

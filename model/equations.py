@@ -29,6 +29,8 @@ from pathlib import Path
 
 import numpy as np
 
+from clivern import trim as trim_search
+
 LSB = 12e-12
 STAGES = 40
 CODES = 16
@@ -157,8 +159,7 @@ def shares(params, instances=INSTANCES, seed=SEED):
 
 
 def nominal_pair(params):
-    """The pair nearest 12 ps of the measured curves alone (no drawn error): the model's chosen trim, at which
-    the extracted array is simulated, and the model's LSB there."""
-    steps = params["t1"][:, None] - params["t2"][None, :]
-    cs, cp = np.unravel_index(np.argmin(np.abs(steps - LSB)), steps.shape)
-    return (int(cs), int(cp)), float(steps[cs, cp])
+    """The pair nearest 12 ps of the measured curves alone (no drawn error; clivern.trim.choose_pair away from
+    tt): the model's chosen trim, at which the extracted array is simulated, and the model's LSB there."""
+    cs, cp = trim_search.choose_pair(params["t1"], params["t2"], typical=False)
+    return (int(cs), int(cp)), float(params["t1"][cs] - params["t2"][cp])
