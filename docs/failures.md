@@ -385,3 +385,19 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
 - Run: the two `signoff sim` runs above; `--corner tt --samples 2`: dnl_yield 100% in both samples, sigma
   of the arbiters 0.77 and 0.84 ps, of a stage 0.95 and 1.17 ps.
 
+
+## F27. The model's arbiter deck: one slice's q held at mid-rail (open)
+- Symptom: `signoff sim signoff/clivern.toml model --corner ff_hot --samples 2 -j 3` after the slice decks took
+  their 50 ps step limit (F24): sample 2 stopped with 'arbiter slice 9: q is 0.721 V at the end of conversion
+  3: never resolved'. In the last round's deck (arbiters_5) q_9 fell from 1.32 V to 0.721 V within 1 ns of
+  the trial after a 1 and stayed flat at 0.721 V for over 1 ns, to the end of the high phase. The clean-clone
+  run at 3b9b1a0 had passed that sample (the model's trim curves, and so its pair and trials, have moved
+  since). Sample 1 and the nominal run (lsb_err_pct 0.10) finished.
+- Cause: not found. A flat level for over a nanosecond at ff_hot, where the arbiter resolves in about
+  0.17 ns, is not the exponential escape of a metastable latch: either a held state of the arbiter (its
+  output stage with both MW1 and MW2 on) or the simulator's; the decision nodes of that slice are not saved
+  by the deck.
+- Fix: open. Next: save that slice's x1, x2 and g nodes, rerun the round alone, and run the arb bench's
+  slice at the same skew; if the arbiter can hold q at mid-rail, that is a design fault of vdl_arb, not of
+  the bench.
+- Run: the command above (build/signoff/modelchk).
