@@ -124,10 +124,10 @@ def transient(vdd, delays, nodes, stop, lines=None):
     far from the bias's outputs."""
     text = slice_.body(MID, MID, vdd, delays, stop_ns=stop * 1e9)
     old = ".save v(s1) v(s2) v(p1) v(p2) v(q2)"
-    if old not in text or STAGE_2 not in text or not re.search(r"(?m)^\.tran \S+ \S+$", text):
+    if old not in text or STAGE_2 not in text or not re.search(r"(?m)^\.tran \S+ \S+( 0 \S+)?$", text):
         raise spicerun.SimulationError("clivern.slice's deck no longer reads as this bench expects")
     text = text.replace(old, ".save " + " ".join(f"v({node})" for node in nodes))
-    text = re.sub(r"(?m)^\.tran \S+ (\S+)$", rf".tran {STEP:g} \1 0 {STEP:g}", text)
+    text = re.sub(r"(?m)^\.tran \S+ (\S+)( 0 \S+)?$", rf".tran {STEP:g} \1 0 {STEP:g}", text)
     for line, shift in (lines or {}).items():
         text, count = re.subn(rf"(?m)^(xstage_\d .*?) {line} ", rf"\1 {line}_cells ", text)
         if count != 3:
