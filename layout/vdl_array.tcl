@@ -282,16 +282,20 @@ stack 0.5 15.7 1 3
 # ---------------------------------------------------------------------------------------------- arb_half
 # One half of the arbiter (xschem/vdl_arb.sch), drawn once and placed mirrored for the clk side. In half
 # A's names: T = MT1 (s, in, vss), N = MN1 (x, xo, s), In = MI2 (g, x, vss), Ip = MI1 (g, x, vdda),
-# K = MK1 (x, g, vdda), Rs = MR2 (x, in, m_own), Rt = MR3 (m_other, in, vdda); in = d for half A.
+# K = MK1 (x, g, vdda), Rs = MR2 (x, in, m_own), Rt = MR3 (m_other, in, vdda), X = MX2 (xo, x, vdda), the
+# restoring cross P of the other node; in = d for half A.
 # y = 0 is the axis. Drawn tight about the latch node x: N sits at the axis with its gate contact (xo)
 # toward the other half's N; K and the inverter (Ip over In) sit to its left, in an nwell band along the
-# axis (vdda rail on the axis), Rs and Rt to its right in an nwell island; T stands on N. x and xo reach the
-# other half through two short crossings at the axis, m_own and m_other through two more (vdl_arb).
+# axis (vdda rail on the axis), X, Rs and Rt to its right in an nwell island; T stands on N. x and xo reach
+# the other half through two short crossings at the axis, m_own and m_other through two more (vdl_arb).
+# X stands next to N's gate contact: its drain joins xo on metal1, its gate takes x from the track below.
 # The input comes down on M2 from the chain wire over the cell's vss rail; vss is taken up to the M5 sheet.
 set xN  9.4              ;# N (and T above it)
 set xK  [expr {$xN - 1.45}] ;# K: nwell 0.31 from N's diffusion
 set xI  [expr {$xK - 1.1}]  ;# Ip/In, 0.29 from K (diffusion)
-set xR  [expr {$xN + 1.8}]  ;# Rs, Rt in the island, 0.64 apart (m_own beside m_other)
+set xX  [expr {$xN + 1.8}]  ;# X, first in the island (nwell 0.65 from N's diffusion)
+set xR  [expr {$xX + 1.36}] ;# Rs, Rt in the island, 0.64 apart (m_own beside m_other); 1.36 (four of the tap's
+                             # contact pitches) from X
 set xRt [expr {$xR + 1.5}]
 set xd  [expr {($xR + $xRt) / 2}] ;# the input's M2, between Rs and Rt
 set yGp 1.9              ;# PMOS gate contacts, on top
@@ -349,8 +353,9 @@ gdev Ip sg13_lv_pmos 0.6  0.13 $xI  $yGp 1
 gdev In sg13_lv_nmos 0.4  0.13 $xI  $yIg 0
 gdev Rs sg13_lv_pmos 0.15 0.13 $xR  $yGp 1
 gdev Rt sg13_lv_pmos 0.15 0.13 $xRt $yGp 1
+gdev X  sg13_lv_pmos 0.15 0.13 $xX  $yGp 1
 # vdda: PMOS sources down to the axis rail (drawn in vdl_arb)
-foreach {m i} {K 0 Ip 0 Rt 1} {ext $m $i 0.3}
+foreach {m i} {K 0 Ip 0 Rt 1 X 1} {ext $m $i 0.3}
 # vss: T's and In's sources up to a via stack onto the stage's M5 sheet
 set yTs [expr {($D(T,s1) + $D(T,s2)) / 2}]
 stack [col T 0] $yTs 1 5
@@ -386,6 +391,13 @@ via via1 [col Ip 1] $yG1
 hw m2 $yG1 [expr {[col Ip 1] - 0.145}] [expr {$xK + 0.145}]
 r m1 [expr {$xK - 0.13}] 1.82 [expr {$xK + 0.13}] [expr {$yG1 + 0.15}]
 via via1 $xK $yG1
+# X: its drain down to xo's metal1 (N's gate contact widened on to it), its gate up from the x track (M2)
+# to a via1 just over its gate contact
+ext X 0 $tg
+r m1 [expr {$c3 + 0.145}] [expr {$tg - 0.105}] [expr {[col X 0] + 0.13}] [expr {$tg + 0.105}]
+r m1 [expr {$xX - 0.13}] [expr {$yGp - 0.105}] [expr {$xX + 0.13}] [expr {$yGp + 0.345}]
+vw m2 $xX [expr {$tx - 0.145}] [expr {$yGp + 0.345}] 0.29
+via via1 $xX [expr {$yGp + 0.2}]
 # m_own (Rs's source) and m_other (Rt's drain) down to their tracks at the axis
 ext Rs 1 1.21
 ext Rt 0 1.21
@@ -418,7 +430,7 @@ box values 0 0 0 0
 getcell arb_half v child 0 0 parent 0 0
 identify xb
 set bx2 [expr {$xK + 0.735}]        ;# band: nwell 0.31 clear of N's diffusion
-set ix1 [expr {$xR - 0.745}]        ;# island
+set ix1 [expr {$xX - 0.745}]        ;# island
 set ix2 [expr {$xRt + 0.745}]
 r nwell 0.9 [expr {-$YW}] $bx2 $YW
 r nwell $ix1 [expr {-$YW}] $ix2 $YW

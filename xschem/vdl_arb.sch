@@ -18,8 +18,12 @@ nodes stop near 0.8 V, where the cross N conduct well even at 1.08 V and -40 C (
 almost off, F5); the node that falls below the inverter's trip turns its own pull-up off and collapses: the decision
 regenerates through the cross N and, past the trip, through the P pull-ups. Not a cross-coupled P pair in their place: such a
 latch balances near 0.51 V at 1.08 V and -40 C and regenerates with a time constant near 145 ps (1.1 to 1.75 ns to resolve
-with the drawn wire, docs/failures.md F25). No static
-current once decided: the winner's pull-up is off, the loser's node has no path down (its cross N sees the low node).
+with the drawn wire, docs/failures.md F25). Restoring
+cross P MX1/MX2 (minimum): once a node has fallen they pull the other one back to vdda. Without them a loser node that
+had fallen below its inverter's trip before the winner starved its cross N stayed there, its own pull-up off: q held
+at mid-rail by MW1 and MW2 together for the whole high phase (docs/failures.md F27), the fault the plan's review R1
+names. No static current once decided: the winner's pull-up is off, the loser's node has no path down (its cross N
+sees the low node) and its restoring P is on with no current to carry.
 Latching: a node precharges only through a stack of both inputs' P devices, so the grant holds until d AND clk are low;
 whichever input falls first, the other side is never granted. The decision nodes are reset every cycle.
 Storage: MW1 (gate x1) pulls q up when d won, MW2 (gate g2) pulls q down when clk won; the keeper ML1-ML4 holds q
@@ -162,3 +166,15 @@ C {devices/lab_pin.sym} 4180 -280 0 0 {name=p87 lab=q}
 C {devices/lab_pin.sym} 4220 -250 0 0 {name=p88 lab=vss}
 C {devices/lab_pin.sym} 4220 -280 0 0 {name=p89 lab=vss}
 T {ML4 W=0.5u L=0.13u ng=1 m=1: keeper, qb low: strong, a low trip so q rising flips qb early} 4260 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=MX1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 290 0 0 {name=p90 lab=vdda}
+C {devices/lab_pin.sym} -20 320 0 0 {name=p91 lab=x2}
+C {devices/lab_pin.sym} 20 350 0 0 {name=p92 lab=x1}
+C {devices/lab_pin.sym} 20 320 0 0 {name=p93 lab=vdda}
+T {MX1 W=0.15u L=0.13u ng=1 m=1: restoring cross P of x1: minimum, as it only returns a loser node to vdda (it has the rest of the high phase) and loads both nodes during a tie} 60 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MX2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 410 0 0 {name=p94 lab=vdda}
+C {devices/lab_pin.sym} -20 440 0 0 {name=p95 lab=x1}
+C {devices/lab_pin.sym} 20 470 0 0 {name=p96 lab=x2}
+C {devices/lab_pin.sym} 20 440 0 0 {name=p97 lab=vdda}
+T {MX2 W=0.15u L=0.13u ng=1 m=1: restoring cross P of x2: as MX1} 60 420 0 0 0.2 0.2 {}

@@ -6,8 +6,8 @@ clivern is a vernier time-to-digital converter on IHP SG13G2: a 12 ps LSB over 4
 bias with a coarse trim on the start chain and a fine trim on the stop chain, run side by side; at each of
 40 stages an arbiter with a static keeper records whether the start edge is still ahead; a
 bubble-correcting encoder turns the thermometer into the code. The specification names a TSPC flip-flop
-as the arbiter; the converter carries a 20-device latching mutex, which met the arbiter's budgets where a
-TSPC cell of the same size did not (docs/failures.md F18, F19): that deviation waits for a review and
+as the arbiter; the converter carries a 22-device latching mutex, which came nearer the arbiter's budgets than
+a TSPC cell of the same size (docs/failures.md F18, F19; its restoring cross P, F27): that deviation waits for a review and
 stands in signoff/pending (arbiter_tspc).
 
 ```

@@ -36,7 +36,7 @@ power at 1.2 V and 27 C · stage array 729.2 x 51.0 um · the phase detector of 
 
 LSB = t1 - t2. Stage k compares the start edge, delayed k*t1, with the stop edge, delayed k*t2; with the
 input buffer's lead L = LSB/2 + t_su the transfer is mid-tread: q_k = 1 when T > (k - 1/2)*LSB, and
-code = round(T / LSB) clipped to 0..40; T <= 0 gives 0. The arbiter is a 20-device latching mutex, not
+code = round(T / LSB) clipped to 0..40; T <= 0 gives 0. The arbiter is a 22-device latching mutex, not
 the TSPC flip-flop that the specification names (signoff/pending, arbiter_tspc; docs/failures.md F18, F19).
 
 ## Pins

@@ -386,18 +386,35 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   of the arbiters 0.77 and 0.84 ps, of a stage 0.95 and 1.17 ps.
 
 
-## F27. The model's arbiter deck: one slice's q held at mid-rail (open)
+## F27. The arbiter could hold q at mid-rail: a dead state of the mutex (design fault, fixed)
 - Symptom: `signoff sim signoff/clivern.toml model --corner ff_hot --samples 2 -j 3` after the slice decks took
   their 50 ps step limit (F24): sample 2 stopped with 'arbiter slice 9: q is 0.721 V at the end of conversion
   3: never resolved'. In the last round's deck (arbiters_5) q_9 fell from 1.32 V to 0.721 V within 1 ns of
-  the trial after a 1 and stayed flat at 0.721 V for over 1 ns, to the end of the high phase. The clean-clone
-  run at 3b9b1a0 had passed that sample (the model's trim curves, and so its pair and trials, have moved
-  since). Sample 1 and the nominal run (lsb_err_pct 0.10) finished.
-- Cause: not found. A flat level for over a nanosecond at ff_hot, where the arbiter resolves in about
-  0.17 ns, is not the exponential escape of a metastable latch: either a held state of the arbiter (its
-  output stage with both MW1 and MW2 on) or the simulator's; the decision nodes of that slice are not saved
-  by the deck.
-- Fix: open. Next: save that slice's x1, x2 and g nodes, rerun the round alone, and run the arb bench's
-  slice at the same skew; if the arbiter can hold q at mid-rail, that is a design fault of vdl_arb, not of
-  the bench.
-- Run: the command above (build/signoff/modelchk).
+  the trial after a 1 and stayed flat at 0.721 V to the end of the high phase. The clean-clone run at
+  1d0a523 stopped on the same sample.
+- Cause: the arbiter's. The round's deck rerun alone with that slice's decision nodes saved (the same deck,
+  so the same mismatch draw): d and clk rose 0.1 ps apart; x1 and x2 fell together to about 0.5 V, x1 then
+  won and fell to 0 V, which starved x2's cross N (MN2), but x2 had already passed below its inverter's
+  trip: g2 rose to 1.26 V and turned x2's own pull-up MK2 off. x2 stayed at 0.517 V with nothing on it
+  (MN2 off, MK2 off, the precharge stack off while d and clk are high), and the output stage had both MW1
+  (x1 low) and MW2 (g2 high) on: q at 0.721 V until the inputs fell. A near tie can end there at any corner;
+  the window is narrow (one trial of the 1440 that the clean-clone run's model makes: 10 samples, 12 slices,
+  six rounds, two trials), and the plan's
+  review R1 names the fault it makes (q mid-rail, an unknown bit for the encoder).
+- Fix: restoring cross P MX1/MX2 (0.15/0.13 um, xschem/vdl_arb.sch): once a node has fallen, the other is
+  pulled back to vdda, and with both low both are pulled up into the latch's regeneration; no static
+  current once decided. The same deck with the two devices added to slice 9 alone (after every other
+  device, so the draw is unchanged): q settled to a rail 0.3 ns after the edges (12.6 ns) and held.
+  Sizes on the sheet with the drawn wire of F23 added (`python3 benches/arb_dev.py --corner ss_hot --tol
+  0.012 --lo -8 --hi 8 --cells VARIANT`, resolve_ns): without them 0.522 ns, with them 0.582 ns; with their
+  sources on the other side's g instead of vdda (no pull-up while both nodes sit at the tie) 0.537 ns, but
+  that needs g carried across the arbiter on M3, so the vdda version was drawn. Drawn (layout/vdl_array.tcl):
+  X in each half next to N's gate contact, its drain on xo's metal1 and its gate on the x track below;
+  Rs and Rt moved 1.36 um right. First drawing took x and xo to X on M3 tracks 0.26 um apart: x1-x2
+  coupling 2.36 fF against 0.94 (F23's lever), so it was redrawn: x1 4.41 fF and x2 4.09 fF of wire
+  (3.84 and 3.53 before), x1-x2 1.02 fF (extracted stage, build/pex/vdl_stage.spice). DRC 0, LVS match
+  (`signoff run signoff/clivern_array.toml --only drawn`).
+- Figures on the extracted stage after the fix: arbiter_resolution 0.4125 ns at ss_cold and 0.5138 ns at
+  ss_hot (0.4918 and 0.5094 before; the row stays in signoff/pending), t_su 7.39 ps at ss_cold and 6.08 ps
+  at ss_hot (`signoff sim signoff/clivern.toml lsb --corner ss_cold,ss_hot`).
+- Run: the commands above (build/signoff/modelchk, /tmp decks not kept).

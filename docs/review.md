@@ -23,11 +23,11 @@ extraction, tdc_inbuf and tdc_bias their schematics. Other figures name their de
 | R11 | the .noise estimate counts both chains, the bias lines, the arbiter and the buffer | `signoff sim signoff/clivern.toml noise --corner tt` prints each part | estimate only, as the specification says |
 | R12 | 6.5 pF and 16 pF of cmim on the bias lines | kick bench (project row bias_kick, 0.4 mV) | met at tt |
 | V1 | one vbp diode of three unit instances shared by both chains, the coarse trim a steered current through a kit resistor, unit DACs | bias_mismatch (30 samples at tt, row bias_ratio_sigma); the reach rows from its sigma | open: 1.26 ps against 0.4 ps, inside the trim's reach (F17, signoff/pending) |
-| V2 | the arbiter: a 20-device latching mutex that decides at the input edges, cross pair 2.6 um and output stage widened after the drawing (F25) | arb, 30 samples at tt (locked row arbiter_offset) and at ss_cold (project rows) on the extracted stage | 1.05 ps at tt (budget 1.3, met); 1.65 ps at ss_cold (budget 1.6: open, signoff/pending); hysteresis at most 0.37 ps in every sample; a latch regenerating through cross-coupled P was slower (F25) |
+| V2 | the arbiter: a 22-device latching mutex that decides at the input edges, cross pair 2.6 um and output stage widened after the drawing (F25), restoring cross P against a held mid-rail q (F27) | arb, 30 samples at tt (locked row arbiter_offset) and at ss_cold (project rows) on the extracted stage | 1.05 ps at tt (budget 1.3, met); 1.65 ps at ss_cold (budget 1.6: open, signoff/pending); hysteresis at most 0.37 ps in every sample; a latch regenerating through cross-coupled P was slower (F25) |
 | V3 | conv's end-point line and near cases from the converter's own thresholds, T_k = T - (skew_k - t_su) from the conversions' pin skews; a row on the near cases' distance | conv at every corner (rows conversion_corners, near_case_skew) | conversion_corners met at every corner (0.585 LSB worst, ss_hot); near cases 0.19 ps at ss_cold (F15, signoff/pending); the slice bench of the stop cell's delay against the lead, and its row, are not built yet |
 | V4 | the pair chosen over a dense sweep of 0 to 420 ps at tt (0.25 ps steps), the LSB nearest 12 ps elsewhere | lsb and conv print the pair | done |
 | V5 | cascodes on every DAC, mirrors left single argued on the sheet | bias_op at every corner | met (0.056 V least margin); the crossings are not run yet |
-| V6 | 20-device arbiter, single conversions, bisection from a near guess, the power deck at tt only, KLU in conv's decks; the model's arbiters in one deck | README, core-minutes by bench | open: over 200 core-minutes once the model runs (signoff/pending, ci_core_minutes); figures in the README |
+| V6 | 22-device arbiter, single conversions, bisection from a near guess, the power deck at tt only, KLU in conv's decks; the model's arbiters in one deck | README, core-minutes by bench | open: over 200 core-minutes once the model runs (signoff/pending, ci_core_minutes); figures in the README |
 | V7 | vdl_stage drawn once and stepped 42 times (layout/vdl_array.tcl), cmim decoupling at both ends; clivern.toml lists the stage with its layout, clivern_array.toml the array | `signoff run signoff/clivern_array.toml` (DRC, LVS, the array row lsb at five corners, the layout fault); every clivern bench on the extraction | DRC 0, LVS match (CI); start/stop node capacitance differences <= 0.02 fF; the chains' interleaving is not drawn (signoff/pending, layout_interleave) |
 | V8 | the kick bench loads the array's 42 real stages; unit DAC instances; the tdc_bias sheet notes rewritten from the netlist | kick at tt (0.396 mV); trim_grid row | done |
 | V9 | the noise bench estimates each switching node's time noise as its noise charge over the transition window (from .noise at eight points along the transition) over the charge the transition moves; each source printed; an estimate | `signoff sim signoff/clivern.toml noise --corner tt` (docs/noise.md) | 0.143 LSB rms at tt (stretch limit 0.3): cells 0.42 ps, bias lines 1.66 ps (over their 0.7 ps budget: the vbp diodes' flicker noise), arbiter 0.10 ps, buffer 0.05 ps |
