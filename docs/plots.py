@@ -304,7 +304,8 @@ def band(axis, values, colour, label, style="-"):
 def plot_model(root, out, run):
     """DNL and INL of the model's instances at each corner found, every sample of a corner pooled."""
     base = Path(root) / "spec" / "model"
-    runs = corner_folders(root, "model")
+    # the instances exist in the mismatch-sample runs only; a nominal run measures the parameters and the array
+    runs = [(corner, sample, folder) for corner, sample, folder in corner_folders(root, "model") if sample is not None]
     if not runs:
         raise PlotError(f"{base}/CORNER[_sample_N]/model_result.npz: no such file (the model bench has not run)")
     pooled, said = {}, []
