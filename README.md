@@ -42,34 +42,37 @@ The datasheet, with each figure's source and run: docs/datasheet.md (plots by `p
 
 ## Results
 
-The latest clean-clone run (`CI=true bash .ci/run` at commit 3b9b1a0, the stage drawn and every bench of
-clivern on its extraction) ended **SIGNOFF FAIL**, 47.2 minutes of wall time and 299 minutes of user time
-on 8 cores: two of the arb bench's 60 mismatch runs stopped with 'Timestep too small' in a quiet half-period
-(docs/failures.md F24), so arbiter_offset, arbiter_offset_budget and arbiter_hysteresis_mismatch have no
-value; clivern_array did not run. The slice decks now carry a 50 ps step limit, which lets both failing decks
-finish; no whole run has been made with it. Every other row of that run (extracted stage unless named):
+The latest clean-clone run (`CI=true bash .ci/run` at commit da31ae1, the stage drawn and every bench of
+clivern on its extraction) ended **SIGNOFF OPEN** for clivern and for clivern_array: every locked row of
+clivern is met, every miss is on signoff/pending. It took 49.6 minutes of wall time and 351 minutes of
+user time on 8 cores. clivern_array's DRC, LVS, extraction and layout fault passed; its row lsb is met in
+figure on the drawn array's extraction but counts as open, since the array bench simulates tdc_inbuf and
+tdc_bias, not drawn yet, around it. Its rows (extracted stage unless named):
 
 | row (limit) | worst figure (where) | state |
 |---|---|---|
-| conversion_tt (<= 1 LSB) | 0.542 LSB (tt) | met |
-| conversion_corners (<= 1 LSB) | 0.776 LSB (ss_cold); 0.469 to 0.776 | met |
-| lsb (10.5 to 13.5 ps) | 11.82 to 12.13 ps | met |
-| full_scale (>= 420 ps) | 464.9 ps (ss_hot) | met |
-| valid_time (<= 6 ns) | 4.27 ns (ss_cold) | met |
-| power (<= 1.0 mW) | 0.698 mW (tt) | met |
-| dnl_yield, inl_yield (>= 99 %; model, two samples a corner) | 100 % in all 10 samples | met |
-| model_agreement (<= 3 %; model against the array of 40 extracted stages) | 0.80 % (ff_cold); 0.16 to 0.80 | met |
+| conversion_tt (<= 1 LSB) | 0.500 LSB (tt) | met |
+| conversion_corners (<= 1 LSB) | 0.600 LSB (ss_cold); 0.471 to 0.600 | met |
+| lsb (10.5 to 13.5 ps) | 11.96 to 12.07 ps | met |
+| full_scale (>= 420 ps) | 473.1 ps (ss_hot) | met |
+| valid_time (<= 6 ns) | 4.42 ns (ss_cold) | met |
+| power (<= 1.0 mW) | 0.702 mW (tt) | met |
+| arbiter_offset (sigma <= 2 ps, 30 samples at tt) | 1.019 ps | met |
+| dnl_yield (>= 99 %; model, two samples a corner) | 99.0 % (ss_hot sample 2); 99.0 to 100 | met, at the limit |
+| inl_yield (>= 99 %; model) | 100 % in all 10 samples | met |
+| model_agreement (<= 3 %; model against the array of 40 extracted stages) | 0.64 % (ff_cold); 0.003 to 0.64 | met |
 | encoder_bench, encoder_reset, encoder_routed | 0, 0, 0 | met |
 | encoder_setup, encoder_hold (>= 0 ns) | 1.504 ns, 0.107 ns | met |
-| arbiter_offset (sigma <= 2 ps, 30 samples at tt) | no value: 2 runs stopped | error |
-| arbiter_offset_slow (project, <= 1.6 ps at ss_cold) | 1.641 ps | missed: pending |
-| arbiter_resolution (project, <= 0.5 ns) | 0.509 ns (ss_hot) | missed: pending |
-| near_case_skew (project, <= 0.1 ps) | 0.316 ps (ss_hot) | missed: pending |
+| clivern_array lsb (10.5 to 13.5 ps; the drawn array's extraction in tdc_core) | 11.99 to 12.49 ps | open: tdc_inbuf, tdc_bias not drawn (pending) |
+| arbiter_offset_slow (project, <= 1.6 ps at ss_cold) | 1.739 ps | missed: pending |
+| arbiter_resolution (project, <= 0.5 ns) | 0.514 ns (ss_hot) | missed: pending |
+| near_case_skew (project, <= 0.1 ps) | 0.329 ps (ss_cold) | missed: pending |
 | bias_ratio_sigma (project, <= 0.4 ps) | 1.262 ps (tt) | missed: pending |
-| cell_lead_shift, arbiter_hysteresis, trim rows, bias_headroom, iref_headroom, bias_kick | 0.336 ps, 0.250 ps, reach 20.05 / 6.19 ps, grid 0.157 ps, 0.056 V, 0.734 V, 0.295 mV | met |
-| faults (fine_trim_bit2_doubled, enc_top_end_one, bias_decap_slip) | 3 of 3 caught | met |
+| cell_lead_shift, arbiter_hysteresis (and in every mismatch sample), trim rows, bias_headroom, iref_headroom, bias_kick | 0.380 ps, 0.311 ps (0.433 ps), reach 20.42 / 6.35 ps, grid 0.172 ps, 0.056 V, 0.734 V, 0.300 mV | met |
+| faults (fine_trim_bit2_doubled, enc_top_end_one, bias_decap_slip; clivern_array: head_dummy_bridged) | 3 of 3, 1 of 1 caught | met |
 
-The noise estimate (stretch row time_noise, noise-charge method, docs/noise.md): 0.143 LSB rms at tt.
+Stretch rows: time_noise 0.143 LSB rms at tt (noise-charge method, docs/noise.md; met); inl1_yield 89.4 %
+at ss_hot sample 2 (missed; 89.4 to 100 over the ten samples).
 
 docs/results.md holds every check, row and fault of that run as the sign-off's report gives them (written by
 docs/results.py from build/signoff/*/report.json); docs/datasheet.md is the datasheet, docs/noise.md the
@@ -123,6 +126,8 @@ time of `/usr/bin/time signoff sim ...`, with other work on the machine; the dra
 | faults: bias_decap_slip (the model's nominal runs, 5 corners), the other three | | | about 10 |
 | lead, noise, kick, bias_op, bias_mismatch, trim_dac, enc, flow, layout and extraction | under 1 each a corner; flow about 2 | | about 12 |
 
-That is about 260 core-minutes in all, over the 200 that CI may take (a 2-core machine would need over two
-hours): signoff/pending, ci_core_minutes. The clean-clone run at 3b9b1a0 took 299 minutes of user time in all
-(47.2 minutes on 8 cores), with clivern_array not run.
+That is about 260 core-minutes by the design runs' figures; the clean-clone run at da31ae1 took 351
+minutes of user time in all (49.6 minutes on 8 cores, both configurations, builds and the flow included),
+over the 200 core-minutes and 30 minutes that CI may take: a 2-core machine would need about three hours,
+past CI's 120 minutes. Out of reach at the locked rows' sample counts and corners with this simulator
+(docs/failures.md F28); signoff/pending, ci_core_minutes.

@@ -321,8 +321,8 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   runs the same way (tt sample 16, bisection step 4, at 13.4 ns, 'trouble with node stop'; tt sample 19, at
   21.3 ns, at iref): the pin capacitance only moved the failures. Both decks, rerun alone, stop again as
   printed and finish with a 50 ps step limit (`.tran 200p 32n 0 50p`; 20% more time). The slice's decks now
-  carry that limit (clivern/slice.py); the model's arbiter deck had it already (F26). A whole run with it
-  is still to be made.
+  carry that limit (clivern/slice.py); the model's arbiter deck had it already (F26). The clean-clone run
+  at 4f474ff, with it, finished all 60 arb samples.
 - Found by the same 60 runs, on the extracted stage: the arbiter's offset sigma is 1.09 ps at tt (budget
   1.3) but 1.81 ps at ss_cold (budget 1.6, row arbiter_offset_slow; 1.25 ps on the schematic before the
   drawing): the drawn decision nodes slow the regeneration, as for the resolution (F23).
@@ -365,7 +365,8 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   x1 carries 3.8 fF of wire (3.5 before). arb_dev.py at tt on the extracted arbiter: pin-load spread 0.71 ps
   on clk and 1.18 ps on d (0.60 and 0.99 before; the wider cross N, since the output stage alone gave 0.57
   and 0.98), energy far from the threshold 56.6 fJ a conversion (52.4 before: +0.007 mW for 40 arbiters).
-- Open: the resolution meets its row without the margin wanted (0.45 ns); the offset at ss_cold misses its
+- Open: the resolution stood on its row's edge (0.49 to 0.51 ns as the trim pair and the bisection move;
+  0.5138 ns at ss_hot in the clean-clone run at 4f474ff, signoff/pending); the offset at ss_cold misses its
   1.6 ps row; the pin-load spread grew.
 
 ## F26. The model's first cut: its slice LSB 3.7% off the array's at ss_cold, and its arbiter deck's cost
@@ -417,4 +418,33 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
 - Figures on the extracted stage after the fix: arbiter_resolution 0.4125 ns at ss_cold and 0.5138 ns at
   ss_hot (0.4918 and 0.5094 before; the row stays in signoff/pending), t_su 7.39 ps at ss_cold and 6.08 ps
   at ss_hot (`signoff sim signoff/clivern.toml lsb --corner ss_cold,ss_hot`).
+- Clean-clone runs at 4f474ff and da31ae1 (the same clivern figures in both): every model round of the ten
+  samples finished; arbiter_offset 1.019 ps at tt (30 samples), arbiter_offset_slow 1.739 ps at ss_cold
+  (30 samples; 1.65 ps over 29 before, not paired samples since the added devices change every draw);
+  dnl_yield 99.0 % least (ss_hot sample 2, whose 12 model arbiters gave a sigma of 2.08 ps).
 - Run: the commands above (build/signoff/modelchk, /tmp decks not kept).
+
+## F28. CI over its budget: about 351 core-minutes against 200, 49.6 minutes on 8 cores against 30
+- Symptom: the clean-clone runs take 47.2 minutes of wall time and 299 minutes of user time on 8 cores
+  (3b9b1a0, clivern_array not run) and 49.6 minutes and 351 minutes (`CI=true bash .ci/run` on a clean
+  clone at da31ae1, both configurations); the plan wants 200 core-minutes of simulation in all and 30 minutes on 8 cores (review V6), so that a 2-core
+  machine lands CI inside its 120 minutes. A 2-core machine would need about 175 (351 / 2, more with the builds' serial parts) minutes.
+- Cause: the locked rows' content at the measured cost of one whole-circuit deck. One conversion deck at tt,
+  rerun alone with ngspice's accounting on (`.options acct`, the conv bench's deck conv_3): 994 time points,
+  265 of them rejected, 3.6 Newton iterations a point, 54 s of CPU, 89% of it in loading the matrix (the
+  device equations of about 2,000 PSP transistors; factor and solve 5%). conversion_tt and
+  conversion_corners need the 25 intervals at five corners: 125 such decks, about 110 core-minutes before the
+  probe, the near cases, the power deck and the trim search (conv in all about 120 to 150). The 30 locked
+  and 30 project arbiter samples take about 37, the model's ten locked samples and five nominal runs about
+  50, lsb and the array bench about 16 each, the four faults about 10.
+- Attempts: (1) F12: trtol and reltol set for tap-time accuracy, operating points from nodesets, a 200 ps
+  step limit between edges, four decks side by side. (2) F16: single conversions from the rest state (the
+  falling half never simulated), KLU, a 20-device arbiter in place of 37 devices, fingers joined in the
+  extraction (three times faster): 213 core-minutes before the model. (3) This round: the deck profiled
+  (above): the time goes to device evaluation at points the edges need; fewer points move edge times
+  (F6, F15), the model's arbiters already share one deck (F26), and letting the step grow past 50 ps in the
+  quiet half-periods stopped runs (F24).
+- State: out of reach with the locked rows' sample counts and corners at this simulator's cost; it stays
+  in signoff/pending (ci_core_minutes) with the measured figure, for a review of the budget against the
+  locked rows.
+- Run: `CI=true bash .ci/run` on a clean clone at da31ae1; the accounting run of conv_3 from `signoff sim signoff/clivern.toml conv --corner tt`.
