@@ -91,6 +91,7 @@ DQ = 1e-15              # charge (C) of the impulse check: 28 mV on the start ce
 LINES = ("vbn_s", "vbp_s", "vbn_p", "vbp_p")
 WORKERS = 3             # ngspice processes at once
 BOLTZMANN = 1.380649e-23
+TRAN = re.compile(r"^\.tran \S+ (\S+)( 0 \S+)?$", re.M)   # the slice's .tran line, with or without its step limit
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 STAGE_2 = "xstage_2 s1 p1 s2 p2 q2 vbn_s vbp_s vbn_p vbp_p vdda 0 vdl_stage"
 
@@ -124,10 +125,10 @@ def transient(vdd, delays, nodes, stop, lines=None):
     far from the bias's outputs."""
     text = slice_.body(MID, MID, vdd, delays, stop_ns=stop * 1e9)
     old = ".save v(s1) v(s2) v(p1) v(p2) v(q2)"
-    if old not in text or STAGE_2 not in text or not re.search(r"(?m)^\.tran \S+ \S+( 0 \S+)?$", text):
+    if old not in text or STAGE_2 not in text or not TRAN.search(text):
         raise spicerun.SimulationError("clivern.slice's deck no longer reads as this bench expects")
     text = text.replace(old, ".save " + " ".join(f"v({node})" for node in nodes))
-    text = re.sub(r"(?m)^\.tran \S+ (\S+)( 0 \S+)?$", rf".tran {STEP:g} \1 0 {STEP:g}", text)
+    text = TRAN.sub(rf".tran {STEP:g} \1 0 {STEP:g}", text)
     for line, shift in (lines or {}).items():
         text, count = re.subn(rf"(?m)^(xstage_\d .*?) {line} ", rf"\1 {line}_cells ", text)
         if count != 3:
