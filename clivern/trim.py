@@ -27,6 +27,11 @@ SWEEP = np.arange(0, 420.25e-12, 0.25e-12)    # the pair choice's dense sweep (a
 CELLS = slice_.CELLS
 NEAR = {True: 0.1e-12, False: 0.3e-12}        # the array's LSB budget at best trim: tt, other corners
 ARRAY_RUNS = 3
+# The trim curves' slice decks at chgtol 1e-16 C. At the project's 1e-14 C a stage's delay carries the step
+# control's noise (docs/failures.md F21): the stop chain's fine steps read 0.02 to 0.22 ps where they are 0.09
+# to 0.16 ps, one of them upward, so the pair grid (trim_grid) measured the noise, 0.17 to 0.20 ps against
+# 0.13 ps at tt (docs/failures.md F30); the model's curves use the same (F26)
+CURVES = ".options chgtol=1e-16"
 
 
 def predicted_codes(lsb, intervals=INTERVALS):
@@ -156,7 +161,7 @@ def calibrate(vdd, typical, say=print):
     """
     t1, t2 = np.zeros(16), np.zeros(16)
     for code in CODES:
-        t1[code], t2[code], _ = slice_.stage_delays(code, code, vdd)
+        t1[code], t2[code], _ = slice_.stage_delays(code, code, vdd, options=CURVES)
     first = choose_pair(t1, t2, typical)
     found = slice_.thresholds(*first, vdd, guess=slice_.stage_delays(*first, vdd)[2])
     tsu = (found["after0"] + found["after1"]) / 2

@@ -46,10 +46,10 @@ TAU = 8e-12                   # logistic edge: 10-90% = 4.39 tau = 35 ps, as a s
 BIASES = 40
 SLOPES = {"vbn_s": -0.0315, "vbp_s": 0.1815, "vbn_p": -0.0435, "vbp_p": 0.0365}   # ps of t1 (s lines) or t2 (p lines) per mV
 LINES = ("vbn_s", "vbp_s", "vbn_p", "vbp_p")
-# The trim curves' decks at chgtol 1e-16 C: at the project's 1e-14 C the slice's stage read 3.7% below the
-# array's at ss_cold (11.99 against 12.44 ps at the model's pair; with 1e-16, 12.07 against 12.03 ps at the
-# pair it then chose), the simulator's error of docs/failures.md F21 (docs/failures.md F26)
-CURVES = ".options chgtol=1e-16"
+# The trim curves' decks at chgtol 1e-16 C (clivern.trim.CURVES): at the project's 1e-14 C the slice's stage read
+# 3.7% below the array's at ss_cold (11.99 against 12.44 ps at the model's pair; with 1e-16, 12.07 against
+# 12.03 ps at the pair it then chose), the simulator's error of docs/failures.md F21 (docs/failures.md F26)
+CURVES = trim.CURVES
 
 
 def sampled():

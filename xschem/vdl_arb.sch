@@ -29,32 +29,38 @@ whichever input falls first, the other side is never granted. The decision nodes
 Storage: MW1 (gate x1) pulls q up when d won, MW2 (gate g2) pulls q down when clk won; the keeper ML1-ML4 holds q
 through the falling inputs and until the next decision. MW1 is off while x1 sits near 0.8 V (its Vgs is below Vt),
 so the previous bit does not load x1 during the race.
-Pins: d and clk each see one tail gate and two precharge gates (0.49 um2), the same devices on both pins, and the
-previous bit does not change them. Open: they still depend on the arrival order (arb_dev.py --pinload at tt, 11 fF
-drivers: clk 0.59 ps, d 1.08 ps of spread against about 0.1 ps wanted): the second input's tail drain s falls alone
-and fast, the first one's falls with x, so the tail's gate charge differs. An inverter on each pin or a smaller tail
-would cut it, at the cost of devices or of offset.
-Mismatch rule: the tails W*L = 0.455 um2 (NMOS sigma(Vt) 5.8 mV), cross N 0.34 um2 (6.7 mV; 0.26 um2 in the run below); a 5 mV gate-offset
-sensitivity run put the Vt part of the offset at about 0.8 ps (tails 0.49 and 0.40, cross N 0.41 and 0.31,
-pull-ups 0.13 each; all others below 0.01 ps); the arb slice's 7 mismatch samples at tt gave 0.73 ps.
+Pins: d and clk each see one tail gate and two precharge gates (0.72 um2), the same devices on both pins, and the
+previous bit does not change them. Open: they still depend on the arrival order (arb_dev.py --pinload at ss_hot on
+this sheet with the drawn stage's wire on x, m and s: clk 0.78 ps, d 0.98 ps of spread, 0.61 and 0.81 ps with the
+3.5 um tails before, against about 0.1 ps wanted): the second input's tail drain s falls alone and fast, the first
+one's falls with x, so the tail's gate charge differs. An inverter on each pin or a smaller tail would cut it, at the
+cost of devices or of offset.
+Mismatch rule, at ss_cold where the offset is largest: 10 mV gate-offset runs of arb_dev.py on this sheet with the
+drawn wire give the threshold's sensitivity: tails 0.14 ps/mV, cross N 0.11, pull-ups MK 0.03, inverters and
+precharge devices under 0.002. With the kit's mismatch (sigma Vt 3.9 mV um NMOS, 2.2 mV um PMOS; dL 2 nm; beta
+0.5% um) the 3.5 um tails gave about 1.7 ps (the drawn stage's 30 samples: 1.74 ps, over the plan's 1.6 ps); the
+5.25 um tails (0.68 um2, 4.7 mV) give about 1.45 ps. A wider cross N as well (3.9 um) would give about 1.36 ps but
+widens the pins' spread to 0.97/1.22 ps (their gates are not on the pins, their sources are the tails' drains);
+1.5 times the tail gate adds about 2 fF to each chain node at the pins (an estimate from the gate area), which
+the trim takes up.
 Wire loads come from the drawn stage (layout/vdl_array.tcl); the sheet holds devices only.} -420 -1100 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -620 0 0 {name=p1 lab=d}
 C {devices/ipin.sym} -400 -590 0 0 {name=p2 lab=clk}
 C {devices/opin.sym} -300 -620 0 0 {name=p3 lab=q}
 C {devices/iopin.sym} -400 -560 0 0 {name=p4 lab=vdda}
 C {devices/iopin.sym} -400 -530 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MT1 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MT1 l=0.13u w=5.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 0 {name=p10 lab=s1}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=p11 lab=d}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=p12 lab=vss}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=p13 lab=vss}
-T {MT1 W=3.5u L=0.13u ng=1 m=1: d tail: W*L = 0.455 um2 (sigma Vt 5.8 mV), times the race; wide, so it does not degenerate MN1} 60 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=MT2 l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MT1 W=5.25u L=0.13u ng=2 m=1: d tail, two fingers: W*L = 0.68 um2 (sigma Vt 4.7 mV), the offset's largest part; wide, so it does not degenerate MN1} 60 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=MT2 l=0.13u w=5.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -310 0 0 {name=p14 lab=s2}
 C {devices/lab_pin.sym} -20 -280 0 0 {name=p15 lab=clk}
 C {devices/lab_pin.sym} 20 -250 0 0 {name=p16 lab=vss}
 C {devices/lab_pin.sym} 20 -280 0 0 {name=p17 lab=vss}
-T {MT2 W=3.5u L=0.13u ng=1 m=1: clk tail: the same device as MT1, so both pins see the same gate} 60 -300 0 0 0.2 0.2 {}
+T {MT2 W=5.25u L=0.13u ng=2 m=1: clk tail: the same device as MT1, so both pins see the same gate} 60 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=MN1 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -190 0 0 {name=p18 lab=x1}
 C {devices/lab_pin.sym} -20 -160 0 0 {name=p19 lab=x2}

@@ -444,7 +444,74 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   (above): the time goes to device evaluation at points the edges need; fewer points move edge times
   (F6, F15), the model's arbiters already share one deck (F26), and letting the step grow past 50 ps in the
   quiet half-periods stopped runs (F24).
+- Fourth round, the simulator's own settings on the same deck (conv_3 of the clean-clone run at 669ddac, tt,
+  rerun alone with the sign-off's start-up file and `.options acct`; 997 time points, 268 of them rejected,
+  3558 Newton iterations, 48.6 s of user time as it stands):
+  - trtol 3 or 7 in place of 1, and `set xtrtol=3` or `7` (ngspice sets trtol to 1 in any deck with XSPICE devices,
+    here the encoder's d_cosim and bridges): the same 997 points and 3558 iterations. The step is set by
+    the charge tolerance (reltol times chgtol, since the devices' charges are below chgtol: F21).
+  - reltol 2e-3: 750 points, 37.8 s (22% less), but the tap times moved by up to 4.7 ps (start chain) and
+    8.5 ps (stop chain) and the pin skew by 3.3 ps at stage 40 against the deck as it stands: a quarter of
+    an LSB from numerics, which the conversion rows cannot carry. chgtol 1e-12 C: 132 points, 13.2 s, and
+    no accuracy worth the name. Not taken.
+  - abstol 1e-10 with vntol 1e-5: 3437 iterations (3% fewer), no time saved; itl4 30 and maxord 3:
+    the same points and iterations.
+  - The PSP model compiled again from the kit's own Verilog-A with OpenVAF for a newer instruction set
+    (x86-64-v3) in place of the kit's generic build: 49.1 s against 48.8 s. Device evaluation is the cost
+    whatever the build.
+  - Eight copies of the deck at once on this machine's eight cores: 64.5 to 73.4 s of user time each
+    against 48.6 s alone, so the clean-clone run's user time (all cores busy) counts about 1.4 times the
+    CPU that the same work takes alone: about 255 core-minutes alone for 357 of user time.
 - State: out of reach with the locked rows' sample counts and corners at this simulator's cost; it stays
   in signoff/pending (ci_core_minutes) with the measured figure, for a review of the budget against the
   locked rows.
 - Run: `CI=true bash .ci/run` on a clean clone at da31ae1; the accounting run of conv_3 from `signoff sim signoff/clivern.toml conv --corner tt`.
+
+## F29. Arbiter, fifth round: the offset at ss_cold split into its parts; the tails widened
+- Symptom: arbiter_offset_slow missed, 1.739 ps at ss_cold over 30 samples on the extracted stage against
+  the plan's 1.6 ps (clean-clone run at 4f474ff; F24, F25).
+- Cause, measured: 10 mV gate-offset runs, one device at a time (a source in series with its gate), of
+  `python3 benches/arb_dev.py --corner ss_cold --tol 0.05 --lo -8 --hi 8 --cells VARIANT` on the sheet with
+  the drawn wire on x1, x2 (4.41, 4.09 fF, 1.02 fF between them) and m1, m2: the threshold moves 0.14 ps/mV
+  for a tail (MT1, and the opposite way for MT2), 0.11 for a cross N, 0.03 for a pull-up MK; under 0.002 for
+  the inverters MI, the precharge devices MR and the restoring P MX. A 2 nm longer tail, cross N or pull-up
+  moves it 0.15 to 0.18 ps. With the kit's mismatch (sigma Vt 3.9 mV um for NMOS and 2.2 mV um for PMOS,
+  dL 2 nm, a 0.5% um mobility factor, the last taken as a Vt-equivalent of about 1.9 mV for the tails, an
+  estimate) the parts add to about 1.69 ps, 1.2 ps a side: the tails and the cross N about equal, each
+  about 0.75 ps a side. So the sensing devices' own Vt set the offset, through the slow edges at the pins.
+- Tries on the sheet (same bench; sigma from the per-device sensitivities of each variant):
+  tails 5.25 um 1.45 ps; tails 7 um 1.39 ps; cross N 3.9 um with 5.25 um tails 1.36 ps; cross N alone
+  3.9 or 5.2 um 1.56 and 1.54 ps. The pins' spread of delay with arrival order (`--pinload`, ss_hot) grows
+  with them: 0.61/0.81 ps (clk/d) as drawn, 0.78/0.98 with 5.25 um tails, 0.90/1.09 with 7 um tails,
+  0.97/1.22 with the wider cross N, and the project's row cell_lead_shift (0.5 ps; 0.380 ps at ss_hot)
+  follows that spread. The 5.25 um tails alone were put into the extracted stage's netlist by hand
+  (`signoff sim ... arb --corner ss_cold --samples 30`): 1.483 ps with the same 30 draws as the
+  clean-clone run's 1.739 ps (each sample 0.80 to 0.90 of its old figure), and cell_lead_shift 0.388 ps.
+- Fix: tails MT1/MT2 5.25 um in two fingers of 2.625 um (xschem/vdl_arb.sch; layout/vdl_array.tcl: the tail
+  drawn with its drains on the outer columns, joined to the cross N's source by a metal1 bar in the gap
+  between them, its source in the middle up to the vss sheet). DRC 0, LVS match (`signoff run
+  signoff/clivern_array.toml --only drawn`); the tail's drain node s carries 1.94 fF of wire (1.42 before),
+  s_out and p_out 9.80 fF each (+0.16 fF), start against stop within 0.004 fF on every chain node.
+- Figures on the drawn stage's extraction: arbiter_offset_slow 1.156 ps over 30 samples at ss_cold
+  (`signoff sim signoff/clivern.toml arb --corner ss_cold --samples 30`). The extraction numbers the devices
+  anew, so the 30 draws are not those of the runs above; by the sensitivities the sigma lies near 1.45 ps,
+  and a new set of 30 draws may land anywhere from about 1.2 to 1.7 ps. cell_lead_shift 0.180 to 0.375 ps
+  over the corners (`lead --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`); arbiter_resolution 0.552 ns at ss_hot
+  and 0.480 ns at ss_cold (0.514 and 0.413 ns in the clean-clone run at 4f474ff; still pending), lsb 11.94 to
+  12.02 ps (`lsb --corner tt,ss_hot,ss_cold,ff_hot`).
+
+## F30. The trim curves carried the simulator's step noise: trim_grid measured it
+- Symptom: with the wider tails (F29) trim_grid read 0.2036 ps at tt against 0.2 ps (0.1715 before), in the
+  lsb bench's trim search (`signoff sim signoff/clivern.toml lsb --corner tt`, on the sheet's tails put into
+  the extraction).
+- Cause: the trim curves' slice decks ran at the project's chgtol (1e-14 C), where a stage's delay carries
+  the step control's noise (F21). The stop chain's fine steps read 0.02 to 0.22 ps, one of them upward (+0.02
+  ps, while trim_monotonic shows the DAC's current rising at every code), and the grid is the largest gap
+  between the pairs' LSBs, so it took the largest error. The same 16 decks at chgtol 1e-16 C gave fine steps
+  of 0.085 to 0.164 ps, every one downward, and a grid of 0.1295 ps, with the old tails and with the new.
+- Fix: clivern.trim runs the trim curves at chgtol 1e-16 C (CURVES, the setting the model's curves had
+  since F26; the model now takes it from there); about 20 s more a trim search. The rest of the search (the
+  arbiter's bisection, the array runs) keeps the project's options.
+- Run: the 16 taps decks of `signoff sim signoff/clivern.toml lsb --corner tt`, rerun by hand with
+  `.options chgtol=1e-16`, for the clean-clone run at 669ddac and for the widened tails; then `lsb --corner
+  tt,ss_hot,ss_cold,ff_hot` with the fix: grid 0.1251 ps at tt.
