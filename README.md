@@ -42,37 +42,37 @@ The datasheet, with each figure's source and run: docs/datasheet.md (plots by `p
 
 ## Results
 
-The latest clean-clone run (`CI=true bash .ci/run` at commit da31ae1, the stage drawn and every bench of
+The latest clean-clone run (`CI=true bash .ci/run` at commit 56c5f14, the stage drawn and every bench of
 clivern on its extraction) ended **SIGNOFF OPEN** for clivern and for clivern_array: every locked row of
-clivern is met, every miss is on signoff/pending. It took 49.6 minutes of wall time and 351 minutes of
+clivern is met, every miss is on signoff/pending. It took 49.9 minutes of wall time and 352 minutes of
 user time on 8 cores. clivern_array's DRC, LVS, extraction and layout fault passed; its row lsb is met in
 figure on the drawn array's extraction but counts as open, since the array bench simulates tdc_inbuf and
 tdc_bias, not drawn yet, around it. Its rows (extracted stage unless named):
 
 | row (limit) | worst figure (where) | state |
 |---|---|---|
-| conversion_tt (<= 1 LSB) | 0.500 LSB (tt) | met |
-| conversion_corners (<= 1 LSB) | 0.600 LSB (ss_cold); 0.471 to 0.600 | met |
-| lsb (10.5 to 13.5 ps) | 11.96 to 12.07 ps | met |
-| full_scale (>= 420 ps) | 473.1 ps (ss_hot) | met |
-| valid_time (<= 6 ns) | 4.42 ns (ss_cold) | met |
-| power (<= 1.0 mW) | 0.702 mW (tt) | met |
-| arbiter_offset (sigma <= 2 ps, 30 samples at tt) | 1.019 ps | met |
-| dnl_yield (>= 99 %; model, two samples a corner) | 99.0 % (ss_hot sample 2); 99.0 to 100 | met, at the limit |
+| conversion_tt (<= 1 LSB) | 0.583 LSB (tt) | met |
+| conversion_corners (<= 1 LSB) | 0.665 LSB (ss_cold); 0.477 to 0.665 | met |
+| lsb (10.5 to 13.5 ps) | 11.94 to 12.01 ps | met |
+| full_scale (>= 420 ps) | 471.5 ps (ss_hot) | met |
+| valid_time (<= 6 ns) | 4.29 ns (ss_cold) | met |
+| power (<= 1.0 mW) | 0.718 mW (tt) | met |
+| arbiter_offset (sigma <= 2 ps, 30 samples at tt) | 0.684 ps | met |
+| dnl_yield (>= 99 %; model, two samples a corner) | 100 % in all 10 samples | met |
 | inl_yield (>= 99 %; model) | 100 % in all 10 samples | met |
-| model_agreement (<= 3 %; model against the array of 40 extracted stages) | 0.64 % (ff_cold); 0.003 to 0.64 | met |
+| model_agreement (<= 3 %; model against the array of 40 extracted stages) | 0.94 % (ff_hot); 0.007 to 0.94 | met |
 | encoder_bench, encoder_reset, encoder_routed | 0, 0, 0 | met |
 | encoder_setup, encoder_hold (>= 0 ns) | 1.504 ns, 0.107 ns | met |
-| clivern_array lsb (10.5 to 13.5 ps; the drawn array's extraction in tdc_core) | 11.99 to 12.49 ps | open: tdc_inbuf, tdc_bias not drawn (pending) |
-| arbiter_offset_slow (project, <= 1.6 ps at ss_cold) | 1.739 ps | missed: pending |
-| arbiter_resolution (project, <= 0.5 ns) | 0.514 ns (ss_hot) | missed: pending |
-| near_case_skew (project, <= 0.1 ps) | 0.329 ps (ss_cold) | missed: pending |
+| clivern_array lsb (10.5 to 13.5 ps; the drawn array's extraction in tdc_core) | 12.02 to 12.38 ps | open: tdc_inbuf, tdc_bias not drawn (pending) |
+| arbiter_offset_slow (project, <= 1.6 ps at ss_cold) | 1.156 ps | met (1.739 ps with the 3.5 um tails; F29) |
+| arbiter_resolution (project, <= 0.5 ns) | 0.552 ns (ss_hot) | missed: pending |
+| near_case_skew (project, <= 0.1 ps) | 0.396 ps (ss_cold) | missed: pending |
 | bias_ratio_sigma (project, <= 0.4 ps) | 1.262 ps (tt) | missed: pending |
-| cell_lead_shift, arbiter_hysteresis (and in every mismatch sample), trim rows, bias_headroom, iref_headroom, bias_kick | 0.380 ps, 0.311 ps (0.433 ps), reach 20.42 / 6.35 ps, grid 0.172 ps, 0.056 V, 0.734 V, 0.300 mV | met |
+| cell_lead_shift, arbiter_hysteresis (and in every mismatch sample), trim rows, bias_headroom, iref_headroom, bias_kick | 0.375 ps, 0.358 ps (0.375 ps), reach 21.19 / 6.63 ps, grid 0.125 ps, 0.056 V, 0.734 V, 0.297 mV | met |
 | faults (fine_trim_bit2_doubled, enc_top_end_one, bias_decap_slip; clivern_array: head_dummy_bridged) | 3 of 3, 1 of 1 caught | met |
 
-Stretch rows: time_noise 0.143 LSB rms at tt (noise-charge method, docs/noise.md; met); inl1_yield 89.4 %
-at ss_hot sample 2 (missed; 89.4 to 100 over the ten samples).
+Stretch rows: time_noise 0.147 LSB rms at tt (noise-charge method, docs/noise.md; met); inl1_yield 96.7 %
+at ss_hot sample 1 (missed; 96.7 to 100 over the ten samples).
 
 docs/results.md holds every check, row and fault of that run as the sign-off's report gives them (written by
 docs/results.py from build/signoff/*/report.json); docs/datasheet.md is the datasheet, docs/noise.md the
@@ -121,13 +121,16 @@ time of `/usr/bin/time signoff sim ...`, with other work on the machine; the dra
 | arb (one arbiter, bisected to 0.1 ps) | 0.62 a sample (18.5 for 30 at tt) | 60 samples (tt, ss_cold) | about 37 |
 | model, nominal (trim curves, the array at the model's pair) | about 1.8 at tt | 5 corners | about 9 |
 | model, mismatch sample (also 12 arbiter slices in six rounds, 40 bias instances) | about 3.9 at tt | 10 samples | about 39 |
-| lsb (trim search, array check, arbiter threshold and resolution) | 3.0 to 3.4 | 5 corners | about 16 |
+| lsb (trim search, array check, arbiter threshold and resolution) | 3.0 to 3.4 (about 0.4 more since the trim curves run at chgtol 1e-16 C, F30) | 5 corners | about 16 |
 | array (clivern_array: the drawn array at codes 0, 8, 15 and the chosen pair) | 3.1 | 5 corners | about 16 |
 | faults: bias_decap_slip (the model's nominal runs, 5 corners), the other three | | | about 10 |
 | lead, noise, kick, bias_op, bias_mismatch, trim_dac, enc, flow, layout and extraction | under 1 each a corner; flow about 2 | | about 12 |
 
-That is about 260 core-minutes by the design runs' figures; the clean-clone run at da31ae1 took 351
-minutes of user time in all (49.6 minutes on 8 cores, both configurations, builds and the flow included),
-over the 200 core-minutes and 30 minutes that CI may take: a 2-core machine would need about three hours,
-past CI's 120 minutes. Out of reach at the locked rows' sample counts and corners with this simulator
+That is about 260 core-minutes by the design runs' figures; the clean-clone run at 56c5f14 took 352
+minutes of user time in all (49.9 minutes on 8 cores, both configurations, builds and the flow included),
+over the 200 core-minutes and 30 minutes that CI may take. With all eight cores busy this machine counts
+about 1.4 times the user time of the same deck run alone (eight copies of one conversion deck at once:
+64.5 to 73.4 s each against 48.6 s), so the same work alone is about 255 core-minutes; a 2-core machine
+would still need over two hours (about 255 / 2 and the builds), past CI's 120 minutes. Out of reach at the locked
+rows' sample counts and corners with this simulator
 (docs/failures.md F28); signoff/pending, ci_core_minutes.

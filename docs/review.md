@@ -10,24 +10,24 @@ extraction, tdc_inbuf and tdc_bias their schematics. Other figures name their de
 
 | id | what the plan does about it | run or test that shows it | state |
 |---|---|---|---|
-| R1 | vdl_arb decides by regeneration: a latching mutex whose decision nodes stop near 0.8 V at a tie, where its cross devices still conduct; conv has three near cases set beside the converter's own thresholds, tried again until within 0.05 ps of their targets | `signoff sim signoff/clivern.toml lsb --corner C` prints resolve_ns (project row arbiter_resolution, 0.5 ns); conv's near_K_skew_ps (project row near_case_skew, 0.1 ps) and valid_ns | resolves within 0.5 ns, 0.012 ps from threshold, at four corners; 0.514 ns at ss_hot (clean-clone run at da31ae1; signoff/pending, F23, F25); the restoring cross P keeps q off mid-rail after any tie (F27); near cases within 0.1 ps at tt and ff_cold, 0.33 ps worst (ss_cold; F15, signoff/pending); valid_time 4.42 ns worst (ss_cold) |
-| R2 | one sign convention, t_su > 0 when start must lead; the lead L = LSB/2 + t_su is set in tdc_inbuf from the array's first threshold | lsb and conv print tsu_ps and t_1_ps (the first threshold, ideally LSB/2); conv's code_err_lsb at tt | t_su is +3.8 to +7.4 ps over the corners (lsb, clean-clone run at da31ae1); tdc_inbuf's stop path lags (9.4 fF of MIM); t_1 6.8 ps at tt (conv); conversion_tt 0.50 LSB |
-| R3 | coarse start trim (steered shift current), fine stop trim (unit NMOS DAC); the pair chosen over a dense sweep of 0 to 420 ps at tt, never over the test's intervals (V4) | lsb prints trim_s, trim_p and grid_ps (project row trim_grid, 0.2 ps at tt) | grid 0.172 ps at tt (clean-clone run at da31ae1): met |
-| R4 | one reference, one shared vbp diode; reach required at every corner with 3 sigma + 1 ps of the measured ratio sigma | lsb prints reach_max_ps and reach_min_ps (rows trim_reach_high 16.8 ps, trim_reach_low 7.2 ps); bias_mismatch prints the ratio error (row bias_ratio_sigma) | reach met at every corner (20.42 and 6.35 ps at ff_hot, clean-clone run at da31ae1); the ratio sigma is 1.26 ps against 0.4 ps (F17, signoff/pending) |
+| R1 | vdl_arb decides by regeneration: a latching mutex whose decision nodes stop near 0.8 V at a tie, where its cross devices still conduct; conv has three near cases set beside the converter's own thresholds, tried again until within 0.05 ps of their targets | `signoff sim signoff/clivern.toml lsb --corner C` prints resolve_ns (project row arbiter_resolution, 0.5 ns); conv's near_K_skew_ps (project row near_case_skew, 0.1 ps) and valid_ns | resolves within 0.5 ns, 0.012 ps from threshold, at four corners; 0.552 ns at ss_hot (clean-clone run at 56c5f14, with the tails widened for the offset, F29; signoff/pending, F23, F25); the restoring cross P keeps q off mid-rail after any tie (F27); near cases within 0.1 ps at ff_hot only, 0.40 ps worst (ss_cold; F15, signoff/pending); valid_time 4.29 ns worst (ss_cold) |
+| R2 | one sign convention, t_su > 0 when start must lead; the lead L = LSB/2 + t_su is set in tdc_inbuf from the array's first threshold | lsb and conv print tsu_ps and t_1_ps (the first threshold, ideally LSB/2); conv's code_err_lsb at tt | t_su is +2.7 to +6.1 ps over the corners (lsb, clean-clone run at 56c5f14); tdc_inbuf's stop path lags (9.4 fF of MIM); t_1 5.9 ps at tt (conv); conversion_tt 0.58 LSB |
+| R3 | coarse start trim (steered shift current), fine stop trim (unit NMOS DAC); the pair chosen over a dense sweep of 0 to 420 ps at tt, never over the test's intervals (V4) | lsb prints trim_s, trim_p and grid_ps (project row trim_grid, 0.2 ps at tt) | grid 0.125 ps at tt (clean-clone run at 56c5f14): met; the trim curves run at chgtol 1e-16 C, since at 1e-14 C the grid took the step noise (0.17 to 0.20 ps, F30) |
+| R4 | one reference, one shared vbp diode; reach required at every corner with 3 sigma + 1 ps of the measured ratio sigma | lsb prints reach_max_ps and reach_min_ps (rows trim_reach_high 16.8 ps, trim_reach_low 7.2 ps); bias_mismatch prints the ratio error (row bias_ratio_sigma) | reach met at every corner (21.19 and 6.63 ps at ff_hot, clean-clone run at 56c5f14); the ratio sigma is 1.26 ps against 0.4 ps (F17, signoff/pending) |
 | R5 | cascoded bias: cascoded NMOS DACs and steering DAC, mirrors left single argued on the sheet (F17); iref pin voltage printed | bias_op at every corner (project rows bias_headroom, iref_headroom); conv prints iref_pin_v at tt | met at every corner: 0.056 V least margin (ff_hot), iref headroom 0.73 V least (ss_cold) |
 | R6 | budgets at the slow corner too; the model at every corner | model bench: dnl_yield, inl_yield at five corners, two mismatch samples each (CI) | the model is built (model/); yields in the README's Results |
-| R7 | every mismatch contributor sized: starvers 6.4 and 8.3 um2, switches 0.42 to 2.6 um2, cmim 5.3 um2; the arbiter's cross pair 0.34 um2, tails 0.46 um2 | the model prints sigma_stage_ps and sigma_arb_ps from independent stages and arbiters of each sample, and the shares of the DNL variance | in the model's samples (clean-clone run at da31ae1) sigma of a stage 0.77 to 1.26 ps, of an arbiter 0.56 to 2.08 ps (12 slices a sample; 2.02 and 2.08 ps in sample 2 at ss_cold and ss_hot), the arbiters 51 to 85 % of the DNL variance, the bias none against the end-point line |
+| R7 | every mismatch contributor sized: starvers 6.4 and 8.3 um2, switches 0.42 to 2.6 um2, cmim 5.3 um2; the arbiter's cross pair 0.34 um2, tails 0.68 um2 (0.46 until F29) | the model prints sigma_stage_ps and sigma_arb_ps from independent stages and arbiters of each sample, and the shares of the DNL variance | in the model's samples (clean-clone run at 56c5f14) sigma of a stage 0.70 to 1.33 ps, of an arbiter 0.38 to 0.73 ps (12 slices a sample, so each sigma known to about 21 %), the arbiters 31 to 47 % of the DNL variance, the bias none against the end-point line; the arb bench's 30 samples give 0.68 ps at tt and 1.16 ps at ss_cold |
 | R8 | tap times with the stop launched late; the LSB printed both ways at tt | lsb prints lsb_together_ps at tt; F7 showed 500 ps was not late enough for 40 stages: 1000 ps | done |
 | R9 | the model takes its parameters from block benches (a stage between two stages at each trim code, 12 arbiter slices bisected side by side, 40 bias instances) and is compared with the array of 40 extracted stages at its own trim; the array's LSB never enters it | model bench, lsb_err_pct (row model_agreement); the planted fault bias_decap_slip (a decap entered at a tenth of its side) fails it | 0.44% at tt and 0.29% at ss_cold in design runs (F26); CI in the README |
 | R10 | trim search on a three-stage slice from a near guess, the array checked at the chosen pair; each conversion a deck of its own from the rest state, four at a time | README: the measured time of one conversion and of one conv run, core-minutes by bench | done; the whole run is over the 200 core-minutes of V6 (F28, signoff/pending) |
 | R11 | the .noise estimate counts both chains, the bias lines, the arbiter and the buffer | `signoff sim signoff/clivern.toml noise --corner tt` prints each part | estimate only, as the specification says |
 | R12 | 6.5 pF and 16 pF of cmim on the bias lines | kick bench (project row bias_kick, 0.4 mV) | met at tt |
 | V1 | one vbp diode of three unit instances shared by both chains, the coarse trim a steered current through a kit resistor, unit DACs | bias_mismatch (30 samples at tt, row bias_ratio_sigma); the reach rows from its sigma | open: 1.26 ps against 0.4 ps, inside the trim's reach (F17, signoff/pending) |
-| V2 | the arbiter: a 22-device latching mutex that decides at the input edges, cross pair 2.6 um and output stage widened after the drawing (F25), restoring cross P against a held mid-rail q (F27) | arb, 30 samples at tt (locked row arbiter_offset) and at ss_cold (project rows) on the extracted stage | 1.02 ps at tt (budget 1.3, met); 1.74 ps at ss_cold (budget 1.6: open, signoff/pending); hysteresis at most 0.43 ps in every sample (clean-clone run at da31ae1); a latch regenerating through cross-coupled P was slower (F25); the restoring P's own mismatch moves the threshold by under 0.02 ps for 30 mV (F27) |
-| V3 | conv's end-point line and near cases from the converter's own thresholds, T_k = T - (skew_k - t_su) from the conversions' pin skews; a row on the near cases' distance | conv at every corner (rows conversion_corners, near_case_skew) | conversion_corners met at every corner (0.600 LSB worst, ss_cold); near cases 0.33 ps at ss_cold (F15, signoff/pending); the lead bench's row cell_lead_shift 0.38 ps worst against 0.5 (clean-clone run at da31ae1) |
+| V2 | the arbiter: a 22-device latching mutex that decides at the input edges, cross pair 2.6 um and output stage widened after the drawing (F25), restoring cross P against a held mid-rail q (F27) | arb, 30 samples at tt (locked row arbiter_offset) and at ss_cold (project rows) on the extracted stage | 0.68 ps at tt (budget 1.3, met); 1.16 ps at ss_cold (budget 1.6, met; 1.74 ps before the tails were widened to 5.25 um, F29, whose per-device parts put the sigma near 1.45 ps); hysteresis at most 0.38 ps in every sample (clean-clone run at 56c5f14); a latch regenerating through cross-coupled P was slower (F25); the restoring P's own mismatch moves the threshold by under 0.02 ps for 30 mV (F27) |
+| V3 | conv's end-point line and near cases from the converter's own thresholds, T_k = T - (skew_k - t_su) from the conversions' pin skews; a row on the near cases' distance | conv at every corner (rows conversion_corners, near_case_skew) | conversion_corners met at every corner (0.665 LSB worst, ss_cold); near cases 0.40 ps at ss_cold (F15, signoff/pending); the lead bench's row cell_lead_shift 0.375 ps worst against 0.5 (clean-clone run at 56c5f14) |
 | V4 | the pair chosen over a dense sweep of 0 to 420 ps at tt (0.25 ps steps), the LSB nearest 12 ps elsewhere | lsb and conv print the pair | done |
 | V5 | cascodes on every DAC, mirrors left single argued on the sheet | bias_op at every corner | met (0.056 V least margin); the crossings are not run yet |
 | V6 | 22-device arbiter, single conversions, bisection from a near guess, the power deck at tt only, KLU in conv's decks; the model's arbiters in one deck | README, core-minutes by bench | open: out of reach at the locked rows' content and this simulator's cost, with three recorded rounds (F12, F16, F28; signoff/pending, ci_core_minutes); figures in the README |
-| V7 | vdl_stage drawn once and stepped 42 times (layout/vdl_array.tcl), cmim decoupling at both ends; clivern.toml lists the stage with its layout, clivern_array.toml the array | `signoff run signoff/clivern_array.toml` (DRC, LVS, the array row lsb at five corners, the layout fault); every clivern bench on the extraction | DRC 0, LVS match for vdl_stage and vdl_array; the array row lsb 11.99 to 12.50 ps on the drawn array's extraction, open while tdc_inbuf and tdc_bias are not drawn (clean-clone run at da31ae1; signoff/pending); start/stop node capacitance differences <= 0.02 fF; the chains' interleaving is not drawn (signoff/pending, layout_interleave) |
-| V8 | the kick bench loads the array's 42 real stages; unit DAC instances; the tdc_bias sheet notes rewritten from the netlist | kick at tt (0.396 mV); trim_grid row | done |
-| V9 | the noise bench estimates each switching node's time noise as its noise charge over the transition window (from .noise at eight points along the transition) over the charge the transition moves; each source printed; an estimate | `signoff sim signoff/clivern.toml noise --corner tt` (docs/noise.md) | 0.143 LSB rms at tt (stretch limit 0.3): cells 0.42 ps, bias lines 1.66 ps (over their 0.7 ps budget: the vbp diodes' flicker noise), arbiter 0.10 ps, buffer 0.05 ps |
+| V7 | vdl_stage drawn once and stepped 42 times (layout/vdl_array.tcl), cmim decoupling at both ends; clivern.toml lists the stage with its layout, clivern_array.toml the array | `signoff run signoff/clivern_array.toml` (DRC, LVS, the array row lsb at five corners, the layout fault); every clivern bench on the extraction | DRC 0, LVS match for vdl_stage and vdl_array; the array row lsb 12.02 to 12.38 ps on the drawn array's extraction, open while tdc_inbuf and tdc_bias are not drawn (clean-clone run at 56c5f14; signoff/pending); start/stop chain-node and pin capacitance differences <= 0.02 fF; the chains' interleaving is not drawn (signoff/pending, layout_interleave) |
+| V8 | the kick bench loads the array's 42 real stages; unit DAC instances; the tdc_bias sheet notes rewritten from the netlist | kick at tt (0.297 mV, clean-clone run at 56c5f14); trim_grid row | done |
+| V9 | the noise bench estimates each switching node's time noise as its noise charge over the transition window (from .noise at eight points along the transition) over the charge the transition moves; each source printed; an estimate | `signoff sim signoff/clivern.toml noise --corner tt` (docs/noise.md) | 0.147 LSB rms at tt (stretch limit 0.3; clean-clone run at 56c5f14): cells 0.43 ps, bias lines 1.71 ps (over their 0.7 ps budget: the vbp diodes' flicker noise), arbiter 0.08 ps, buffer 0.05 ps |
