@@ -189,7 +189,8 @@ def main():
     out += [
         "The specification asks, before the corners count as closed, for each block's shortest bench to run once, "
         "outside CI, at the crossings that its ranges allow (specification, The sign-off check). The architecture "
-        "names them (architecture, Corners). Every figure below is from the schematic (no block is drawn yet): "
+        "names them (architecture, Corners). Every figure below is from the schematic except the kick bench's, whose "
+        "load is the array of the drawn vdl_stage's extraction (capacitance only) around tdc_bias's schematic: "
         "each column is one run of",
         "",
         "    signoff sim crossings/clivern_crossings.toml BENCH --corner CROSSING --out build/crossings/BENCH_CROSSING",

@@ -35,11 +35,11 @@ this sheet with the drawn stage's wire on x, m and s: clk 0.78 ps, d 0.98 ps of 
 3.5 um tails before, against about 0.1 ps wanted): the second input's tail drain s falls alone and fast, the first
 one's falls with x, so the tail's gate charge differs. An inverter on each pin or a smaller tail would cut it, at the
 cost of devices or of offset.
-Mismatch rule, at ss_cold where the offset is largest: 10 mV gate-offset runs of arb_dev.py on this sheet with the
-drawn wire give the threshold's sensitivity: tails 0.14 ps/mV, cross N 0.11, pull-ups MK 0.03, inverters and
+Mismatch rule, at ss_cold where the offset is largest: 10 mV gate-offset runs of arb_dev.py on this sheet (with
+its 3.5 um tails before F29) and the drawn wire give the threshold's sensitivity: tails 0.14 ps/mV, cross N 0.11, pull-ups MK 0.03, inverters and
 precharge devices under 0.002. With the kit's mismatch (sigma Vt 3.9 mV um NMOS, 2.2 mV um PMOS; dL 2 nm; beta
 0.5% um) the 3.5 um tails gave about 1.7 ps (the drawn stage's 30 samples: 1.74 ps, over the plan's 1.6 ps); the
-5.25 um tails (0.68 um2, 4.7 mV) give about 1.45 ps. A wider cross N as well (3.9 um) would give about 1.36 ps but
+5.25 um tails (0.68 um2, 4.7 mV) give about 1.45 ps (the drawn stage's 30 samples: 1.16 ps). A wider cross N as well (3.9 um) would give about 1.36 ps but
 widens the pins' spread to 0.97/1.22 ps (their gates are not on the pins, their sources are the tails' drains);
 1.5 times the tail gate adds about 2 fF to each chain node at the pins (an estimate from the gate area), which
 the trim takes up.
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 20 -190 0 0 {name=p18 lab=x1}
 C {devices/lab_pin.sym} -20 -160 0 0 {name=p19 lab=x2}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=p20 lab=s1}
 C {devices/lab_pin.sym} 20 -160 0 0 {name=p21 lab=vss}
-T {MN1 W=2.6u L=0.13u ng=1 m=1: cross N of x1: gm near the 0.75 V tie; 2.6u, not 2u, as x1/x2 carry 3.5 fF of drawn wire
+T {MN1 W=2.6u L=0.13u ng=1 m=1: cross N of x1: gm near the 0.75 V tie; 2.6u, not 2u, as x1/x2 carry 4.4 and 4.1 fF of drawn wire
 that its own gate load does not outgrow (arb_dev.py, ss_hot: 0.50 ns against 0.52); W*L = 0.34 um2 (6.7 mV)} 60 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=MN2 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=p22 lab=x2}

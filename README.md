@@ -81,7 +81,8 @@ Corners: tt 1.2 V 27 C, ss_cold 1.08 V -40 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V
 Sources: the stages are the drawn vdl_stage's extraction (capacitance only) in every bench that lists it;
 tdc_inbuf and tdc_bias are schematics; the model's figures are the model's, from block benches on the same
 netlists; clivern_array's row is the drawn array's own extraction; the encoder's rows are its RTL and its
-routed netlist.
+routed netlist. The encoder's first cells, the kit's sg13g2_buf_1, are the kit's netlist in clivern's benches and
+the sign-off's Magic extraction of the kit's layout in clivern_array's bench.
 
 ## Set-up, the main job, the tests
 

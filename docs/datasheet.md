@@ -1,20 +1,21 @@
 # clivern: vernier time-to-digital converter, 12 ps LSB, 6-bit, 40 MS/s, IHP SG13G2
 
-Datasheet, first cut. Every figure is from run E, the clean-clone run at da31ae1 (Sources and runs at the
+Datasheet, first cut. Every figure is from run F, the clean-clone run at 56c5f14 (Sources and runs at the
 end), unless it names another source; each figure names its source (model, schematic or extracted layout)
-and the bench that made it. In run E clivern ended **SIGNOFF OPEN**: every row of the specification was
-met but its stretch row inl1_yield, and four of the project's own rows were missed and are on
-signoff/pending (arbiter_offset_slow, arbiter_resolution, near_case_skew, bias_ratio_sigma).
-clivern_array ended **SIGNOFF OPEN**: its DRC, LVS, extraction and planted fault passed, and its one row,
-lsb, is within its limit in figure but is not met after extraction, since tdc_inbuf and tdc_bias, which
-its bench simulates around the drawn array, are not drawn (signoff/pending). Open rows lists them all.
+and the bench that made it. In run F clivern ended **SIGNOFF OPEN**: every locked row of the specification
+was met, its stretch row inl1_yield was missed, and three of the project's own rows were missed and are on
+signoff/pending (arbiter_resolution, near_case_skew, bias_ratio_sigma); arbiter_offset_slow was met
+(1.156 ps at ss_cold, with the arbiter's tails at 5.25 um: docs/failures.md F29). clivern_array ended
+**SIGNOFF OPEN**: its DRC, LVS, extraction and planted fault passed, and its one row, lsb, is within its
+limit in figure but is not met after extraction, since tdc_inbuf and tdc_bias, which its bench simulates
+around the drawn array, are not drawn (signoff/pending). Open rows lists them all.
 
 ## Features
 
-12 ps LSB over 0 to 420 ps (full scale 473 to 476 ps) · 6-bit binary code, 0 to 40 · 40 MS/s ·
+12 ps LSB over 0 to 420 ps (full scale 471.5 to 475.9 ps) · 6-bit binary code, 0 to 40 · 40 MS/s ·
 1.08 to 1.32 V, -40 to 85 C · two-chain vernier of 40 current-starved stages, one regenerative arbiter
 with a static keeper a stage · 4-bit coarse trim (start chain) and 4-bit fine trim (stop chain) from one
-cascoded bias · bubble-correcting encoder with output register, asynchronous reset · 0.70 mW analog
+cascoded bias · bubble-correcting encoder with output register, asynchronous reset · 0.72 mW analog
 power at 1.2 V and 27 C · stage array 729.2 x 51.0 um · the phase detector of the all-digital PLL of a
 2.4 GHz low-power radio.
 
@@ -40,7 +41,14 @@ input buffer's lead L = LSB/2 + t_su the transfer is mid-tread: q_k = 1 when T >
 code = round(T / LSB) clipped to 0..40; T <= 0 gives 0. The arbiter is a 22-device latching mutex with a
 restoring cross-coupled PMOS pair (MX1/MX2, against a dead state that held q at mid-rail: docs/failures.md
 F27), not the TSPC flip-flop that the specification names (signoff/pending, arbiter_tspc; docs/failures.md
-F18, F19).
+F18, F19). Its inputs are the tails MT1 (d, the start tap) and MT2 (clk, the stop tap), 5.25 um by 0.13 um
+in two fingers each (xschem/vdl_arb.sch; docs/failures.md F29; the drawn stage's extraction in run F reads
+each finger as 2.63 um, 5.26 um a tail). Each chain's tap so carries one tail gate and two precharge
+gates of its arbiter, 0.72 um2 of gate, the same devices on both pins. The delay that this load adds still
+depends on which edge arrives first: 0.78 ps (clk) and 0.98 ps (d) of spread at ss_hot, on the schematic
+with the drawn stage's wire (`python3 benches/arb_dev.py --pinload`, a design run outside run F:
+docs/failures.md F29); the row cell_lead_shift measures what it does to a cell's delay (0.375 ps worst in
+run F, below).
 
 ## Pins
 
@@ -59,7 +67,7 @@ F18, F19).
 | vss | ground | 0 V | common ground |
 
 Sources of the pin figures: iref pin voltage 0.298 V from the conv bench's power deck (extracted stage,
-run E, tt); iref headroom 0.734 V least (ss_cold), from bias_op (tdc_bias schematic, run E, every corner).
+run F, tt); iref headroom 0.734 V least (ss_cold), from bias_op (tdc_bias schematic, run F, every corner).
 The input capacitance of start, stop, clk and rst_n and the code outputs' drive are not characterised: in
 every bench clk and rst_n enter the encoder's RTL through ideal bridges, and the code is read through them.
 
@@ -71,12 +79,15 @@ every bench clk and rst_n enter the encoder's RTL through ideal bridges, and the
 | temperature | -40 to 85 C | |
 | iref | 10 uA, sunk | from outside the IP; its power (vdda x iref) counts in the macro's |
 | conversion rate | 40 MS/s | one conversion a 25 ns period |
-| input interval T | 0 to 420 ps in the specification; the code reaches 40 at the full scale, 473 to 476 ps (extracted stage, run E, lsb) | T < 0 gives 0 |
+| input interval T | 0 to 420 ps in the specification; the code reaches 40 at the full scale, 471.5 to 475.9 ps (extracted stage, run F, lsb) | T < 0 gives 0 |
 
 Corners simulated: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 85 C), ff_cold (ff,
 1.32 V, -40 C), ff_hot (ff, 1.32 V, 85 C); slow corners with the kit's worst-case-speed passives, fast
 ones with best-case. The crossings outside CI (slow and cold at 1.32 V, fast and hot at 1.08 V, sf, fs,
-passives against transistors) are in docs/crossings.md, on the schematic, from a design run outside run E.
+passives against transistors) are in docs/crossings.md, from `make crossings` at 56c5f14 (outside CI; the kick bench on
+the drawn stage's extraction, the other blocks' benches on schematics): the kick misses 0.4 mV at ss 1.32 V
+-40 C (0.424 mV) and at CI's ff_hot (0.479 mV), and the trim's reach loses its 3 sigma margin where passives
+cross the transistors (8.49 ps against 7.2 ps, 15.12 ps against 16.8 ps); both listed in signoff/pending.
 
 ## Timing of one conversion
 
@@ -99,10 +110,10 @@ code[5:0] ================== last conversion's code ==============X========= thi
 
 | interval | figure | source, run |
 |---|---|---|
-| stop edge (50%) to the last q within 10% of a rail ("valid") | at most 6 ns (row valid_time); 4.42 ns worst (ss_cold), 1.97 to 3.84 ns elsewhere | extracted stage, run E, conv at every corner |
+| stop edge (50%) to the last q within 10% of a rail ("valid") | at most 6 ns (row valid_time); 4.29 ns worst (ss_cold), 1.92 to 3.90 ns elsewhere | extracted stage, run F, conv at every corner |
 | start and stop high | 12.5 ns; both chains return low within the low half; q holds | bench stimulus |
 | clk rising to code read by the bench | 0.25 ns | bench stimulus; the encoder is its RTL here, so the routed encoder's clock-to-output delay is not in it |
-| encoder setup and hold slack at 25 ns, 5% derate | setup 1.504 ns (slow Liberty), hold 0.107 ns (fast Liberty) | routed encoder, run E, flow |
+| encoder setup and hold slack at 25 ns, 5% derate | setup 1.504 ns (slow Liberty), hold 0.107 ns (fast Liberty) | routed encoder, run F, flow |
 
 ## Trim
 
@@ -112,35 +123,37 @@ cascoded NMOS DAC of unit instances into the stop chain's vbn. The trim acts on 
 the arbiters. The procedure, as the benches run it (clivern/trim.py, architecture: Trim):
 
 1. On a three-stage slice (driver, stage under test, load; stop launched 1000 ps after start so every
-   arbiter sees D first), one short transient per code gives t1(code) and t2(code), 16 codes a chain.
+   arbiter sees D first), one short transient per code gives t1(code) and t2(code), 16 codes a chain;
+   these decks run at chgtol 1e-16 C (clivern/trim.py, CURVES; docs/failures.md F30), the rest of the
+   search at the project's options.
 2. The pair: at tt the one whose predicted worst |code - T/12 ps| over a dense sweep of 0 to 420 ps
    (0.25 ps steps, never the test's 25 intervals) is least, then the LSB nearest 12 ps; at every other
    corner the LSB nearest 12 ps.
 3. The whole array at that pair gives its thresholds T_k; the pair is chosen again from them (each
    candidate's thresholds predicted as T_k + k * (LSB(candidate) - LSB(measured))) and measured, until the
    array's LSB lies within 0.1 ps of 12 ps at tt (0.3 ps elsewhere) or the choice repeats, at most three
-   array runs; the pair kept is the measured one that scores best on its own thresholds. In run E this took
-   two array runs at tt, ss_cold, ss_hot and ff_cold, and one at ff_hot.
+   array runs; the pair kept is the measured one that scores best on its own thresholds. In run F this took
+   two array runs at tt, ff_cold and ff_hot, and one at ss_cold and ss_hot (the second choice was the
+   first pair again).
 
 An on-chip calibration is not part of this IP: the trim bits are pins.
 
 | corner | pair (trim_s, trim_p) | LSB of the array at the pair | coarse step (least to most) | fine step (least to most) | fine span |
 |---|---|---|---|---|---|
-| tt | (10, 13) | 11.977 ps | 0.744 to 1.965 ps | -0.022 to 0.220 ps | 1.785 ps |
-| ss_cold | (9, 2) | 12.067 ps | 0.905 to 3.485 ps | 0.176 to 0.558 ps | 5.403 ps |
-| ss_hot | (9, 11) | 12.037 ps | 0.614 to 1.989 ps | -0.077 to 0.240 ps | 1.246 ps |
-| ff_cold | (10, 6) | 11.994 ps | 0.739 to 1.648 ps | 0.179 to 0.363 ps | 3.699 ps |
-| ff_hot | (8, 7) | 11.964 ps | 0.464 to 1.331 ps | -0.026 to 0.216 ps | 1.086 ps |
+| tt | (10, 9) | 11.943 ps | 0.751 to 1.936 ps | 0.094 to 0.165 ps | 1.870 ps |
+| ss_cold | (12, 12) | 12.015 ps | 0.987 to 3.808 ps | 0.274 to 0.470 ps | 5.349 ps |
+| ss_hot | (9, 7) | 12.015 ps | 0.684 to 2.078 ps | 0.065 to 0.145 ps | 1.420 ps |
+| ff_cold | (11, 8) | 12.006 ps | 0.845 to 1.818 ps | 0.177 to 0.329 ps | 3.741 ps |
+| ff_hot | (9, 13) | 12.003 ps | 0.653 to 1.182 ps | 0.046 to 0.089 ps | 1.013 ps |
 
-Source: extracted stage, run E, lsb at each corner (the step and span columns are differences of the
-slice delays that it printed; the conv bench chose the same pairs). The fine steps below zero (tt, code 5
-to 6: -0.022 ps; ss_hot, 1 to 2: -0.027 ps and 14 to 15: -0.077 ps; ff_hot, 1 to 2: -0.015 ps and 3 to 4:
--0.026 ps; t2 longer at the next code) are delay differences of the slice, of the size of the simulator's
-settings' effect on edge times (tap times agree within 0.03 ps between step limits, and reltol 1e-3 moves
-the LSB by 0.1 ps: signoff/clivern.toml, [spice]); the DAC's current rises at every step (row
-trim_monotonic, 1.358 % least, tdc_bias schematic). The pair grid within 1 ps of 12 ps, which the lsb bench
-prints at every corner, is 0.172 ps at tt (the row trim_grid is judged at tt alone), 0.190 ps at ss_cold,
-0.149 ps at ss_hot, 0.174 ps at ff_cold and 0.127 ps at ff_hot.
+Source: extracted stage, run F, lsb at each corner (the step and span columns are differences of the
+slice delays that it printed, from the decks at chgtol 1e-16 C; the conv bench chose the same pairs).
+Every step of both chains is a delay decrease at every corner (t1 and t2 shorter at each higher code),
+and the DAC's current rises at every step (row trim_monotonic, 1.358 % least, tdc_bias schematic). At
+ff_cold and ff_hot the pair kept is the second array run's, chosen from the first run's thresholds: the
+slice's delays give 11.941 and 11.894 ps there, the array 12.006 and 12.003 ps. The pair grid within 1 ps
+of 12 ps, which the lsb bench prints at every corner, is 0.1251 ps at tt (the row trim_grid is judged at
+tt alone), 0.2196 ps at ss_cold, 0.1100 ps at ss_hot, 0.1738 ps at ff_cold and 0.0805 ps at ff_hot.
 
 ## Electrical characteristics
 
@@ -148,62 +161,63 @@ The specification's rows, locked in signoff/clivern.limits.toml. Source: **X** t
 slice of it with the drawn stage's extraction (vdl_stage, capacitance only) in every stage, tdc_inbuf and
 tdc_bias as schematics, sg13g2_buf_1 the kit's transistor netlist (a schematic); **S** schematic; **M**
 model (its block benches simulate the same netlists as X); **L** logic (RTL in Icarus, or the routed
-encoder). Run E is the clean-clone sign-off run (Sources and runs).
+encoder). Run F is the clean-clone sign-off run (Sources and runs).
 
 | row | limit | figure (worst, where) | other corners | source | run | state |
 |---|---|---|---|---|---|---|
-| conversion_tt: 25 intervals 0 to 420 ps, worst \|code - T/12 ps\| | <= 1 LSB | 0.500 LSB (tt): 18 for 17.5 at 210 ps | | X | E, conv, tt | met |
-| conversion_corners: the same against the corner's own end-point line | <= 1 LSB | 0.600 LSB (ss_cold) | 0.575 ss_hot, 0.494 tt, 0.474 ff_cold, 0.471 ff_hot | X | E, conv, every corner | met |
-| lsb: mean LSB at the best trim | 10.5 to 13.5 ps | 12.067 ps (ss_cold) | 12.037 ss_hot, 11.994 ff_cold, 11.977 tt, 11.964 ff_hot | X | E, lsb, every corner | met |
-| full_scale: interval at which the code reaches its top | >= 420 ps | 473.06 ps (ss_hot) | 473.77 ff_hot, 474.02 tt, 475.40 ss_cold, 476.26 ff_cold | X | E, lsb, every corner | met |
-| dnl_yield: instances with every \|DNL\| < 1 LSB, 1000 after trim | >= 99 % | 99.0 % (ss_hot sample 2) | 99.2 ss_cold sample 2; 100 in the other eight samples (two at each of five corners) | M | E, model | met, at the limit |
-| inl_yield: \|INL\| <= 2 LSB, end-point line | >= 99 % | 100 % in every sample | two samples at each of five corners | M | E, model | met |
-| model_agreement: model mean LSB against the array's | <= 3 % | 0.645 % (ff_cold) | 0.367 tt, 0.097 ff_hot, 0.015 ss_hot, 0.003 ss_cold | M and X | E, model (nominal run at each corner) | met |
-| arbiter_offset: sigma of one arbiter's threshold, 30 fixed-seed samples | <= 2 ps | 1.019 ps (tt, 30 samples) | | X | E, arb, tt | met |
-| valid_time: stop edge to the last q settled | <= 6 ns | 4.416 ns (ss_cold) | 3.838 ss_hot, 2.611 tt, 2.104 ff_cold, 1.975 ff_hot | X | E, conv, every corner | met |
-| power: analog macro at 40 MS/s, 1.2 V, 27 C | <= 1.0 mW | 0.702 mW (tt) | | X | E, conv (power deck), tt | met |
-| time_noise (stretch): single-shot noise, an estimate from .noise (noise-charge method) | <= 0.3 LSB rms | 0.143 LSB (1.71 ps, tt), an estimate | | X (.noise at points held along the slice's transitions; see Noise) | E, noise, tt | met (stretch) |
-| inl1_yield (stretch): \|INL\| <= 1 LSB | >= 99 % | 89.4 % (ss_hot sample 2) | 91.3 ss_cold sample 2, 98.1 ss_hot sample 1, 99.0 ss_cold sample 1; 99.2 to 100 at tt and the fast corners | M | E, model | missed (stretch) |
-| encoder_bench: failed checks against the reference model | 0 | 0 | | L (RTL) | E, enc | met |
-| encoder_reset: unknown output bits after reset | 0 | 0 | | L (RTL) | E, enc | met |
-| encoder_setup: worst setup slack, slow and fast Liberty, 5% derate | >= 0 ns | 1.504 ns (slow) | 4.226 fast | L (routed) | E, flow | met |
-| encoder_hold: worst hold slack, the same | >= 0 ns | 0.107 ns (fast) | 0.439 slow | L (routed) | E, flow | met |
-| encoder_routed: routing, DRC and antenna violations | 0 | 0 | | L (routed) | E, flow | met |
-| clivern_array lsb: the whole drawn array's extraction in tdc_core | 10.5 to 13.5 ps | 12.492 ps (ss_cold) | 12.087 tt, 12.015 ff_cold, 12.008 ss_hot, 11.989 ff_hot | vdl_array's own extraction; tdc_inbuf, tdc_bias schematics | E, array, every corner | not met after extraction (below): pending |
+| conversion_tt: 25 intervals 0 to 420 ps, worst \|code - T/12 ps\| | <= 1 LSB | 0.583 LSB (tt): 21 for 20.42 at 245 ps | | X | F, conv, tt | met |
+| conversion_corners: the same against the corner's own end-point line | <= 1 LSB | 0.665 LSB (ss_cold) | 0.632 ss_hot, 0.526 tt, 0.496 ff_hot, 0.477 ff_cold | X | F, conv, every corner | met |
+| lsb: mean LSB at the best trim | 10.5 to 13.5 ps | 11.943 ps (tt) | 12.015 ss_cold, 12.015 ss_hot, 12.006 ff_cold, 12.003 ff_hot | X | F, lsb, every corner | met |
+| full_scale: interval at which the code reaches its top | >= 420 ps | 471.54 ps (ss_hot) | 471.73 tt, 473.91 ss_cold, 474.54 ff_hot, 475.87 ff_cold | X | F, lsb, every corner | met |
+| dnl_yield: instances with every \|DNL\| < 1 LSB, 1000 after trim | >= 99 % | 100 % in every sample | two samples at each of five corners | M | F, model | met |
+| inl_yield: \|INL\| <= 2 LSB, end-point line | >= 99 % | 100 % in every sample | two samples at each of five corners | M | F, model | met |
+| model_agreement: model mean LSB against the array's | <= 3 % | 0.943 % (ff_hot) | 0.705 ff_cold, 0.598 tt, 0.217 ss_hot, 0.007 ss_cold | M and X | F, model (nominal run at each corner) | met |
+| arbiter_offset: sigma of one arbiter's threshold, 30 fixed-seed samples | <= 2 ps | 0.684 ps (tt, 30 samples) | | X | F, arb, tt | met |
+| valid_time: stop edge to the last q settled | <= 6 ns | 4.286 ns (ss_cold) | 3.905 ss_hot, 2.660 tt, 2.125 ff_cold, 1.916 ff_hot | X | F, conv, every corner | met |
+| power: analog macro at 40 MS/s, 1.2 V, 27 C | <= 1.0 mW | 0.718 mW (tt) | | X | F, conv (power deck), tt | met |
+| time_noise (stretch): single-shot noise, an estimate from .noise (noise-charge method) | <= 0.3 LSB rms | 0.147 LSB (1.765 ps, tt), an estimate | | X (.noise at points held along the slice's transitions; see Noise) | F, noise, tt | met (stretch) |
+| inl1_yield (stretch): \|INL\| <= 1 LSB | >= 99 % | 96.7 % (ss_hot sample 1) | 98.6 ss_cold sample 1; 99.9 tt sample 1 and ss_hot sample 2; 100 in the other six samples | M | F, model | missed (stretch) |
+| encoder_bench: failed checks against the reference model | 0 | 0 | | L (RTL) | F, enc | met |
+| encoder_reset: unknown output bits after reset | 0 | 0 | | L (RTL) | F, enc | met |
+| encoder_setup: worst setup slack, slow and fast Liberty, 5% derate | >= 0 ns | 1.504 ns (slow) | 4.226 fast | L (routed) | F, flow | met |
+| encoder_hold: worst hold slack, the same | >= 0 ns | 0.107 ns (fast) | 0.439 slow | L (routed) | F, flow | met |
+| encoder_routed: routing, DRC and antenna violations | 0 | 0 | | L (routed) | F, flow | met |
+| clivern_array lsb: the whole drawn array's extraction in tdc_core | 10.5 to 13.5 ps | 12.384 ps (ss_cold) | 12.123 ss_hot, 12.068 tt, 12.040 ff_cold, 12.021 ff_hot | vdl_array's own extraction; sg13g2_buf_1 extracted by Magic; tdc_inbuf, tdc_bias schematics | F, array, every corner | not met after extraction (below): pending |
 
-The sign-off's own table of run E (spec/table.md) prints the X and M rows as "on the schematic"; the
+The sign-off's own table of run F (spec/table.md) prints the X and M rows as "on the schematic"; the
 netlist it gave the benches for vdl_stage is the project's extraction (its first line: "vdl_stage,
 extracted by the project"), and the conv, lsb, arb, lead, kick, noise and model benches instantiate
-vdl_stage. The whole drawn array's own extraction (wires between stages included; 5643 fF of wire,
-capacitance only) is simulated only in clivern_array's row. There the array bench ran vdl_array's
-extraction with tdc_inbuf and tdc_bias as schematics, and vdl_stage's own extraction (134.5 fF of wire)
-for the rest state's one-stage operating point; the sign-off judged the row "tdc_inbuf, tdc_bias has no
-layout yet; met on the schematic", which signoff/pending holds open. (In the run before, at 4f474ff, the
-configuration gave vdl_stage no layout and the bench listed vdl_cell and vdl_arb as well: the same row
-failed, and clivern_array ended SIGNOFF FAIL.) tdc_inbuf and tdc_bias are not drawn. The array bench chooses its pair on the array itself (runs at codes 0, 8 and
-15, a parabola through them, the pair whose predicted LSB lies nearest 12 ps, then one run there): (10, 14)
-at tt, (12, 15) at ss_cold, (8, 0) at ss_hot, (12, 15) at ff_cold, (8, 7) at ff_hot; at ss_cold its pair
-was predicted at 12.085 ps and measured at 12.492 ps.
+vdl_stage (each bench's cells.spice heads it "vdl_stage, extracted by the project"). The whole drawn
+array's own extraction (wires between stages included; 5694 fF of wire, capacitance only) is simulated
+only in clivern_array's row. There the array bench ran vdl_array's extraction with tdc_inbuf and
+tdc_bias as schematics, the 40 sg13g2_buf_1 loads on q1 to q40 from Magic's extraction of the kit's cell
+(not the kit's transistor netlist that clivern's benches use), and vdl_stage's own extraction (135.7 fF of
+wire) for the rest state's one-stage operating point; the sign-off judged the row "tdc_inbuf, tdc_bias
+has no layout yet; met on the schematic", which signoff/pending holds open. tdc_inbuf and tdc_bias are
+not drawn. The array bench chooses its pair on the array itself (runs at codes 0, 8 and 15, a parabola
+through them, the pair whose predicted LSB lies nearest 12 ps, then one run there): (10, 10) at tt,
+(11, 9) at ss_cold, (9, 8) at ss_hot, (10, 4) at ff_cold, (9, 13) at ff_hot; at ss_cold its pair was
+predicted at 11.996 ps and measured at 12.384 ps.
 
 ### The project's own rows (the architecture's budgets)
 
 | row | limit | figure (worst, where) | other corners | source | run | state |
 |---|---|---|---|---|---|---|
-| arbiter_hysteresis: threshold after a 1 less after a 0 | <= 1 ps | 0.311 ps (ss_cold) | 0.140 tt, 0.064 ss_hot, 0.048 ff_cold, 0.009 ff_hot | X | E, lsb | met |
-| arbiter_hysteresis_mismatch: the same in each sample, tt and ss_cold | <= 1 ps | 0.433 ps (ss_cold sample 14) | at most 0.212 ps at tt (sample 12); 60 samples | X | E, arb | met |
-| arbiter_offset_budget: offset sigma at tt | <= 1.3 ps | 1.019 ps (tt, 30 samples) | | X | E, arb, tt | met |
-| arbiter_offset_slow: offset sigma at ss_cold | <= 1.6 ps | 1.739 ps (ss_cold, 30 samples) | | X | E, arb, ss_cold | missed: pending |
-| arbiter_resolution: settle at threshold +-0.012 ps | <= 0.5 ns | 0.514 ns (ss_hot) | 0.413 ss_cold, 0.311 tt, 0.225 ff_hot, 0.216 ff_cold | X | E, lsb | missed: pending |
-| near_case_skew: near cases' distance from their threshold | <= 0.1 ps | 0.329 ps (ss_cold) | 0.209 ss_hot, 0.184 ff_hot, 0.087 tt, 0.075 ff_cold | X | E, conv | missed: pending |
-| cell_lead_shift: a cell's delay change with the other edge 0 to 200 ps behind | <= 0.5 ps | 0.380 ps (ss_hot) | 0.325 ss_cold, 0.248 tt, 0.183 ff_hot, 0.175 ff_cold | X | E, lead | met |
-| trim_reach_high: LSB at trim (0, 15) | >= 16.8 ps | 20.42 ps (ff_hot) | 25.04 to 39.09 | X | E, lsb | met |
-| trim_reach_low: LSB at trim (15, 0) | <= 7.2 ps | 6.35 ps (ff_hot) | 3.64 to 6.12 | X | E, lsb | met |
-| trim_grid: largest gap between pair LSBs within 1 ps of 12 ps | <= 0.2 ps | 0.172 ps (tt) | | X | E, lsb, tt | met |
-| trim_monotonic: least step of a chain's current | >= 0 % | 1.358 % (ss_hot) | to 1.598 | S (tdc_bias) | E, trim_dac | met |
-| bias_ratio_sigma: LSB error from the bias's mismatch, before trim | <= 0.4 ps | 1.262 ps (tt, 30 samples) | | S (tdc_bias) | E, bias_mismatch, tt | missed: pending |
-| bias_headroom: least Vds - Vdsat of the mirrors | >= 0.05 V | 0.056 V (ff_hot) | 0.060 ss_hot to 0.132 tt | S (tdc_bias) | E, bias_op | met |
-| iref_headroom: vdda less the iref pin | >= 0.25 V | 0.734 V (ss_cold) | 0.773 to 1.069 | S (tdc_bias) | E, bias_op | met |
-| bias_kick: a bias line's disturbance as an edge passes | <= 0.4 mV | 0.300 mV (tt) | | X (42 stages) | E, kick, tt | met |
+| arbiter_hysteresis: threshold after a 1 less after a 0 | <= 1 ps | 0.358 ps (ss_cold) | 0.227 ss_hot, 0.086 ff_cold, 0.0755 tt, 0.0035 ff_hot | X | F, lsb | met |
+| arbiter_hysteresis_mismatch: the same in each sample, tt and ss_cold | <= 1 ps | 0.375 ps (ss_cold sample 28) | at most 0.176 ps at tt (sample 17); 60 samples | X | F, arb | met |
+| arbiter_offset_budget: offset sigma at tt | <= 1.3 ps | 0.684 ps (tt, 30 samples) | | X | F, arb, tt | met |
+| arbiter_offset_slow: offset sigma at ss_cold | <= 1.6 ps | 1.156 ps (ss_cold, 30 samples) | | X | F, arb, ss_cold | met |
+| arbiter_resolution: settle at threshold +-0.012 ps | <= 0.5 ns | 0.552 ns (ss_hot) | 0.480 ss_cold, 0.268 tt, 0.245 ff_cold, 0.210 ff_hot | X | F, lsb | missed: pending |
+| near_case_skew: near cases' distance from their threshold | <= 0.1 ps | 0.396 ps (ss_cold) | 0.368 ss_hot, 0.295 ff_cold, 0.175 tt, 0.065 ff_hot | X | F, conv | missed: pending |
+| cell_lead_shift: a cell's delay change with the other edge 0 to 200 ps behind | <= 0.5 ps | 0.375 ps (ss_cold) | 0.3545 ss_hot, 0.239 tt, 0.214 ff_hot, 0.180 ff_cold | X | F, lead | met |
+| trim_reach_high: LSB at trim (0, 15) | >= 16.8 ps | 21.19 ps (ff_hot) | 26.49 to 40.87 | X | F, lsb | met |
+| trim_reach_low: LSB at trim (15, 0) | <= 7.2 ps | 6.63 ps (ff_hot) | 4.29 to 6.36 | X | F, lsb | met |
+| trim_grid: largest gap between pair LSBs within 1 ps of 12 ps | <= 0.2 ps | 0.125 ps (tt) | | X | F, lsb, tt | met |
+| trim_monotonic: least step of a chain's current | >= 0 % | 1.358 % (ss_hot) | to 1.598 | S (tdc_bias) | F, trim_dac | met |
+| bias_ratio_sigma: LSB error from the bias's mismatch, before trim | <= 0.4 ps | 1.262 ps (tt, 30 samples) | | S (tdc_bias) | F, bias_mismatch, tt | missed: pending |
+| bias_headroom: least Vds - Vdsat of the mirrors | >= 0.05 V | 0.056 V (ff_hot) | 0.060 ss_hot to 0.132 tt | S (tdc_bias) | F, bias_op | met |
+| iref_headroom: vdda less the iref pin | >= 0.25 V | 0.734 V (ss_cold) | 0.773 to 1.069 | S (tdc_bias) | F, bias_op | met |
+| bias_kick: a bias line's disturbance as an edge passes | <= 0.4 mV | 0.297 mV (tt) | | X (42 stages) | F, kick, tt | met |
 
 ## Mismatch error budget
 
@@ -216,29 +230,40 @@ so its mismatch is a gain error that the trim removes; what remains is the trim'
 instance beyond the trim's reach, a clipped code. Noise blurs a transition but does not move it: DNL and
 INL come from mean thresholds, and noise is its own figure (time_noise).
 
-| contributor | what it moves | budget, tt / slowest corner (architecture) | measured sigma (run E) | share of sigma_DNL^2 (M, run E) |
+| contributor | what it moves | budget, tt / slowest corner (architecture) | measured sigma (run F) | share of sigma_DNL^2 (M, run F) |
 |---|---|---|---|---|
-| delay cells (sigma_stage) | each code's width | 1.0 ps / 1.4 ps | M (the 40 extracted stages of one array transient in each sample's draw): 0.91 and 1.01 ps at tt, 1.12 and 1.21 ps at ss_cold, 1.17 and 1.26 ps at ss_hot, 0.77 to 0.92 ps at the fast corners | 44.6 and 23.0 % at tt; 14.5 to 38.6 % at the slow corners; 28.1 to 49.5 % at the fast corners |
-| arbiters (sigma_arb) | each threshold | 1.3 ps / 1.6 ps | X (arb, 30 samples a corner): 1.019 ps at tt, 1.739 ps at ss_cold; M (12 slices a sample, after a 0): 0.73 and 1.36 ps at tt, 0.94 and 2.02 ps at ss_cold, 1.06 and 2.08 ps at ss_hot, 0.56 to 0.97 ps at the fast corners | 55.4 and 77.0 % at tt; 61.4 to 85.5 % at the slow corners; 50.5 to 71.9 % at the fast corners |
-| bias (chain ratio) | the LSB before trim (gain) | ratio 0.5 %, about 0.4 ps of LSB | 1.262 ps of LSB (S, tdc_bias, bias_mismatch, 30 samples at tt); M: sigma of the two chains' relative gain difference 1.19 and 1.45 % at tt, 0.85 to 1.95 % over the ten samples | 0 % in every sample (a gain error, which the end-point line removes); the share of instances that the trim cannot reach: run E gives no figure |
-| trim resolution | the LSB after trim | pair grid 0.2 ps at tt | 0.172 ps grid at tt (X, lsb); 0.127 to 0.190 ps at the other corners | not among the model's shares (cells, arbiters, bias): run E gives no figure |
-| total sigma_DNL | | <= 2.6 ps (0.22 LSB) at the slowest corner | M: 0.112 and 0.174 LSB at tt, 0.149 and 0.262 LSB at ss_cold, 0.160 and 0.268 LSB at ss_hot, 0.093 to 0.139 LSB at the fast corners | 100 % |
+| delay cells (sigma_stage) | each code's width | 1.0 ps / 1.4 ps | M (the 40 extracted stages of one array transient in each sample's draw): 1.06 and 0.71 ps at tt, 1.19 and 0.90 ps at ss_cold, 1.33 and 0.95 ps at ss_hot, 0.70 to 1.04 ps at the fast corners | 69.05 and 57.09 % at tt; 53.44 to 62.43 % at the slow corners; 58.51 to 67.70 % at the fast corners |
+| arbiters (sigma_arb) | each threshold | 1.3 ps / 1.6 ps | X (arb, 30 samples a corner): 0.684 ps at tt, 1.156 ps at ss_cold; M (12 slices a sample, after a 0): 0.54 and 0.38 ps at tt, 0.73 and 0.55 ps at ss_cold, 0.72 and 0.54 ps at ss_hot, 0.38 to 0.52 ps at the fast corners | 30.95 and 42.91 % at tt; 37.57 to 46.56 % at the slow corners; 32.30 to 41.49 % at the fast corners |
+| bias (chain ratio) | the LSB before trim (gain) | ratio 0.5 %, about 0.4 ps of LSB | 1.262 ps of LSB (S, tdc_bias, bias_mismatch, 30 samples at tt); M: sigma of the two chains' relative gain difference 1.19 and 1.41 % at tt, 0.84 to 1.90 % over the ten samples | 0 % in every sample (a gain error, which the end-point line removes); the share of instances that the trim cannot reach: run F gives no figure |
+| trim resolution | the LSB after trim | pair grid 0.2 ps at tt | 0.1251 ps grid at tt (X, lsb); 0.0805 to 0.2196 ps at the other corners | not among the model's shares (cells, arbiters, bias): run F gives no figure |
+| total sigma_DNL | | <= 2.6 ps (0.22 LSB) at the slowest corner | M: 0.1047 and 0.0775 LSB at tt, 0.1278 and 0.1004 LSB at ss_cold, 0.1399 and 0.1073 LSB at ss_hot, 0.0739 to 0.1047 LSB at the fast corners | 100 % |
 
 The model's figures are from its two fixed-seed mismatch samples at each corner (`python3 -m model` in
-run E; model/__main__.py). In those sample runs the array of 40 extracted stages, simulated at the
-model's pair in the sample's draw, differs from the model's LSB by 2.5 to 20.2 % (array 9.995 to
-13.081 ps); model_agreement is judged on the nominal runs alone (0.003 to 0.645 %).
+run F; model/__main__.py), sample 1 first where two are named. In those sample runs the array of 40
+extracted stages, simulated at the model's pair in the sample's draw, differs from the model's LSB by
+0.67 to 10.37 % (array 12.043 to 13.386 ps); model_agreement is judged on the nominal runs alone (0.007
+to 0.943 %).
+
+The arbiter's offset comes from its sensing devices' own mismatch. On the schematic with the drawn wire at
+ss_cold (a design run outside run F: `python3 benches/arb_dev.py`, 10 mV gate-offset runs, with the 3.5 um
+tails; docs/failures.md F29, xschem/vdl_arb.sch) the threshold moved 0.14 ps per mV of a tail's (MT1, MT2)
+gate offset, 0.11 ps per mV of a cross N's (MN1, MN2), 0.03 ps per mV of a pull-up's (MK1, MK2), and under
+0.002 ps per mV of the inverters', the precharge devices' and the restoring P's. The sheet gives the tails
+now 0.68 um2 of gate (5.25 by 0.13 um; sigma Vt 4.7 mV) and the cross N 0.34 um2 (2.6 by 0.13 um; 6.7 mV),
+and estimates the sigma at ss_cold with the 5.25 um tails at about 1.45 ps, from that variant's own
+sensitivities; run F's 30 fixed-seed samples gave 1.156 ps, and docs/failures.md F29 puts another set of
+30 draws anywhere from about 1.2 to 1.7 ps (the row's limit 1.6 ps).
 
 ## Noise (estimate)
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the time noise is an
 estimate by the noise-charge method (benches/noise.py; its method in docs/noise.md): .noise at points held
 along each switching node's transition in a transient of the slice, the arbiter as a linear time-varying
-circuit, the bias lines' .noise weighted by each line's delay per volt. Run E, noise bench at tt, mid trim
-code: cells 0.420 ps (80 cells), bias lines 1.658 ps from 1 kHz (1.216 ps from 10 kHz, 0.578 ps from
-100 kHz), arbiter 0.093 ps (input-referred), input buffer 0.054 ps; 1.714 ps in all, 0.143 LSB rms. The
-bench's own check: a 1 fC charge on the start cell's x moves its crossing by 0.864 times the predicted shift
-and the cell's output by 0.801 times it. Source: X (the slice and the held points on the extracted
+circuit, the bias lines' .noise weighted by each line's delay per volt. Run F, noise bench at tt, mid trim
+code (8, 8): cells 0.428 ps (80 cells), bias lines 1.710 ps from 1 kHz (1.254 ps from 10 kHz, 0.594 ps from
+100 kHz), arbiter 0.077 ps (input-referred), input buffer 0.054 ps; 1.765 ps in all, 0.147 LSB rms. The
+bench's own check: a 1 fC charge on the start cell's x moves its crossing by 0.847 times the predicted shift
+and the cell's output by 0.780 times it. Source: X (the slice and the held points on the extracted
 vdl_stage, tdc_inbuf's held points on its schematic, the bias lines from the tdc_bias schematic loaded by
 42 extracted stages; iref the bench's noiseless 10 uA).
 
@@ -246,18 +271,19 @@ vdl_stage, tdc_inbuf's held points on its schematic, the bias lines from the tdc
 
 | block | size | source |
 |---|---|---|
-| vdl_stage (start cell, stop cell, arbiter) | 16.8 x 51.0 um (857 um2) | drawn layout (`make layout`, layout/vdl_array.tcl, with MX1/MX2): the flattened GDS of run E's extraction of vdl_stage, bounding box read with KLayout |
-| vdl_array (40 stages, an end dummy at each end, bias decoupling cmim at both ends) | 729.2 x 51.0 um (0.0372 mm2; budget 0.04 mm2): 42 stages of 16.8 um abutted, 11.8 um of decoupling at each end | the GDS that run E's clivern_array checked, the same way; the sign-off's own figure vdl_array.area_um2 = 37189 |
+| vdl_stage (start cell, stop cell, arbiter) | 16.8 x 51.0 um (857 um2) | drawn layout (`make layout`, layout/vdl_array.tcl, with MX1/MX2 and the two-finger tails MT1/MT2): the flattened GDS of run F's extraction of vdl_stage, bounding box read with KLayout; the sign-off's own figure vdl_stage.area_um2 = 856.8 |
+| vdl_array (40 stages, an end dummy at each end, bias decoupling cmim at both ends) | 729.2 x 51.0 um (0.0372 mm2; budget 0.04 mm2): 42 stages of 16.8 um abutted, 11.8 um of decoupling at each end | the GDS that run F's clivern_array checked, the same way; the sign-off's own figure vdl_array.area_um2 = 37189 |
 | tdc_inbuf, tdc_bias, encoder | not drawn: the macro's area (budget 0.08 mm2) is not known | |
 
 ![the drawn stage array](layout_array.png)
 
 docs/layout_array.png: the drawn array whole (top) and its head end magnified (bottom), drawn by
-layout/pictures.py (`make pictures`) from the layout of run E (with MX1/MX2, F27). In run E
-`signoff run signoff/clivern_array.toml` checked the drawn array and the drawn stage: DRC no violation
-(antenna rules not run), LVS 1774 devices and 48 ports matched for the array and 42 devices and 11 ports
-for the stage, the extraction 5643 fF of wire (no wire resistance), and the planted
-layout fault head_dummy_bridged caught by LVS. The interleaving of the two chains' starving devices and
+layout/pictures.py (`make pictures`) from the layout at 56c5f14, run F's commit (with MX1/MX2, F27, and the
+two-finger tails, F29); it is not a file of run F. In run F `signoff run signoff/clivern_array.toml`
+checked the drawn array and the drawn stage: DRC no violation (antenna rules not run), LVS 1774 devices
+and 48 ports matched for the array and 42 devices and 11 ports for the stage, the extraction 5694 fF of
+wire for the array and 135.7 fF for the stage (no wire resistance), and the planted layout fault
+head_dummy_bridged caught by LVS. The interleaving of the two chains' starving devices and
 cmim that the architecture plans is not drawn (signoff/pending, layout_interleave).
 
 ## Figures
@@ -267,33 +293,35 @@ Drawn by `python3 docs/plots.py RUNFOLDER --run TEXT` from a sign-off run folder
 
 ![transfer at tt](transfer_tt.png)
 
-docs/transfer_tt.png (generated by docs/plots.py from run E): code against interval at tt, the 25
+docs/transfer_tt.png (generated by docs/plots.py from run F): code against interval at tt, the 25
 intervals and the three near cases (stages 6, 18 and 33), with the ideal code round(T/12 ps) and the
-converter's own end-point line (T_1 6.81 ps, T_40 472.80 ps, 11.949 ps a code); below, the error against
-each. Source X, run E, conv at tt.
+converter's own end-point line (T_1 5.86 ps, T_40 470.18 ps, 11.9055 ps a code); below, the error against
+each. Source X, run F, conv at tt.
 
 ![LSB against trim code](lsb_trim.png)
 
-docs/lsb_trim.png (generated by docs/plots.py from run E): the slice's LSB against each chain's trim code,
+docs/lsb_trim.png (generated by docs/plots.py from run F): the slice's LSB against each chain's trim code,
 the other chain at the chosen code, at every corner, and the whole array's LSB at the chosen pair.
-Source X, run E, lsb at each corner.
+Source X, run F, lsb at each corner (the slice's curves at chgtol 1e-16 C).
 
 ![DNL and INL of the model's instances](model_linearity.png)
 
-docs/model_linearity.png (generated by docs/plots.py from run E): DNL and INL of the model's 2000
+docs/model_linearity.png (generated by docs/plots.py from run F): DNL and INL of the model's 2000
 instances at each corner (two mismatch samples of 1000, pooled): median, 0.5 to 99.5 percentiles and
 extremes, after a 0 and descending, with the limits (DNL 1 LSB, INL 2 LSB, the stretch INL 1 LSB).
-Source M, run E, model.
+Source M, run F, model.
 
 ## Open rows
 
-In run E (signoff/pending holds each pending row's reason):
-- missed, pending (these leave clivern SIGNOFF OPEN): arbiter_offset_slow (1.739 ps at ss_cold, 30
-  samples), arbiter_resolution (0.514 ns at ss_hot), near_case_skew (0.329 ps at ss_cold),
+In run F (signoff/pending holds each pending row's reason):
+- missed, pending (these leave clivern SIGNOFF OPEN): arbiter_resolution (0.552 ns at ss_hot, the one
+  corner of five outside), near_case_skew (0.396 ps at ss_cold; four corners of five outside),
   bias_ratio_sigma (1.262 ps at tt).
-- missed, stretch: inl1_yield (89.4 % at ss_hot sample 2; three of ten samples below 99 %).
-- met at its limit: dnl_yield (99.0 % at ss_hot sample 2).
-- not met after extraction, pending: clivern_array's lsb (11.989 to 12.492 ps; tdc_inbuf and tdc_bias,
+- missed, stretch: inl1_yield (96.7 % at ss_hot sample 1; two of ten samples below 99 %, the other
+  98.6 % at ss_cold sample 1).
+- met in run F and missed in run E: arbiter_offset_slow (1.156 ps at ss_cold, 30 samples; 1.739 ps in
+  run E, with the 3.5 um tails: docs/failures.md F29).
+- not met after extraction, pending: clivern_array's lsb (12.021 to 12.384 ps; tdc_inbuf and tdc_bias,
   which its bench simulates as schematics, are not drawn); it leaves clivern_array SIGNOFF OPEN.
 - parts of the specification not met: the arbiter is not a TSPC flip-flop (arbiter_tspc); the stage's
   interleaving (layout_interleave); CI's core-minutes (ci_core_minutes); the trim reach and the kick at
@@ -301,19 +329,29 @@ In run E (signoff/pending holds each pending row's reason):
 
 ## Sources and runs
 
-- **Run E**: `CI=true bash .ci/run` on a clean clone at commit da31ae1: the netlists, the encoder's RTL,
+- **Run F**: `CI=true bash .ci/run` on a clean clone at commit 56c5f14: the netlists, the encoder's RTL,
   `make layout` and the extraction of vdl_stage and vdl_array, pytest (66 passed), then `signoff run
   signoff/clivern.toml` and `signoff run signoff/clivern_array.toml`, both ending SIGNOFF OPEN (the run
-  exits 0): 49.6 minutes of wall time and 351 minutes of user time on 8 cores (bash's time). The sign-off's
-  reports give 2475.1 s for clivern's spec check and 233.4 s for its faults, and 299.8 s for clivern_array's
-  checks in all. The run before it, at 4f474ff, gave the same clivern figures line for line (spec/values.csv
-  compared) and ended clivern_array SIGNOFF FAIL on the row above. Its figures are
-  in build/signoff/clivern/ and build/signoff/clivern_array/ of that clone: report.json, spec/table.md,
-  spec/values.csv, and each bench's printed figures in spec/BENCH/CORNER[_sample_N]/command.log.
+  exits 0): 49.9 minutes of wall time and 352 minutes of user time on 8 cores (bash's time). The sign-off's
+  reports give 2460.1 s for clivern's spec check and 241.3 s for its faults, and 330.5 s for
+  clivern_array's checks in all. Its figures are in build/signoff/clivern/ and build/signoff/clivern_array/
+  of that clone: report.json, spec/table.md, spec/values.csv, and each bench's printed figures in
+  spec/BENCH/CORNER[_sample_N]/command.log.
   Netlists: vdl_stage from its layout's extraction (`make layout pex`, capacitance only, fingers joined by
-  clivern/pex.py), in both configurations; vdl_array from its own extraction the same way (clivern_array only); tdc_inbuf,
-  tdc_bias, vdl_cell and vdl_arb from their xschem schematics; sg13g2_buf_1 the kit's netlist; the encoder
+  clivern/pex.py), in both configurations; vdl_array from its own extraction the same way (clivern_array
+  only); tdc_inbuf and tdc_bias from their xschem schematics, and vdl_cell and vdl_arb too, as LVS's
+  reference for the drawn stage (no bench of run F simulates them); sg13g2_buf_1 the kit's
+  netlist in clivern's benches and Magic's extraction of the kit's cell in clivern_array's; the encoder
   its RTL (rtl/tdc_enc.sv) in Icarus and, for slack, the routed netlist of flow/flow.sh. The model (M) is
   the model bench in the same run: a nominal run at each of the five corners and two fixed-seed mismatch
   samples at each.
-- **Crossings**: docs/crossings.md, a design run on the schematic outside CI (not rerun in run E).
+- **Run E**, which this datasheet held before: the same command on a clean clone at da31ae1. Between the
+  two, the arbiter's tails MT1/MT2 went from 3.5 um in one finger to 5.25 um in two (docs/failures.md F29)
+  and the trim curves' slice decks went to chgtol 1e-16 C (F30); the figures of the tdc_bias-only benches
+  (bias_op, bias_mismatch, trim_dac) and of the encoder are the same in both runs; every row of the other
+  benches moved but inl_yield (100 % in every sample in both). No figure here is from run E but where a
+  line names it.
+- **Design runs** outside run F, named where used: the arbiter's pin spread and its mismatch
+  sensitivities (`python3 benches/arb_dev.py` on the schematic with the drawn wire, docs/failures.md F29).
+- **Crossings**: docs/crossings.md, `make crossings` at 56c5f14 outside CI (the kick bench on the drawn
+  stage's extraction, the other benches on schematics), and one more kick run at CI's ff_hot named there.

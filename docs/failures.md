@@ -499,6 +499,10 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   over the corners (`lead --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`); arbiter_resolution 0.552 ns at ss_hot
   and 0.480 ns at ss_cold (0.514 and 0.413 ns in the clean-clone run at 4f474ff; still pending), lsb 11.94 to
   12.02 ps (`lsb --corner tt,ss_hot,ss_cold,ff_hot`).
+- The clean-clone run at 56c5f14 (`CI=true bash .ci/run`, both configurations SIGNOFF OPEN) gave the same
+  1.156 ps at ss_cold and 0.684 ps at tt (1.019 before), hysteresis at most 0.375 ps in every sample,
+  cell_lead_shift 0.375 ps, arbiter_resolution 0.552 ns at ss_hot (pending), power 0.718 mW (0.702 before),
+  and the model's dnl_yield 100 % in all ten samples (99.0 % least before).
 
 ## F30. The trim curves carried the simulator's step noise: trim_grid measured it
 - Symptom: with the wider tails (F29) trim_grid read 0.2036 ps at tt against 0.2 ps (0.1715 before), in the

@@ -26,7 +26,7 @@ extraction, tdc_inbuf and tdc_bias their schematics. Other figures name their de
 | V2 | the arbiter: a 22-device latching mutex that decides at the input edges, cross pair 2.6 um and output stage widened after the drawing (F25), restoring cross P against a held mid-rail q (F27) | arb, 30 samples at tt (locked row arbiter_offset) and at ss_cold (project rows) on the extracted stage | 0.68 ps at tt (budget 1.3, met); 1.16 ps at ss_cold (budget 1.6, met; 1.74 ps before the tails were widened to 5.25 um, F29, whose per-device parts put the sigma near 1.45 ps); hysteresis at most 0.38 ps in every sample (clean-clone run at 56c5f14); a latch regenerating through cross-coupled P was slower (F25); the restoring P's own mismatch moves the threshold by under 0.02 ps for 30 mV (F27) |
 | V3 | conv's end-point line and near cases from the converter's own thresholds, T_k = T - (skew_k - t_su) from the conversions' pin skews; a row on the near cases' distance | conv at every corner (rows conversion_corners, near_case_skew) | conversion_corners met at every corner (0.665 LSB worst, ss_cold); near cases 0.40 ps at ss_cold (F15, signoff/pending); the lead bench's row cell_lead_shift 0.375 ps worst against 0.5 (clean-clone run at 56c5f14) |
 | V4 | the pair chosen over a dense sweep of 0 to 420 ps at tt (0.25 ps steps), the LSB nearest 12 ps elsewhere | lsb and conv print the pair | done |
-| V5 | cascodes on every DAC, mirrors left single argued on the sheet | bias_op at every corner | met (0.056 V least margin); the crossings are not run yet |
+| V5 | cascodes on every DAC, mirrors left single argued on the sheet | bias_op at every corner | met (0.056 V least margin); at the crossings (docs/crossings.md, `make crossings` at 56c5f14) the headroom holds everywhere (0.056 V least, ff 1.08 V 85 C), the trim's reach loses its margin where passives cross the transistors and the kick misses at ss 1.32 V -40 C (signoff/pending) |
 | V6 | 22-device arbiter, single conversions, bisection from a near guess, the power deck at tt only, KLU in conv's decks; the model's arbiters in one deck | README, core-minutes by bench | open: out of reach at the locked rows' content and this simulator's cost, with three recorded rounds (F12, F16, F28; signoff/pending, ci_core_minutes); figures in the README |
 | V7 | vdl_stage drawn once and stepped 42 times (layout/vdl_array.tcl), cmim decoupling at both ends; clivern.toml lists the stage with its layout, clivern_array.toml the array | `signoff run signoff/clivern_array.toml` (DRC, LVS, the array row lsb at five corners, the layout fault); every clivern bench on the extraction | DRC 0, LVS match for vdl_stage and vdl_array; the array row lsb 12.02 to 12.38 ps on the drawn array's extraction, open while tdc_inbuf and tdc_bias are not drawn (clean-clone run at 56c5f14; signoff/pending); start/stop chain-node and pin capacitance differences <= 0.02 fF; the chains' interleaving is not drawn (signoff/pending, layout_interleave) |
 | V8 | the kick bench loads the array's 42 real stages; unit DAC instances; the tdc_bias sheet notes rewritten from the netlist | kick at tt (0.297 mV, clean-clone run at 56c5f14); trim_grid row | done |
