@@ -129,7 +129,9 @@ time of `/usr/bin/time signoff sim ...`, with other work on the machine; the dra
 
 That is about 260 core-minutes by the design runs' figures; the clean-clone run at 56c5f14 took 352
 minutes of user time in all (49.9 minutes on 8 cores, both configurations, builds and the flow included),
-over the 200 core-minutes and 30 minutes that CI may take. With all eight cores busy this machine counts
+over the 200 core-minutes and 30 minutes that CI may take; the same run again at 19b17bc (docs and pending
+text only changed; every figure identical) took 61.3 minutes and 435 minutes of user time on the same
+machine, so the time moves by a quarter from run to run with the host's load. With all eight cores busy this machine counts
 about 1.4 times the user time of the same deck run alone (eight copies of one conversion deck at once:
 64.5 to 73.4 s each against 48.6 s), so the same work alone is about 255 core-minutes; a 2-core machine
 would still need over two hours (about 255 / 2 and the builds), past CI's 120 minutes. Out of reach at the locked
