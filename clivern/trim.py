@@ -15,6 +15,8 @@
                left the array at 11.85 ps and conversion_tt at 1.0 LSB.
 """
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from . import slice as slice_, spicerun
@@ -151,6 +153,14 @@ def array_taps(trim_s, trim_p, vdd, delay=slice_.TAPS):
     return ts, tp
 
 
+def curves(vdd, workers=1):
+    """t1, t2 (16 codes each, s): the slice's stage delays at trim_s = trim_p = code, one deck a code at CURVES,
+    WORKERS decks at a time."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        found = list(pool.map(lambda code: slice_.stage_delays(code, code, vdd, options=CURVES), CODES))
+    return np.array([f[0] for f in found]), np.array([f[1] for f in found])
+
+
 def calibrate(vdd, typical, say=print):
     """Trim search on the slice, the arbiter's mean threshold there, then the array: measured at the slice's
     choice, the pair chosen again from the array's thresholds and measured where it differs, and once more
@@ -159,9 +169,7 @@ def calibrate(vdd, typical, say=print):
     Returns a dict: t1, t2 (per code), pair, tsu (mean of tsu_after0 and tsu_after1, the thresholds after a
     previous 0 and 1), hysteresis, thresholds T_k (seconds), lsb, fs, reach, grid.
     """
-    t1, t2 = np.zeros(16), np.zeros(16)
-    for code in CODES:
-        t1[code], t2[code], _ = slice_.stage_delays(code, code, vdd, options=CURVES)
+    t1, t2 = curves(vdd)
     first = choose_pair(t1, t2, typical)
     found = slice_.thresholds(*first, vdd, guess=slice_.stage_delays(*first, vdd)[2])
     tsu = (found["after0"] + found["after1"]) / 2

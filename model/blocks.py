@@ -6,7 +6,7 @@ curves and the arbiters' bisection rely on, as the arb bench's bisection does.
 
 a. Trim curves (trim_curves): the three-stage slice of clivern.slice, stop 1000 ps after start (D first),
        t1(c) = ts_2 - ts_1,   t2(c) = tp_2 - tp_1      at trim_s = trim_p = c, c = 0..15
-   one deck a code (slice.stage_delays at chgtol 1e-16 C, see CURVES), four at a time. In a sample run they
+   one deck a code (clivern.trim.curves, at chgtol 1e-16 C), four at a time. In a sample run they
    are one instance's curves.
 b. Stage mismatch (stage_sigma): the 40 stages of one array transient (tdc_core, the trim search's array
    check) at the model's pair, stop 1000 ps late; the stage differences d_k = (ts_k - ts_k-1) - (tp_k - tp_k-1)
@@ -31,7 +31,6 @@ A nominal run (no mismatch) measures (a) and the array alone; its sigmas are zer
 
 import json
 import os
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -46,10 +45,9 @@ TAU = 8e-12                   # logistic edge: 10-90% = 4.39 tau = 35 ps, as a s
 BIASES = 40
 SLOPES = {"vbn_s": -0.0315, "vbp_s": 0.1815, "vbn_p": -0.0435, "vbp_p": 0.0365}   # ps of t1 (s lines) or t2 (p lines) per mV
 LINES = ("vbn_s", "vbp_s", "vbn_p", "vbp_p")
-# The trim curves' decks at chgtol 1e-16 C (clivern.trim.CURVES): at the project's 1e-14 C the slice's stage read
-# 3.7% below the array's at ss_cold (11.99 against 12.44 ps at the model's pair; with 1e-16, 12.07 against
+# The trim curves' decks run at chgtol 1e-16 C (clivern.trim.CURVES): at the project's 1e-14 C the slice's stage
+# read 3.7% below the array's at ss_cold (11.99 against 12.44 ps at the model's pair; with 1e-16, 12.07 against
 # 12.03 ps at the pair it then chose), the simulator's error of docs/failures.md F21 (docs/failures.md F26)
-CURVES = trim.CURVES
 
 
 def sampled():
@@ -58,10 +56,8 @@ def sampled():
 
 
 def trim_curves(vdd):
-    """t1, t2 (16 codes each, s) from the slice, one deck a code."""
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        found = list(pool.map(lambda code: slice_.stage_delays(code, code, vdd, options=CURVES), trim.CODES))
-    return np.array([f[0] for f in found]), np.array([f[1] for f in found])
+    """t1, t2 (16 codes each, s) from the slice, one deck a code, four at a time (the trim search's curves)."""
+    return trim.curves(vdd, workers=4)
 
 
 def array_run(pair, vdd):
