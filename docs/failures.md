@@ -519,3 +519,18 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
 - Run: the 16 taps decks of `signoff sim signoff/clivern.toml lsb --corner tt`, rerun by hand with
   `.options chgtol=1e-16`, for the clean-clone run at 669ddac and for the widened tails; then `lsb --corner
   tt,ss_hot,ss_cold,ff_hot` with the fix: grid 0.1251 ps at tt.
+
+## F31. The bias-line kick over its budget at the fast corners and at one crossing, on the drawn stage
+- Symptom: the kick bench on the drawn stage's extraction gave 0.487 mV at ff_cold and 0.479 mV at ff_hot
+  against the plan's 0.4 mV (`signoff sim signoff/clivern.toml kick --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`
+  at d550a4f; 0.188 to 0.297 mV at tt and the slow corners), and 0.424 mV at the crossing ss 1.32 V -40 C
+  (`make crossings` at 56c5f14, docs/crossings.md). The row bias_kick is judged at tt (0.297 mV in CI), as
+  the plan budgets it.
+- Cause, read from the operating points: no bias line has a low-impedance driver at the edges' speed
+  (vbp_s through RSHIFT, 77.6 kOhm; the vbn lines through diodes at about 20 uA), so a line's excursion is
+  about the charge the starving devices couple into it over its cmim (6.5 and 16 pF), and that charge grows
+  with the supply and the devices' speed.
+- Fix: not done. About 30% more cmim on the lines (already about 0.03 mm2, near the array's own area) or a
+  lower-impedance line driver; the conversions at the fast corners stay within 0.50 LSB of their lines.
+  Listed in signoff/pending (crossing_bias_kick).
+- Run: the two commands above.
