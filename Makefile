@@ -33,10 +33,16 @@ build/layout/vdl_array.gds: layout/vdl_array.tcl
 pictures: layout
 	$${PYTHON_EXE:-python3} layout/pictures.py build/layout docs
 
+# The array's netlist keeps the resistance of its rails and bias lines: Magic's RC extraction (parasitics = "rc"
+# in layout/extract.toml, about 90 s) reduced by clivern.rails to a ladder between the stages, every other net
+# one node (review W1); it prints each rail's resistance from its pin to the stages.
 pex: build/pex/vdl_stage.spice build/pex/vdl_array.spice
-build/pex/%.spice: build/layout/vdl_array.gds $(NETLISTS) clivern/pex.py spice/vdl_stage.spice spice/vdl_array.spice
-	signoff extract layout/extract.toml $*
-	python3 -m clivern.pex build/extracted/$*.spice $@
+build/pex/vdl_stage.spice: build/layout/vdl_array.gds $(NETLISTS) clivern/pex.py spice/vdl_stage.spice
+	signoff extract layout/extract.toml vdl_stage
+	python3 -m clivern.pex build/extracted/vdl_stage.spice $@
+build/pex/vdl_array.spice: build/layout/vdl_array.gds $(NETLISTS) clivern/pex.py clivern/rails.py spice/vdl_stage.spice spice/vdl_array.spice
+	signoff extract layout/extract.toml vdl_array
+	python3 -m clivern.rails build/extracted/vdl_array.spice $@
 
 # The encoder compiled for Icarus; the cosim wrapper (first, for its timescale) is what d_cosim loads.
 rtl: build/rtl/tdc_enc.vvp build/rtl/tdc_enc_cosim.vvp

@@ -47,25 +47,10 @@ xarray s0 p0 {qs} vbn_s vbp_s vbn_p vbp_p vdda 0 vdl_array
 """
 
 
-def nodesets(trim_s, trim_p, vdd):
-    """clivern.trim's rest state (one stage's operating point copied to every stage, and the bias's), named for
-    this deck: xarray's inner nets are xstage_k.net when vdl_array is the schematic, xstage_k_net when it is
-    the flat extraction of the drawn array (the sign-off's extractions join the levels of a name with '_')."""
-    flat = spicerun.is_flat("vdl_array", "vdl_stage")
-    lines = []
-    for line in trim.nodesets(trim_s, trim_p, vdd, "xcore").splitlines():
-        line = line.replace("v(xcore.", "v(")
-        if flat and "v(xarray." in line:
-            name, value = line[len(".nodeset v(xarray."):].split(")=")
-            line = f".nodeset v(xarray.{name.replace('.', '_')})={value}"
-        lines.append(line)
-    return "\n".join(lines)
-
-
 def taps(pairs, vdd):
     """{(trim_s, trim_p): (ts, tp)}: 50% rising crossings at the 40 stages' start and stop taps (seconds), one
     run a pair, side by side (one ngspice thread each)."""
-    jobs = [(f"array_{cs}_{cp}", spicerun.deck("clivern drawn array in the core", body(cs, cp, vdd, nodesets(cs, cp, vdd)),
+    jobs = [(f"array_{cs}_{cp}", spicerun.deck("clivern drawn array in the core", body(cs, cp, vdd, trim.nodesets(cs, cp, vdd, "")),
                                               levels=()), f"array_{cs}_{cp}.raw") for cs, cp in pairs]
     spicerun.run_many(jobs, minutes=20)
     found = {}

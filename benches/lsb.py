@@ -3,13 +3,16 @@
 At the sign-off's corner: the trim search on a three-stage slice (stop launched 1000 ps late, R8), the
 arbiter's mean threshold on that slice, then the whole tdc_core at the chosen pair:
     lsb_ps = (T_40 - T_1) / 39,  fs_ps = T_40,  T_k = t_su + ts_k - tp_k + 1000 ps.
-Also prints the trim pair, the pair grid near 12 ps and the trim reach (R3, R4), and at tt the LSB
-with start and stop launched together, to show what the late launch changes (R8).
+Also prints the trim pair, the pair grid near 12 ps and the trim reach (R3, R4), the array's largest
+|INL| of those tap-time thresholds against their end-point line (array_inl_lsb: the rails' and bias lines'
+resistance counted, since vdl_array's netlist is the ladder that clivern.rails reduces from the drawn array's
+RC extraction; review W1), and at tt the LSB with start and stop launched together, to show what the late
+launch changes (R8).
 Run by `signoff sim signoff/clivern.toml lsb --corner tt`; the stages are the drawn vdl_stage's extraction, the
 bias and the input buffer their schematics.
 """
 
-from clivern import spicerun, trim
+from clivern import linearity, spicerun, trim
 
 
 def main():
@@ -30,6 +33,7 @@ def main():
     print(f"t_1_ps = {found['thresholds'][0] * ps:.4f}")
     print(f"lsb_ps = {found['lsb'] * ps:.4f}")
     print(f"fs_ps = {found['fs'] * ps:.4f}")
+    print(f"array_inl_lsb = {abs(linearity.worst_inl(found['thresholds'])[0]):.4f}")
     if name == "tt":
         ts, tp = trim.array_taps(*found["pair"], vdd, delay=0.0)
         skew = ts - tp

@@ -90,12 +90,14 @@ def grid_step(t1, t2, around=1e-12):
 
 
 def nodesets(trim_s, trim_p, vdd, core):
-    """.nodeset lines for every stage of the array under `core` (xcore, xtop.xcore) and its bias lines; with
-    core None, the one stage's rest state itself, {inner node: volts}, for decks that name their stages.
+    """.nodeset lines for every stage of the array under `core` (xcore, xtop.xcore, or "" for an array and bias
+    at the deck's top) and its bias lines; with core None, the one stage's rest state itself, {inner node: volts}, for decks that name their stages.
 
     The array's operating point does not converge by itself (42 bistable keepers and their floating
     clocked nodes: docs/failures.md), so it starts from the operating point of one stage with both
-    inputs low, found on a one-stage slice, copied to each stage, and from the bias's own.
+    inputs low, found on a one-stage slice, copied to each stage, and from the bias's own. A stage's inner
+    net is xarray.xstage_k.net when vdl_array is the schematic and xarray.xstage_k_net when the sign-off's
+    netlist brings the drawn array's extraction (its levels joined with '_').
     """
     text = f"""
 vvdda vdda 0 {vdd}
@@ -114,8 +116,10 @@ xload_1 ql1 q1 vddd 0 sg13g2_buf_1
         raise spicerun.SimulationError("the one-stage operating point printed no inner node of the stage")
     if core is None:
         return inner
+    flat, inside = spicerun.is_flat("vdl_array", "vdl_stage"), f"{core}." if core else ""
     for stage in [f"xstage_{k}" for k in range(1, STAGES + 1)] + ["xdummy_head", "xdummy_tail"]:
-        lines += [f".nodeset v({core}.xarray.{stage}.{name})={value}" for name, value in inner.items()]
+        lines += [f".nodeset v({inside}xarray.{stage}_{name.replace('.', '_')})={value}" if flat else
+                  f".nodeset v({inside}xarray.{stage}.{name})={value}" for name, value in inner.items()]
     return "\n".join(lines)
 
 

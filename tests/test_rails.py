@@ -1,0 +1,59 @@
+"""clivern.rails: the ladder reduced from an RC extraction, on a made-up netlist whose answer is known."""
+
+from pathlib import Path
+
+import pytest
+
+from clivern import pex, rails
+
+CASE = Path(__file__).parent / "cases" / "rails_ladder.spice"
+
+
+def reduced():
+    return rails.reduce(CASE.read_text().splitlines())
+
+
+def test_ladder_is_the_series_and_parallel_wire():
+    lines, report = reduced()
+    # port to stage 1: 1 ohm; port to stage 2: 1 + 2 + (3 || 6) = 5 ohm
+    assert report["vss"]["xstage_1"] == pytest.approx(1.0)
+    assert report["vss"]["xstage_2"] == pytest.approx(5.0)
+    ladder = {tuple(line.split()[1:3]): float(line.split()[3]) for line in lines if line.startswith("Rl")}
+    assert ladder == {("vss", "vss_xstage_1"): pytest.approx(1.0), ("vss_xstage_1", "vss_xstage_2"): pytest.approx(4.0)}
+
+
+def test_other_nets_are_one_node_and_fingers_joined():
+    lines, _ = reduced()
+    assert not any("__" in line for line in lines)
+    mos = [line for line in lines if "sg13_lv_nmos" in line]
+    # X0 and X1 are two fingers of one device once xstage_1_x is one node
+    assert len(mos) == 2 and any("w=2u" in line and "ng=2" in line for line in mos if "vss_xstage_1" in line)
+    caps = {tuple(line.split()[1:3]): float(line.split()[3]) for line in lines if line.startswith("Cw")}
+    assert caps[("vss_xstage_1", "xstage_1_x")] == pytest.approx(3e-15)
+
+
+def test_inner_piece_goes_to_the_nearest_stage():
+    lines, _ = reduced()
+    # the decoupling cmim X3 sits on vss__m, 2 ohm from stage 1's piece and 2 ohm from stage 2's; 20 ohm from
+    # stage 1, it must go to stage 2
+    text = CASE.read_text().replace("R1 vss__a vss__m 2.0", "R1 vss__a vss__m 20.0")
+    moved, report = rails.reduce(text.splitlines())
+    assert any(line.startswith("X3") and "vss_xstage_2" in line for line in moved)
+    assert report["vss"]["xstage_2"] == pytest.approx(1.0 + 20.0 + 2.0)
+
+
+def test_a_rail_without_its_port_piece_fails():
+    text = CASE.read_text().replace("R0 vss vss__a 1.0", "R0 vss__c vss__a 1.0")
+    with pytest.raises(pex.NetlistError):
+        rails.reduce(text.splitlines())
+
+
+def test_a_cut_rail_fails():
+    text = CASE.read_text().replace("R2 vss__m vss__b 3.0\n", "").replace("R3 vss__m vss__b 6.0\n", "")
+    with pytest.raises(pex.NetlistError):
+        rails.reduce(text.splitlines())
+
+
+def test_an_unknown_line_fails():
+    with pytest.raises(pex.NetlistError):
+        rails.reduce(CASE.read_text().replace("C2 xstage_2_y vss__b 4e-15", "L2 xstage_2_y vss__b 1n").splitlines())
