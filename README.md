@@ -31,8 +31,8 @@ fingers, clivern/pex.py), `rtl/` the encoder, `benches/` the benches, `flow/` th
 `crossings/` the block benches at the crossings (outside CI, `make crossings`, docs/crossings.md),
 `clivern/` the measurements (Python, tested by pytest), `signoff/` the sign-off configurations (clivern,
 and clivern_array for the drawn array alone) and the pending list, `docs/` the failures met, the review
-table, the crossings and pictures of the layout (docs/layout_stage.png, docs/layout_array.png), `doc/`
-the second review's cases.
+table, the crossings, the second review's cases (docs/design_review.rst) and pictures of the layout
+(docs/layout_stage.png, docs/layout_array.png).
 
 The drawn stage is 16.8 x 51.0 um; the array 729.2 x 51.0 um (0.037 mm2), DRC clean and matched (LVS) in
 `signoff run signoff/clivern_array.toml`. Every bench of clivern that lists vdl_stage simulates its

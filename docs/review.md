@@ -3,7 +3,7 @@
 One row for each finding of the design review of the plan (R1 to R12), with the run or test that shows it
 handled, or 'open' and the part it waits for. The findings themselves are in the design review of the
 plan (clivern: design review of the plan, the table of findings); the cases of the second review
-of the plan are in doc/design_review.rst. The rows V1 to V9 are the review of the first cut (clivern: design
+of the plan are in docs/design_review.rst. The rows V1 to V9 are the review of the first cut (clivern: design
 review of the plan, the section Review of the first cut). Figures marked CI are from the clean-clone run
 (`bash .ci/run`) named in the README's Results; the stage is drawn and every bench that lists it simulates its
 extraction, tdc_inbuf and tdc_bias their schematics. Other figures name their design run.
