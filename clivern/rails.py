@@ -8,8 +8,10 @@ the supply rails and the bias lines, and drops it on every other net:
 - every other net is one node again (its pieces joined, its resistors shorted), as in the capacitance-only
   extraction;
 - on a kept net, the pieces that a stage's devices touch are joined into one node of that stage (a device
-  belongs to the stage whose inner nets, xstage_K_* or xdummy_*, it also touches); the port's own piece is the
-  port; every other piece is an inner node of the rail's resistor network;
+  belongs to the stage whose inner nets, xstage_K_* or xdummy_*, it also touches; in tdc_core also the input
+  buffer's and the bias's, xinbuf_* and xbias_*); the port's own piece is the port; a kept net that is no port
+  (tdc_core's bias lines) keeps its name on the pieces that the bias's devices touch; every other piece is an
+  inner node of the rail's resistor network;
 - the inner nodes are eliminated exactly (Kron reduction of the network's conductance matrix G, nodes split
   into kept k and inner i):
 
@@ -21,8 +23,8 @@ the supply rails and the bias lines, and drops it on every other net:
   kept node nearest it through the wire (shortest path in ohms);
 - capacitors between the same two nodes are summed, and each device's fingers joined as clivern.pex does.
 
-The report prints, for each kept net, the DC resistance from its port to each stage's node with the other
-terminals open (R_k = [G_red without the port]^-1 [k, k]).
+The report prints, for each kept net, the DC resistance from its port (or the bias) to each stage's node with
+the other terminals open (R_k = [G_red without the port]^-1 [k, k]).
 
     python3 -m clivern.rails build/extracted/vdl_array.spice build/pex/vdl_array.spice
 
@@ -44,7 +46,11 @@ from scipy.sparse.linalg import splu
 from clivern import pex
 
 KEPT = ("vdda", "vss", "vddd", "vbn_s", "vbp_s", "vbn_p", "vbp_p")
-STAGE = re.compile(r"^(xstage_\d+|xdummy_head|xdummy_tail)_")
+# The blocks whose devices a kept net's pieces are joined by: the array's stages (at the top of vdl_array, or
+# under xarray in tdc_core), and tdc_core's input buffer and bias
+STAGE = re.compile(r"^((?:xarray_)?(?:xstage_\d+|xdummy_head|xdummy_tail)|xinbuf|xbias)_")
+# A kept net that is not a port of the cell (tdc_core's bias lines) is referred to the block that drives it
+DRIVER = "xbias"
 G_MIN = 1e-6  # siemens: a ladder resistor over 1 Mohm is left out
 
 
@@ -54,12 +60,13 @@ def base(node):
 
 
 def stage_order(name):
-    """Sort key: the head dummy, stages 1 to 40, the tail dummy."""
-    if name == "xdummy_head":
+    """Sort key: the buffer and the bias, the head dummy, stages 1 to 40, the tail dummy."""
+    if name.endswith("xdummy_head"):
         return -1
-    if name == "xdummy_tail":
+    if name.endswith("xdummy_tail"):
         return 10 ** 6
-    return int(name.split("_")[1])
+    found = re.search(r"xstage_(\d+)$", name)
+    return int(found[1]) if found else -2
 
 
 def parse(lines):
@@ -96,8 +103,9 @@ def stage_of(nodes):
     return found.pop() if len(found) == 1 else None
 
 
-def reduce_net(net, pieces, res, devices):
-    """The ladder of one kept net: ({piece: kept node name}, [(a, b, ohm)], {stage: ohm from the port})."""
+def reduce_net(net, pieces, res, devices, port=True):
+    """The ladder of one kept net: ({piece: kept node name}, [(a, b, ohm)], {stage: ohm from the port}). A net
+    that is no port is referred to its driver's pieces (DRIVER), which then keep the net's own name."""
     index = {p: k for k, p in enumerate(sorted(pieces))}
     votes = defaultdict(lambda: defaultdict(int))
     for _, nodes, _ in devices:
@@ -105,12 +113,15 @@ def reduce_net(net, pieces, res, devices):
             for n in nodes:
                 if n in index:
                     votes[n][stage] += 1
-    if net not in index:
+    if port and net not in index:
         raise pex.NetlistError(f"{net}: the port's own piece is not in the extraction")
-    term = {net: net}
+    term = {net: net} if port else {}
     for piece, count in votes.items():
-        if piece != net:
-            term[piece] = f"{net}_{max(count, key=count.get)}"
+        if piece != net or not port:
+            group = max(count, key=count.get)
+            term[piece] = net if not port and group == DRIVER else f"{net}_{group}"
+    if net not in term.values():
+        raise pex.NetlistError(f"{net}: no piece of it touches {DRIVER}, the block that drives it")
     names = [net] + sorted(set(term.values()) - {net}, key=lambda n: stage_order(n[len(net) + 1:]))
     slot = {name: k for k, name in enumerate(names)}
     inner = [p for p in index if p not in term]
@@ -167,9 +178,7 @@ def reduce(lines):
         pieces = {n for n in nodes if base(n) == net}
         if not pieces:
             continue
-        if net not in ports:
-            raise pex.NetlistError(f"{net} is in the extraction but not a port of the cell")
-        m, ladder, to_stage = reduce_net(net, pieces, [r for r in res if base(r[1]) == net], devices)
+        m, ladder, to_stage = reduce_net(net, pieces, [r for r in res if base(r[1]) == net], devices, net in ports)
         mapping.update(m)
         ladders += ladder
         report[net] = to_stage
@@ -229,11 +238,13 @@ def main(argv):
     ladder = sum(line.startswith("Rl") for line in lines)
     print(f"{target}: {ladder} ladder resistors on {len(report)} nets")
     for net, to_stage in report.items():
-        stages = [s for s in to_stage if s.startswith("xstage_")]
-        values = [to_stage[s] for s in stages]
-        first, last = to_stage.get("xstage_1"), to_stage.get("xstage_40")
-        print(f"rail {net}: port to stage 1 {first:.3f} ohm, to stage 40 {last:.3f} ohm, "
-              f"least {min(values):.3f}, most {max(values):.3f}, spread {max(values) - min(values):.3f}")
+        values = {stage_order(s): r for s, r in to_stage.items() if re.search(r"xstage_\d+$", s)}
+        if not values:
+            print(f"rail {net}: no stage on it")
+            continue
+        print(f"rail {net}: pin to stage 1 {values[1]:.3f} ohm, to stage 40 {values[40]:.3f} ohm, least "
+              f"{min(values.values()):.3f}, most {max(values.values()):.3f}, spread "
+              f"{max(values.values()) - min(values.values()):.3f}")
     return 0
 
 

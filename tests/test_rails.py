@@ -57,3 +57,16 @@ def test_a_cut_rail_fails():
 def test_an_unknown_line_fails():
     with pytest.raises(pex.NetlistError):
         rails.reduce(CASE.read_text().replace("C2 xstage_2_y vss__b 4e-15", "L2 xstage_2_y vss__b 1n").splitlines())
+
+
+def test_a_bias_line_inside_the_core_is_referred_to_the_bias():
+    # tdc_core's vbn_s is no port: the pieces that the bias's devices touch keep the name vbn_s
+    extra = ("X4 xbias_d vbn_s__a vss__a vss__a sg13_lv_nmos w=1u l=1u\n"
+             "X5 xstage_2_y2 vbn_s__b vss__b vss__b sg13_lv_nmos w=1u l=1u\n"
+             "R5 vbn_s__a vbn_s__m 3.0\nR6 vbn_s__m vbn_s__b 4.0\n.ends toy")
+    lines, report = rails.reduce(CASE.read_text().replace(".ends toy", extra).splitlines())
+    assert report["vbn_s"] == {"xstage_2": pytest.approx(7.0)}
+    assert any(line.startswith("X4") and " vbn_s " in line for line in lines)
+    without = CASE.read_text().replace(".ends toy", extra.replace("X4 xbias_d", "X4 xstage_1_d"))
+    with pytest.raises(pex.NetlistError):
+        rails.reduce(without.splitlines())
