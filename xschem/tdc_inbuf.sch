@@ -12,7 +12,8 @@ slower one. The delay is made by MIM capacitor C1 on the stop path's middle node
 same transistors, and s0 and p0 are driven by identical second inverters into identical loads, so their
 edges have nearly the same shape. Mismatch: first-stage N (which times the rising s0/p0 edge through the slow
 middle node) W*L = 1.8 um2, second-stage P W*L = 1.6 um2, for a lead sigma of a few tenths of a ps.
-C2-C5: estimated wire loads.} -420 -900 0 0 0.3 0.3 {}
+Drawn in layout/tdc_inbuf.tcl (the two halves mirrored, a dummy cmim on the start side): its extraction
+carries the wiring, so the estimated wire loads are gone.} -420 -900 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -520 0 0 {name=p1 lab=start}
 C {devices/ipin.sym} -400 -490 0 0 {name=p2 lab=stop}
 C {devices/opin.sym} -300 -520 0 0 {name=p3 lab=s0}
@@ -36,10 +37,6 @@ C {sg13g2_pr/cap_cmim.sym} 150 300 0 0 {name=C1 model=cap_cmim w=2.5u l=2.5u m=1
 C {devices/lab_pin.sym} 150 270 0 0 {name=p18 lab=pm}
 C {devices/lab_pin.sym} 150 330 0 0 {name=p19 lab=vss}
 T {C1 W=L=2.5u: 9.4 fF on pm, the stop path lags. Set on the array, not on the formula alone: L = LSB/2 + t_su with t_su = 4.75 ps (slice, tt) asked for 10.8 ps, but 20.5 fF (lead_ps 10.6 here) put T_1 at 0.43 ps in the lsb bench; 9.4 fF (lead_ps 4.9 here) puts T_1 at 6.15 ps = LSB/2. A MIM cap matches well} 100 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 -100 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 300 -130 0 0 {name=p20 lab=sm}
-C {devices/lab_pin.sym} 300 -70 0 0 {name=p21 lab=vss}
-T {wire sm} 320 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=M3 l=0.2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -330 0 0 {name=p22 lab=vdda}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=p23 lab=sm}
@@ -52,10 +49,6 @@ C {devices/lab_pin.sym} 480 -200 0 0 {name=p27 lab=sm}
 C {devices/lab_pin.sym} 520 -170 0 0 {name=p28 lab=vss}
 C {devices/lab_pin.sym} 520 -200 0 0 {name=p29 lab=vss}
 T {half of M3: a mid-rail trip for a symmetric output} 560 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 650 -100 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 650 -130 0 0 {name=p30 lab=s0}
-C {devices/lab_pin.sym} 650 -70 0 0 {name=p31 lab=vss}
-T {wire s0 to the start chain: 2 fF} 670 -110 0 0 0.2 0.2 {}
 T {Stop path: the same devices, plus the delay capacitor C1} -40 20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=M5 l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=p40 lab=vdda}
@@ -69,10 +62,6 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=p45 lab=stop}
 C {devices/lab_pin.sym} 20 230 0 0 {name=p46 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=p47 lab=vss}
 T {as M2: same device, so the two inputs load their sources alike; drives C1} 60 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 300 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 300 270 0 0 {name=p48 lab=pm}
-C {devices/lab_pin.sym} 300 330 0 0 {name=p49 lab=vss}
-T {wire pm} 320 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 100 0 0 {name=M7 l=0.2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 70 0 0 {name=p50 lab=vdda}
 C {devices/lab_pin.sym} 480 100 0 0 {name=p51 lab=pm}
@@ -85,7 +74,3 @@ C {devices/lab_pin.sym} 480 200 0 0 {name=p55 lab=pm}
 C {devices/lab_pin.sym} 520 230 0 0 {name=p56 lab=vss}
 C {devices/lab_pin.sym} 520 200 0 0 {name=p57 lab=vss}
 T {as M4} 560 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 650 300 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 650 270 0 0 {name=p58 lab=p0}
-C {devices/lab_pin.sym} 650 330 0 0 {name=p59 lab=vss}
-T {wire p0 to the stop chain: 2 fF} 670 290 0 0 0.2 0.2 {}
