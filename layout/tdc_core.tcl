@@ -45,8 +45,8 @@ proc pin {name layer x y idx} {
     port make $idx
     select clear
 }
-# The port labels of a written cell, read from its .mag file: name -> {metal x y} (label centre, um; a unit is
-# 0.01 um times the file's magscale ratio)
+# The port labels of a written cell, read from its .mag file: name -> list of {metal x y} (label centres, um;
+# a unit is 0.01 um times the file's magscale ratio); a port may have a label at each of its places
 proc ports {cell} {
     set f [open $cell.mag]
     set P {}
@@ -55,11 +55,27 @@ proc ports {cell} {
         if {[regexp {^magscale (\d+) (\d+)$} $line - a b]} {set k [expr {0.01 * $a / $b}]}
         # rlabel LAYER X1 Y1 X2 Y2 POS NAME, or flabel LAYER [s] X1 Y1 X2 Y2 POS FONT ... NAME
         if {[regexp {^[rf]label (metal\d) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line - lay x1 y1 x2 y2 name]} {
-            dict set P $name [list [string index $lay end] [expr {($x1 + $x2) * $k / 2}] [expr {($y1 + $y2) * $k / 2}]]
+            dict lappend P $name [list [string index $lay end] [expr {($x1 + $x2) * $k / 2}] [expr {($y1 + $y2) * $k / 2}]]
         }
     }
     close $f
     return $P
+}
+# the rectangles (um) of LAYER drawn in CELL itself, from its .mag file
+proc rects {cell layer} {
+    set f [open $cell.mag]
+    set R {}
+    set k 0.01
+    set in 0
+    foreach line [split [read $f] \n] {
+        if {[regexp {^magscale (\d+) (\d+)$} $line - a b]} {set k [expr {0.01 * $a / $b}]}
+        if {[regexp {^<< (\S+) >>$} $line - sec]} {set in [expr {$sec eq $layer}]; continue}
+        if {$in && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line - x1 y1 x2 y2]} {
+            lappend R [list [expr {$x1 * $k}] [expr {$y1 * $k}] [expr {$x2 * $k}] [expr {$y2 * $k}]]
+        }
+    }
+    close $f
+    return $R
 }
 # place CELL with its origin at (X, Y); returns its bounding box in the parent
 proc place {cell inst x y} {
@@ -96,7 +112,7 @@ load tdc_bias
 select top cell
 lassign [select bbox] bx1 by1 bx2 by2
 select clear
-proc at {P name} {return [lrange [dict get $P $name] 1 2]}
+proc at {P name} {return [lrange [lindex [dict get $P $name] 0] 1 2]}
 
 load tdc_core
 set bbA [place vdl_array xarray 0 0]
@@ -128,14 +144,14 @@ set i 0
 foreach n {vbp_p vbn_p vbp_s vbn_s} {set xColA($n) [expr {$xI - 2.2 - 1.2 * $i}]; incr i}
 set xBias2 [expr {$xI - 7.0}]
 set yLow 1e9
-foreach n {vbn_s vbp_s vbn_p vbp_p} {set yLow [expr {min($yLow, [lindex [dict get $PB $n] 2])}]}
+foreach n {vbn_s vbp_s vbn_p vbp_p} {set yLow [expr {min($yLow, [lindex [at $PB $n] 1])}]}
 set oBx [expr {$xBias2 - $bx2}]
 set oBy [expr {$yI2 + 6.0 - $yLow}]             ;# its lowest bias-line pin 3 um over the start lines' top track
 set bbB [place tdc_bias xbias $oBx $oBy]
 lassign $bbB xB1 yB1 xB2 yB2
 proc bpin {name} {
     global PB oBx oBy
-    lassign [dict get $PB $name] m x y
+    lassign [lindex [dict get $PB $name] 0] m x y
     return [list $m [expr {$x + $oBx}] [expr {$y + $oBy}]]
 }
 # the core's outline: its top and bottom edges
@@ -179,6 +195,32 @@ foreach y $yVssI {
 }
 vw m3 $xVdd 0.1 $yTop $wS
 vw m3 $xVss [expr {[lindex $yVssI 0] - 0.3}] $yTop $wS
+
+# The array's own supply straps on the upper metals (when it has them: pins of vdda and vss on metal 5 or above,
+# at both of its ends): each strap that carries a pin at the head is carried on into channel B over its net's
+# strap there and stacked down to it (M3), clear of the bias lines' tracks; at the tail the core's vdda and vss
+# are labelled on the straps' ends, so that the array is fed from both of its ends.
+set tail {}
+foreach {n xs ys} [list vdda $xVdd [expr {$yA2 - 1.5}] vss $xVss [expr {$yAx + 4.5}]] {
+    foreach e [dict get $PA $n] {
+        lassign $e m x y
+        if {$m < 5} continue
+        if {$x > $xS0} {lappend tail [list $n $m $x $y]; continue}
+        foreach rc [rects vdl_array metal$m] {
+            lassign $rc x1 y1 x2 y2
+            if {$x < $x1 || $x > $x2 || $y < $y1 || $y > $y2} continue
+            r m$m [expr {$xs - $wS / 2}] $y1 [expr {$x1 + 0.5}] $y2
+            if {$ys < $y1 + 1.2 || $ys > $y2 - 1.2} {error "no room for the $n stack on its strap"}
+            # via3/via4 as contact areas (Magic cuts the arrays); TopVia1 and TopVia2 in a TopMetal1 pad of 3 um
+            foreach v {3 4} {if {$v < $m} {via via$v $xs $ys $wS 2.0}}
+            if {$m >= 6} {
+                via via5 $xs $ys 1.0 1.0
+                r m6 [expr {$xs - 1.5}] [expr {$ys - 1.5}] [expr {$xs + 1.5}] [expr {$ys + 1.5}]
+            }
+            if {$m >= 7} {via via6 $xs $ys 1.6 1.6}
+        }
+    }
+}
 
 # ---------------------------------------------------------------------------------------------- bias lines
 # each line: from the bias's pin (M4) to its channel A column, on M3 to its track over (start lines) or under
@@ -246,13 +288,17 @@ foreach n {iref trim_s[3] trim_s[2] trim_s[1] trim_s[0] trim_p[3] trim_p[2] trim
     incr i
 }
 for {set k 40} {$k >= 1} {incr k -1} {
-    lassign [dict get $PA q$k] m x y
+    lassign [lindex [dict get $PA q$k] 0] m x y
     pin q$k m$m $x $y $i
     incr i
 }
 pin vdda m3 $xVdd [expr {$yTop - 0.1}] $i
 incr i
 pin vss m3 $xVss [expr {$yTop - 0.1}] $i
+foreach e $tail {
+    lassign $e n m x y
+    pin $n m$m $x $y [expr {$n eq "vdda" ? $i - 1 : $i}]
+}
 
 gds write tdc_core.gds
 save tdc_core
