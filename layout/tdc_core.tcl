@@ -6,12 +6,14 @@
 # Floorplan, in the array's own frame (its stage 1 starts at x = WC, its axis is the stage's yArb):
 #   [ tdc_bias ] channel A [ tdc_inbuf ] channel B [ head end block | head dummy | stage 1 ... stage 40 | ... ]
 # tdc_inbuf sits on the array's axis, so its s0/p0 leave at the heights of the array's s0/p0 pins; tdc_bias
-# stands on the array's bottom edge at the left. Channel A carries the four bias lines from the bias up to a
+# stands to the left, as low as its bias-line pins (right edge) can come: just over the buffer's tracks, so the
+# lines are short; its iref and trim pins (bottom edge) are then on the core's bottom edge. Channel A carries the four bias lines from the bias up to a
 # track over the buffer (start lines) or down to one under it (stop lines), and start and stop out to the
 # core's edge; channel B carries the bias lines down (up) to their heights on M4 at the array's head, the
 # vdda and vss straps that join the buffer's and the array's rails, and s0/p0 to stage 1.
-# Layers: M1 rails, M2 s0/p0 and the buffer's inputs, M3 the vertical columns and straps, M4 the bias lines
-# and the s0/p0 tracks over the end block and the head dummy.
+# Layers: M1 rails, M2 s0/p0 and the buffer's inputs, M3 the vertical columns and straps, M4 the bias lines,
+# the bias's supplies and the s0/p0 tracks over the end block and the head dummy; TopMetal2 the array's own
+# supply straps (when it has them), carried into channel B.
 drc off
 snap internal
 
@@ -147,6 +149,7 @@ set yLow 1e9
 foreach n {vbn_s vbp_s vbn_p vbp_p} {set yLow [expr {min($yLow, [lindex [at $PB $n] 1])}]}
 set oBx [expr {$xBias2 - $bx2}]
 set oBy [expr {$yI2 + 6.0 - $yLow}]             ;# its lowest bias-line pin 3 um over the start lines' top track
+                                                 ;# (yTrk below: yI2 + 3.0)
 set bbB [place tdc_bias xbias $oBx $oBy]
 lassign $bbB xB1 yB1 xB2 yB2
 proc bpin {name} {
