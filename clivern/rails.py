@@ -52,6 +52,7 @@ STAGE = re.compile(r"^((?:xarray_)?(?:xstage_\d+|xdummy_head|xdummy_tail)|xinbuf
 # A kept net that is not a port of the cell (tdc_core's bias lines) is referred to the block that drives it
 DRIVER = "xbias"
 G_MIN = 1e-6  # siemens: a ladder resistor over 1 Mohm is left out
+TIE = 1e12    # ohm: a resistor this large between two nets is Magic's tie of a floating net, not wire
 
 
 def base(node):
@@ -182,7 +183,9 @@ def reduce(lines):
         mapping.update(m)
         ladders += ladder
         report[net] = to_stage
-    crossing = [r for r in res if base(r[1]) != base(r[2])]
+    # Magic ties a net that no device touches (a floating piece of metal) to ground through 1e15 ohm: kept as is
+    ties = [r for r in res if base(r[1]) != base(r[2]) and r[3] >= TIE]
+    crossing = [r for r in res if base(r[1]) != base(r[2]) and r[3] < TIE]
     if crossing:
         raise pex.NetlistError(f"a wire resistor joins two nets: {crossing[0]}")
     node = lambda n: mapping.get(n, base(n))
@@ -196,6 +199,7 @@ def reduce(lines):
             summed[tuple(sorted((x, y)))] += c
     out += [f"Cw{k} {x} {y} {c:.6g}" for k, ((x, y), c) in enumerate(sorted(summed.items()))]
     out += [f"Rl{k} {x} {y} {r:.6g}" for k, (x, y, r) in enumerate(ladders)]
+    out += [f"{name} {node(x)} {node(y)} {r:.6g}" for name, x, y, r in ties]
     out.append(head.split()[0].replace(".subckt", ".ends").replace(".SUBCKT", ".ENDS") + " " + head.split()[1])
     return pex.merge(out), report
 
