@@ -40,6 +40,10 @@ proc stack {x y lo hi {w 0.4} {h 0.4}} {
     }
     for {set m $lo} {$m < $hi} {incr m} {via via$m $x $y}
 }
+# The same stack with every level's via drawn as one contact area W x H (Magic cuts it into an array)
+proc stackarr {x y lo hi w h} {
+    for {set m $lo} {$m < $hi} {incr m} {via via$m $x $y $w $h}
+}
 # Vertical and horizontal wires by centre line and width
 proc vw {layer x y1 y2 {w 0.2}} {r $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2}
 proc hw {layer y x1 x2 {w 0.29}} {r $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]}
@@ -269,7 +273,12 @@ foreach {inst xc xl m} [list C1 $xA $xL1 M4 C2 $xD $xL2 M8] {
     getcell $cap child 0 0 parent $xc $yCap
     identify $inst
     r m5 [expr {$xc - 1.75}] 0 [expr {$xc + 1.75}] $yCap
-    foreach i {2 6} {stack [col $m $i] 1.5 1 5}   ;# on two starver drain strips (vss): the rail carries the chain
+    # on two starver drain strips (vss), in the M1 band between the rail and the M2 sheet: 2 x 2 cuts a level
+    # (review W1: four single cuts a level made 9 ohm from the cell's rail to its M5 plates, now 2.3)
+    foreach i {2 6} {
+        stackarr [col $m $i] 1.15 1 5 0.7 0.61
+        r m2 [expr {[col $m $i] - 0.35}] 0.845 [expr {[col $m $i] + 0.35}] 1.55   ;# onto the M2 sheet
+    }
     r m6 [expr {min($xc, $xl) - 0.82}] [expr {$yL - 1.01}] [expr {max($xc, $xl) + 0.82}] [expr {$yL + 0.63}]
     r m5 [expr {$xl - 0.31}] [expr {$yL - 0.31}] [expr {$xl + 0.31}] [expr {$yL + 0.31}]
     via via5 $xl $yL 0.62 0.62
@@ -524,6 +533,80 @@ set ySt  [expr {$HC + 2 * $HA}]
 set HS   [expr {2 * $HC + 2 * $HA}]
 set yWs  [expr {$ySt + $yC}]
 set yWp  [expr {$HC - $yC}]
+# ---------------------------------------------------------------------------------------------- supply
+# The stage's part of the array's supply (review W1), drawn in the start half and mirrored about the
+# arbiter's axis (y -> HS - y) into the stop half, so that start and stop see mirror-image neighbours:
+# - TopMetal2 straps along the chain direction, abutted over the whole array and fed from both of its ends:
+#   vdda over each cell's PMOS row (y 45.0 to 51.0, 6 um: 0.35 ohm from the pins to the array's middle),
+#   vss over the arbiter (y 17.0 to 34.0). None lies over a chain node's cmim plate (TopMetal1, y <= 38.4);
+#   the decoupling plates below shield the chain's buses. (A vdda strap over the axis would need 5 um to each
+#   vss strap beside it, TM2.bR: the arbiter's axis rail keeps its M3 strap to the outer rails.)
+# - taps in every stage: the outer vdda rail through via1-via4 arrays along it (2 rows, 15.5 um), TopVia1 and
+#   TopVia2 on a TopMetal1 strip; vss from the M5 sheet (the cmim bottom plates, stacked to the cells' rails)
+#   through TopVia1 to a TopMetal1 bar over each half of the arbiter, TopVia2 to the strap.
+# - local decoupling over the PMOS row (cmim, bottom plate M5, top plate TopMetal1):
+#   cp: vbp to vdda, bottom plate on the vbp line (via4), top plate on the vdda strip;
+#   cd: vdda to vss, bottom plate the M5 vss sheet carried up from the arbiter, top plate on the vdda strip;
+#   cn: vbn to vss, bottom plate the same sheet, top plate down to a landing on the vbn line (TopVia1, via4).
+# TopMetal1 strips stop 0.82 um from the stage's sides (1.64 um between stages and to the end blocks' plates).
+proc ys {y} {global HS; return [expr {$HS - $y}]}
+# paint a rectangle given in the start half's coordinates, and its mirror image in the stop half
+proc r2 {layer x1 y1 x2 y2} {
+    r $layer $x1 $y1 $x2 $y2
+    r $layer $x1 [ys $y2] $x2 [ys $y1]
+}
+proc e2 {layer x1 y1 x2 y2} {
+    foreach {a b} [list $y1 $y2 [ys $y2] [ys $y1]] {
+        box values [s $x1] [s $a] [s $x2] [s $b]
+        erase $layer
+    }
+}
+set capPD [list cp 2.9 44.85 4.0 6.7  cd 8.9 44.1 4.4 8.2  cn 13.97 44.905 3.26 5.39]
+proc supply {} {
+    global WC capPD
+    # outer vdda rail (y 50.0 to 50.8): via1-via4 arrays, an M5 strip, TopVia1 in pairs between single TopVia2
+    foreach v {via1 via2 via3 via4} {r2 $v 1.0 50.1 16.5 50.8}
+    r2 m5 0 49.4 $WC 50.8
+    r2 m6 0.82 49.08 [expr {$WC - 0.82}] 50.98
+    for {set i 0} {$i < 4} {incr i} {
+        set x [expr {1.2 + 3.6 * $i}]
+        r2 via5 $x 49.4 [expr {$x + 1.46}] 50.02
+        r2 via6 [expr {$x + 1.56}] 49.08 [expr {$x + 3.46}] 50.98
+    }
+    r2 m7 0 45.0 $WC 51.0
+    # vss: TopVia1 from the M5 sheet to a TopMetal1 bar over the arbiter, TopVia2 to the strap
+    r2 via5 2.4 33.0 15.0 33.62
+    r2 m6 0.82 29.0 [expr {$WC - 0.82}] 34.0
+    r2 via6 1.0 29.6 15.8 31.5
+    r m7 0 17.0 $WC 34.0
+    # decoupling: the M5 vss sheet carried up over the PMOS row (cd's and cn's bottom plate), cp's own plate
+    r2 m5 6.1 39.2 16.2 48.8
+    r2 m5 0.3 40.9 5.5 48.8
+    r2 via4 0.5 41.17 5.3 41.46                 ;# cp's plate onto the vbp line
+    # cn's landing: the vbn line widened up to a via4, an M5 island in a hole of the sheet, TopVia1
+    e2 m5 13.09 39.79 14.91 41.61
+    r2 m4 13.75 40.0 14.25 40.8
+    r2 via4 13.855 40.455 14.145 40.745
+    r2 m5 13.69 40.39 14.31 41.01
+    r2 via5 13.69 40.39 14.31 41.01
+    r2 m6 13.2 40.07 14.84 43.0
+    foreach {name xc yc w l} $capPD {
+        set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
+        foreach {side y} [list s $yc p [ys $yc]] {
+            box values 0 0 0 0
+            getcell $cell child 0 0 parent $xc $y
+            identify x${name}_$side
+        }
+        # top plate over the cap's contact area (the cap less 0.2 um a side)
+        set x1 [expr {$xc - $w / 2 + 0.2}]
+        set x2 [expr {$xc + $w / 2 - 0.2}]
+        set y1 [expr {$yc - $l / 2 + 0.2}]
+        set y2 [expr {$yc + $l / 2 - 0.2}]
+        if {$name ne "cn"} {set y2 49.08}   ;# cp and cd: on to the vdda strip
+        r2 m6 $x1 $y1 $x2 $y2
+    }
+}
+
 # stage NAME BRIDGE: BRIDGE 0 leaves out the last 0.4 um of s_out/p_out (the cells stop short of the
 # edge), which is how the array's head dummy stays off stage 1's inputs (spice/vdl_array.spice: its
 # outputs go nowhere, s0/p0 come from tdc_inbuf); every other stage is drawn with BRIDGE 1
@@ -544,6 +627,7 @@ proc stage {name bridge} {
     r m5 [expr {$xA - 1.75}] [expr {$HC - 0.8}] [expr {$xD + 1.75}] [expr {$ySt + 0.8}]
     box values 2.4 [expr {$yArb - 3.1}] 14.0 [expr {$yArb + 3.1}]
     erase m5
+    supply
     pin s_in  m2 0.1 $yWs 1
     pin p_in  m2 0.1 $yWp 2
     if {$bridge} {
@@ -643,8 +727,15 @@ pin vbn_s m4 -0.3 $lVbnS 43
 pin vbp_s m4 -0.3 $lVbpS 44
 pin vbn_p m4 -0.3 $lVbnP 45
 pin vbp_p m4 -0.3 $lVbpP 46
-pin vdda  m1 -3 $rVddT 47
-pin vss   m1 -3 $rVssS 48
+# the supply straps (TopMetal2, drawn in each stage) carried over both end blocks to the array's ends, where
+# vdda and vss are pins at both ends (review W1: fed from both ends)
+set xE1 [expr {-$WE}]
+set xE2 [expr {$NS * $WC + $WE}]
+foreach {y1 y2} [list 45.0 $HS 0 [ys 45.0] 17.0 34.0] {r m7 $xE1 $y1 $xE2 $y2}
+pin vdda  m7 [expr {$xE1 + 1.0}] 48.0 47
+pin vss   m7 [expr {$xE1 + 1.0}] 31.25 48
+pin vdda  m7 [expr {$xE2 - 1.0}] 48.0 47
+pin vss   m7 [expr {$xE2 - 1.0}] 31.25 48
 gds write vdl_array.gds
 # every cell as .mag too (the stage and array reference the cells and devices)
 writeall force
