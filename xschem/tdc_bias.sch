@@ -455,23 +455,23 @@ C {devices/lab_pin.sym} 2460 4880 0 0 {name=l275 lab=vss}
 C {devices/lab_pin.sym} 2460 4910 0 0 {name=l276 lab=vss}
 T {MDNP vbn_p diode 8.5u/21u: long L for matching (W*L = 178 um2)} 2400 4925 0 0 0.15 0.15 {}
 T {decoupling and the vbp strap} -200 5320 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -160 5440 0 0 {name=CDNS model=cap_cmim w=66e-6 l=66e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -160 5440 0 0 {name=CDNS model=cap_cmim w=22e-6 l=22e-6 m=9 spiceprefix=X}
 C {devices/lab_pin.sym} -160 5410 0 0 {name=l277 lab=vbn_s}
 C {devices/lab_pin.sym} -160 5470 0 0 {name=l278 lab=vss}
-T {CDNS vbn_s to vss: 66u x 66u = 6.5 pF; kick bench (vdl_array load): 0.34 mV at tt} -200 5485 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1140 5440 0 0 {name=CDPS model=cap_cmim w=104e-6 l=104e-6 m=1 spiceprefix=X}
+T {CDNS vbn_s to vss: 9 units of 22u x 22u (the area of 66u x 66u) = 6.5 pF; kick bench (vdl_array load): 0.34 mV at tt. Units, as drawn: the kit's generator and MIM.g take no plate over 30u (5625 um2)} -200 5485 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1140 5440 0 0 {name=CDPS model=cap_cmim w=26e-6 l=26e-6 m=16 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 5410 0 0 {name=l279 lab=vdda}
 C {devices/lab_pin.sym} 1140 5470 0 0 {name=l280 lab=vbp_s}
-T {CDPS vbp_s to vdda: 104u x 104u = 16 pF; 0.38 mV at tt (the PMOS starvers' Cgd kicks most; RSHIFT isolates vbp_s)} 1100 5485 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2440 5440 0 0 {name=CDNP model=cap_cmim w=66e-6 l=66e-6 m=1 spiceprefix=X}
+T {CDPS vbp_s to vdda: 16 units of 26u x 26u (the area of 104u x 104u, drawn as a 4 x 4 array) = 16 pF; 0.38 mV at tt (the PMOS starvers' Cgd kicks most; RSHIFT isolates vbp_s)} 1100 5485 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2440 5440 0 0 {name=CDNP model=cap_cmim w=22e-6 l=22e-6 m=9 spiceprefix=X}
 C {devices/lab_pin.sym} 2440 5410 0 0 {name=l281 lab=vbn_p}
 C {devices/lab_pin.sym} 2440 5470 0 0 {name=l282 lab=vss}
 T {CDNP vbn_p to vss: as CDNS, 0.35 mV at tt} 2400 5485 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3740 5440 0 0 {name=CDPP model=cap_cmim w=104e-6 l=104e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3740 5440 0 0 {name=CDPP model=cap_cmim w=26e-6 l=26e-6 m=16 spiceprefix=X}
 C {devices/lab_pin.sym} 3740 5410 0 0 {name=l283 lab=vdda}
 C {devices/lab_pin.sym} 3740 5470 0 0 {name=l284 lab=vbp_p}
 T {CDPP vbp_p to vdda: as CDPS, 0.21 mV at tt (the diode holds it)} 3700 5485 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 5040 5440 0 0 {name=RSHIFT w=1e-6 l=300e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 5040 5410 0 0 {name=l285 lab=vbp_s}
 C {devices/lab_pin.sym} 5040 5470 0 0 {name=l286 lab=vbp_p}
-T {RSTRAP strap} 5000 5485 0 0 0.15 0.15 {}
+T {RSHIFT shift resistor 1u x 300u (77.6 kOhm): drawn as two 150u bars in series} 5000 5485 0 0 0.15 0.15 {}
