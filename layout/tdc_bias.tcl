@@ -71,6 +71,11 @@ proc mk {type params} {
     select area nfet,pfet;  set fet [select bbox]
     select area ndc,pdc;    set ct  [select bbox]
     select area pc;         set pc  [select bbox]
+    # the gate contact's metal1 pad over the first finger: the metal1 within 0.5 um of the finger's middle in
+    # the contact's height band (a pad wider than that comes out as the band's 1 um)
+    set xm [expr {[lindex $ct 0] + 0.08 + ([lindex $ct 2] - [lindex $ct 0] - 0.16) / (2.0 * [dict get $p nf])}]
+    box values [expr {$xm - 0.5}] [lindex $pc 1] [expr {$xm + 0.5}] [lindex $pc 3]
+    select area m1;         set pm  [select bbox]
     select clear
     load $parent
     lassign $fet fx1 fy1 fx2 fy2
@@ -86,9 +91,12 @@ proc mk {type params} {
     set G($cell,ax1)  [expr {[lindex $all 0] - $fx1}]
     set G($cell,ax2)  [expr {[lindex $all 2] - $fx1}]
     set G($cell,top)  [expr {$fy2 - $fy1}]
+    set G($cell,s1)   [expr {[lindex $ct 1] - $fy1}]
     set G($cell,s2)   [expr {[lindex $ct 3] - $fy1}]
     set G($cell,g1)   [expr {[lindex $pc 1] - $fy1}]
     set G($cell,g2)   [expr {[lindex $pc 3] - $fy1}]
+    set G($cell,pm1)  [expr {[lindex $pm 0] - $fx1}]
+    set G($cell,pm2)  [expr {[lindex $pm 2] - $fx1}]
     return $cell
 }
 
@@ -315,7 +323,7 @@ foreach rw $ROWS {
             set xc [expr {$xf + $cx}]
             set n [expr {$i % 2 ? $dn : $sn}]
             set yv [expr {$yb + $G($cell,s2) + 0.35}]
-            r m1 [expr {$xc - 0.13}] [expr {$yb + $G($cell,s2) - 0.3}] [expr {$xc + 0.13}] [expr {$yv + 0.145}]
+            r m1 [expr {$xc - 0.13}] [expr {$yb + max($G($cell,s1), $G($cell,s2) - 0.3)}] [expr {$xc + 0.13}] [expr {$yv + 0.145}]
             via via1 $xc $yv
             lappend STUBS [list $n $xc $yv [expr {$ci + 1}] sd]
             incr i
@@ -325,7 +333,15 @@ foreach rw $ROWS {
         set c1 [lindex $G($cell,cols) 1]
         set xg [expr {$xf + ($c0 + $c1) / 2}]
         set yg [expr {$yb + $gmin - 0.35}]
-        r m1 [expr {$xg - 0.145}] [expr {$yg - 0.145}] [expr {$xg + 0.145}] [expr {$yb + $G($cell,g1) + 0.1}]
+        # metal1 down from the pad: as wide as a narrow pad (no notch beside it), else 0.29 at the finger
+        set px1 [expr {$xf + $G($cell,pm1)}]
+        set px2 [expr {$xf + $G($cell,pm2)}]
+        if {$w < 0.5} {
+            set hx 0.155   ;# a narrow device's gate pad is 0.31 um wide: the same width, no notch
+        } else {
+            set hx 0.145
+        }
+        r m1 [expr {$xg - $hx}] [expr {$yg - 0.145}] [expr {$xg + $hx}] [expr {$yb + $G($cell,g2)}]
         via via1 $xg $yg
         lappend STUBS [list $g $xg $yg $ci g]
         set x [expr {$xf + $G($cell,ax2) + 0.4}]
@@ -338,10 +354,10 @@ foreach rw $ROWS {
     r m1 [expr {$XD0 - 1.5}] $tap1 [expr {$xe - 0.2}] $tap2
     if {$RD($rw,type) eq "n"} {
         r psd [expr {$XD0 - 1.25}] [expr {$tap1 + 0.15}] [expr {$xe - 0.45}] [expr {$tap2 - 0.15}]
-        r psc [expr {$XD0 - 1.2}] [expr {$tap1 + 0.3}] [expr {$xe - 0.5}] [expr {$tap2 - 0.3}]
+        r psc [expr {$XD0 - 1.1}] [expr {$tap1 + 0.3}] [expr {$xe - 0.6}] [expr {$tap2 - 0.3}]
     } else {
         r nsd [expr {$XD0 - 1.25}] [expr {$tap1 + 0.15}] [expr {$xe - 0.45}] [expr {$tap2 - 0.15}]
-        r nsc [expr {$XD0 - 1.2}] [expr {$tap1 + 0.3}] [expr {$xe - 0.5}] [expr {$tap2 - 0.3}]
+        r nsc [expr {$XD0 - 1.1}] [expr {$tap1 + 0.3}] [expr {$xe - 0.6}] [expr {$tap2 - 0.3}]
         r nwell [expr {$XD0 - 1.8}] [expr {$tap1 - 0.4}] [expr {$xe + 0.3}] [expr {$yb + $tmax + 0.6}]
     }
     set xt [expr {$XD0 - 0.9}]
@@ -398,7 +414,7 @@ proc extblock {file cell boxes} {
     close $f
 }
 set boxes {}
-foreach xr [list $xRa $xRb] {lappend boxes [list [expr {$xr - 0.7}] [expr {$yRc - 75.6}] [expr {$xr + 0.7}] [expr {$yRc + 75.6}]]}
+foreach xr [list $xRa $xRb] {lappend boxes [list [expr {$xr - 0.8}] [expr {$yRc - 76.0}] [expr {$xr + 0.8}] [expr {$yRc + 76.0}]]}
 extblock tdc_bias_extblock.gds tdc_bias_extblock $boxes
 if {[cellname list exists tdc_bias_extblock] ne "0"} {cellname delete tdc_bias_extblock}
 gds readonly true
@@ -509,7 +525,7 @@ proc cap {inst cell xc yc hw hh tw mh side up bn tn} {
     # the units' plates joined over the whole array: a Metal5 sheet under the bottom plates and a TopMetal1
     # sheet over the top ones (the generator's links left some units apart)
     r m5 [expr {$xc - $hw}] [expr {$yc - $hh}] [expr {$xc + $hw}] [expr {$yc + $hh}]
-    r m6 [expr {$xc - $mh + 0.5}] [expr {$yc - $hh}] [expr {$xc + $mh - 0.5}] [expr {$yc + $hh}]
+    r m6 [expr {$xc - $mh + 0.2}] [expr {$yc - $hh}] [expr {$xc + $mh - 0.2}] [expr {$yc + $hh}]
     set dir [expr {$side eq "L" ? -1 : 1}]
     set xe [expr {$xc + $dir * ($hw - 0.5)}]
     set xb $TX($bn,$side)
@@ -519,11 +535,11 @@ proc cap {inst cell xc yc hw hh tw mh side up bn tn} {
     for {set yv [expr {$yb1 + 1.0}]} {$yv < $yb2 - 0.5} {set yv [expr {$yv + 1.0}]} {via via4 $xb $yv}
     set xt $TX($tn,$side)
     if {$up} {
-        set yt1 [expr {$yc + $mh + 0.65}]
+        set yt1 [expr {$yc + $hh}]
     } else {
-        set yt1 [expr {$yc - $mh - 0.65 - 2.0}]
+        set yt1 [expr {$yc - $hh - 2.0}]
     }
-    set yt2 [expr {$yt1 + 2.0}]
+    set yt2 [expr {$yt1 + 2.0}]   ;# flush with the plate's edge (0.9 um clear of the MIM): no notch
     r m6 $xc $yt1 [expr {$xt + $dir * 1.2}] $yt2
     r m5 [expr {$xt - 1.0}] $yt1 [expr {$xt + 1.0}] $yt2
     foreach dx {-0.5 0.5} {
