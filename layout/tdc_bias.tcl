@@ -550,12 +550,10 @@ proc cap {inst cell xc yc hw hh tw mh side up bn tn} {
     lappend ::EXTRA($bn,$side) $yb1 $yb2
     lappend ::EXTRA($tn,$side) $yt1 $yt2
 }
-if {![info exists env(NOCAP)]} {
 cap CDPS $capP $xPl $yP $wP $hP $tP $mP L 1 vbp_s vdda
 cap CDPP $capP $xPr $yP $wP $hP $tP $mP R 1 vbp_p vdda
 cap CDNS $capN $xNl $yN $wN $hN $tN $mN L 0 vss vbn_s
 cap CDNP $capN $xNr $yN $wN $hN $tN $mN R 0 vss vbn_p
-}
 
 # ---------------------------------------------------------------------------------------------- trunks, pins
 # bias pins at the right edge, inside row P2's body (no M3 tracks there): vbn_s vbp_s vbn_p vbp_p down
