@@ -18,31 +18,41 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	@! grep -n MISSING $@ || { echo "$@: a symbol is missing (is PDK=ihp-sg13g2?)"; exit 1; }
 
-# The drawn vernier stage and its array: one Magic script with the kit's device generators; writes
-# build/layout/vdl_stage.gds (and .mag) and vdl_array.gds. Started clean, as Magic would read old .mag files.
+# The drawn blocks, one Magic script each with the kit's device generators, run in order in build/layout: the stage
+# and its array (vdl_stage, vdl_array), the input buffer, the bias, then the core that places the three and wires
+# them (it reads their .mag files). Started clean, as Magic would read old .mag files.
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/vdl_array.gds
-build/layout/vdl_array.gds: layout/vdl_array.tcl
+DRAWN      := vdl_array tdc_inbuf tdc_bias tdc_core
+layout: build/layout/tdc_core.gds
+build/layout/tdc_core.gds: $(DRAWN:%=layout/%.tcl)
 	@rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vdl_array.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
-	@test -s build/layout/vdl_stage.gds -a -s $@ || { echo "magic wrote no GDS (see build/layout/magic.log)"; exit 1; }
+	@cd build/layout && for cell in $(DRAWN); do \
+	  echo "magic ../../layout/$$cell.tcl"; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$$cell.tcl </dev/null >$$cell.log 2>&1 || { tail -20 $$cell.log; exit 1; }; \
+	  test -s $$cell.gds || { echo "magic wrote no $$cell.gds (see build/layout/$$cell.log)"; exit 1; }; \
+	done
+	@test -s build/layout/vdl_stage.gds || { echo "magic wrote no vdl_stage.gds"; exit 1; }
 
-# The drawn cells' simulation netlists: the sign-off's extraction (Magic, matched to the schematic), then
-# each device's fingers joined into one device (clivern.pex); the sign-off matches the result again.
 # The docs' pictures of the drawn stage and array (committed PNGs; not part of CI)
 pictures: layout
 	$${PYTHON_EXE:-python3} layout/pictures.py build/layout docs
 
-# The array's netlist keeps the resistance of its rails and bias lines: Magic's RC extraction (parasitics = "rc"
-# in layout/extract.toml, about 90 s) reduced by clivern.rails to a ladder between the stages, every other net
-# one node (review W1); it prints each rail's resistance from its pin to the stages.
-pex: build/pex/vdl_stage.spice build/pex/vdl_array.spice
-build/pex/vdl_stage.spice: build/layout/vdl_array.gds $(NETLISTS) clivern/pex.py spice/vdl_stage.spice
-	signoff extract layout/extract.toml vdl_stage
-	python3 -m clivern.pex build/extracted/vdl_stage.spice $@
-build/pex/vdl_array.spice: build/layout/vdl_array.gds $(NETLISTS) clivern/pex.py clivern/rails.py spice/vdl_stage.spice spice/vdl_array.spice
-	signoff extract layout/extract.toml vdl_array
-	python3 -m clivern.rails build/extracted/vdl_array.spice $@
+# The drawn cells' simulation netlists: the sign-off's extraction (Magic, matched to the schematic), then each
+# device's fingers joined (clivern.pex; the bias's devices named and sized as on its sheet, for bias_op's probes).
+# The array's and the core's netlists keep the resistance of the rails and bias lines: Magic's RC extraction
+# (parasitics = "rc" in layout/extract.toml, about 90 s and 2 minutes) reduced by clivern.rails to a ladder between
+# the stages, every other net one node (review W1); it prints each rail's resistance from its pin to the stages.
+PEX := vdl_stage tdc_inbuf tdc_bias vdl_array tdc_core
+pex: $(PEX:%=build/pex/%.spice)
+build/pex/vdl_stage.spice build/pex/tdc_inbuf.spice: build/pex/%.spice: build/layout/tdc_core.gds $(NETLISTS) clivern/pex.py spice/vdl_stage.spice
+	signoff extract layout/extract.toml $*
+	python3 -m clivern.pex build/extracted/$*.spice $@
+build/pex/tdc_bias.spice: build/layout/tdc_core.gds $(NETLISTS) clivern/pex.py
+	signoff extract layout/extract.toml tdc_bias
+	python3 -m clivern.pex build/extracted/tdc_bias.spice $@ --names build/xschem/tdc_bias.spice
+build/pex/vdl_array.spice build/pex/tdc_core.spice: build/pex/%.spice: build/layout/tdc_core.gds $(NETLISTS) clivern/pex.py clivern/rails.py $(wildcard spice/*.spice)
+	signoff extract layout/extract.toml $*
+	python3 -m clivern.rails build/extracted/$*.spice $@
 
 # The encoder compiled for Icarus; the cosim wrapper (first, for its timescale) is what d_cosim loads.
 rtl: build/rtl/tdc_enc.vvp build/rtl/tdc_enc_cosim.vvp

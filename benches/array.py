@@ -1,8 +1,9 @@
 """array bench: the mean LSB of the drawn stage array in the converter's core (clivern_array, row lsb).
 
-The core as tdc_core has it (tdc_inbuf, tdc_bias, the 42-stage vdl_array), every q loaded by the encoder's
-first cell (sg13g2_buf_1 on vddd), from 50 ohm sources with 30 ps edges; vdl_array is whatever the
-sign-off's netlist gives: the extraction of the drawn array under signoff/clivern_array.toml. The stop is
+tdc_core (tdc_inbuf, tdc_bias, the 42-stage vdl_array) as the trim search's array check runs it
+(clivern.trim.array_body), every q loaded by the encoder's first cell (sg13g2_buf_1 on vddd), from 50 ohm
+sources with 30 ps edges; tdc_core is whatever the sign-off's netlist gives: under signoff/clivern_array.toml
+the drawn core's RC extraction, its rails and bias lines a ladder between the stages (clivern.rails). The stop is
 launched 1000 ps after the start, so every arbiter sees D first (the array check of clivern.trim), and
 
     T_k - T_1 = (ts_k - tp_k) - (ts_1 - tp_1)     (the arbiter's own t_su is alike in each stage and cancels)
@@ -11,54 +12,32 @@ launched 1000 ps after the start, so every arbiter sees D first (the array check
 The best trim is found on the array itself: at codes 0, 8 and 15 (both chains at the same code) each run
 gives both chains' per-stage delays t1(c) and t2(c) (the mean slope of the tap times over the 40 stages); a
 parabola through the three gives every code, the pair whose predicted LSB lies nearest 12 ps is chosen,
-and one more run at that pair gives the row's figure. Prints lsb_ps, fs_taps_ps (T_40 - T_1), the pair and
-the predicted LSB at it. Four runs of the whole core a corner, the first three side by side.
+and one more run at that pair gives the row's figure. Prints lsb_ps, fs_taps_ps (T_40 - T_1), the pair, the
+predicted LSB at it, and array_inl_lsb (the largest |INL| of T_1..T_40 against their end-point line). Four runs of the whole core a corner, the first three side by side.
 """
 
 import numpy as np
 
-from clivern import slice as slice_, spicerun, trim
+from clivern import linearity, slice as slice_, spicerun, trim
 
 CODES = (0, 8, 15)
 STAGES = trim.STAGES
 
 
-def body(trim_s, trim_p, vdd, nodesets, stop_ns=6):
-    launch = 0.2e-9
-    qs = " ".join(f"q{k}" for k in range(STAGES, 0, -1))
-    loads = "\n".join(f"xload_{k} ql{k} q{k} vddd 0 sg13g2_buf_1" for k in range(1, STAGES + 1))
-    taps = " ".join(f"v(xarray.s{k}) v(xarray.p{k})" for k in range(1, STAGES + 1))
-    return f"""
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vdd}
-{spicerun.iref_source()}
-{spicerun.trim_sources(trim_s, trim_p, vdd)}
-vstart start_src 0 pwl({spicerun.pwl_edges([launch], [], vdd, slice_.EDGE)})
-rstart start_src start 50
-vstop stop_src 0 pwl({spicerun.pwl_edges([launch + slice_.TAPS], [], vdd, slice_.EDGE)})
-rstop stop_src stop 50
-xinbuf start stop s0 p0 vdda 0 tdc_inbuf
-xbias iref {spicerun.trim_pins()} vbn_s vbp_s vbn_p vbp_p vdda 0 tdc_bias
-xarray s0 p0 {qs} vbn_s vbp_s vbn_p vbp_p vdda 0 vdl_array
-{loads}
-{nodesets}
-.save {taps}
-.tran 200p {stop_ns}n
-"""
-
-
 def taps(pairs, vdd):
     """{(trim_s, trim_p): (ts, tp)}: 50% rising crossings at the 40 stages' start and stop taps (seconds), one
     run a pair, side by side (one ngspice thread each)."""
-    jobs = [(f"array_{cs}_{cp}", spicerun.deck("clivern drawn array in the core", body(cs, cp, vdd, trim.nodesets(cs, cp, vdd, "")),
-                                              levels=()), f"array_{cs}_{cp}.raw") for cs, cp in pairs]
+    jobs = [(f"array_{cs}_{cp}", spicerun.deck("clivern drawn core", trim.array_body(cs, cp, vdd), levels=()),
+             f"array_{cs}_{cp}.raw") for cs, cp in pairs]
     spicerun.run_many(jobs, minutes=20)
     found = {}
     for (cs, cp), (name, _, raw_name) in zip(pairs, jobs):
         raw = spicerun.read_raw(spicerun.environment()[2] / raw_name)
         t = raw["time"]
-        ts = np.array([slice_.rising(t, raw[f"v(xarray.s{k})"], vdd / 2) for k in range(1, STAGES + 1)])
-        tp = np.array([slice_.rising(t, raw[f"v(xarray.p{k})"], vdd / 2) for k in range(1, STAGES + 1)])
+        ts = np.array([slice_.rising(t, raw[f"v({spicerun.core_net('xcore', f'xarray.s{k}')})"], vdd / 2)
+                       for k in range(1, STAGES + 1)])
+        tp = np.array([slice_.rising(t, raw[f"v({spicerun.core_net('xcore', f'xarray.p{k}')})"], vdd / 2)
+                       for k in range(1, STAGES + 1)])
         found[(cs, cp)] = (ts, tp)
     return found
 
@@ -87,6 +66,7 @@ def main():
     print(f"predicted_lsb_ps = {(t1[pair[0]] - t2[pair[1]]) * ps:.4f}")
     print(f"fs_taps_ps = {levels[-1] * ps:.4f}")
     print(f"lsb_ps = {levels[-1] / (STAGES - 1) * ps:.4f}")
+    print(f"array_inl_lsb = {abs(linearity.worst_inl(levels)[0]):.4f}")
     return 0
 
 

@@ -53,7 +53,7 @@ MIDDLE = 12                    # the power deck converts interval 12 (210 ps) tw
                                # from the rest state as every other, is that interval's
 VVP = "build/rtl/tdc_enc_cosim.vvp"
 WORKERS = 4
-TAPS = [f"xtop.xcore.xarray.{chain}{k}" for k in range(1, trim.STAGES + 1) for chain in "sp"]
+TAPS = [spicerun.core_net("xtop.xcore", f"xarray.{chain}{k}") for k in range(1, trim.STAGES + 1) for chain in "sp"]
 
 
 def body(pair, vdd, intervals, model, nodesets, end=None):
@@ -118,8 +118,8 @@ def read_conversion(raw, n, interval, vdd):
         if done is None:
             raise spicerun.SimulationError(f"conversion at T = {interval * 1e12:.3f} ps: q{k} never settled")
         settle.append(done - stop)
-    skews = [slice_.rising(t, raw[f"v(xtop.xcore.xarray.p{k})"], half, begin)
-             - slice_.rising(t, raw[f"v(xtop.xcore.xarray.s{k})"], half, begin) for k in range(1, trim.STAGES + 1)]
+    skews = [slice_.rising(t, raw[f"v({spicerun.core_net('xtop.xcore', f'xarray.p{k}')})"], half, begin)
+             - slice_.rising(t, raw[f"v({spicerun.core_net('xtop.xcore', f'xarray.s{k}')})"], half, begin) for k in range(1, trim.STAGES + 1)]
     held = [int(np.interp(begin, t, raw[f"v(xtop.q{k})"]) > half) for k in range(1, trim.STAGES + 1)]
     return {"T": interval, "code": sum(1 << bit for bit, level in enumerate(bits) if level > half),
             "settle": max(settle), "skews": skews, "held": held}

@@ -56,8 +56,7 @@ xbias iref {spicerun.trim_pins()} vbn_s vbp_s vbn_p vbp_p vdda 0 tdc_bias
 
 def bias_nodesets(trim_s, trim_p, vdd, core=""):
     """.nodeset lines for the bias inside `core` (a subcircuit path such as xcore, or "" at the top)."""
-    inside = core + "." if core else ""
-    return "\n".join(f".nodeset v({'' if name == 'iref' else inside}{name})={value}"
+    return "\n".join(f".nodeset v({name if name == 'iref' else spicerun.core_net(core, name)})={value}"
                      for name, value in bias_point(trim_s, trim_p, vdd).items())
 
 

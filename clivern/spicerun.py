@@ -6,6 +6,7 @@ two, then the project's SPICE levels (spice/), then its own body. A simulation t
 SimulationError: a figure is never taken from a run that did not finish cleanly.
 """
 
+import functools
 import os
 import sys
 import re
@@ -37,16 +38,40 @@ def environment():
         raise SimulationError(f"{missing} is not set: run this bench through 'signoff sim' or 'signoff run'") from None
 
 
-def is_flat(cell, child):
+def is_flat(cell, child, absent=None):
     """True when the sign-off's netlist brings `cell` as a flat extraction, False when it brings the
     schematic: the schematic's .subckt instantiates `child` (vdl_stage holds vdl_cell, vdl_array holds
-    vdl_stage), the extraction holds only devices and capacitors."""
-    _, netlist, _ = environment()
-    text = netlist.read_text().lower()
+    vdl_stage, tdc_core holds vdl_array), the extraction holds only devices and capacitors. A cell that the
+    netlist does not bring raises, unless `absent` says what to answer then."""
+    found = _flat(str(environment()[1]), cell, child)
+    if found is None:
+        if absent is None:
+            raise SimulationError(f"{environment()[1]}: no {cell} in the sign-off's netlist")
+        return absent
+    return found
+
+
+@functools.lru_cache(maxsize=None)
+def _flat(netlist, cell, child):
+    text = Path(netlist).read_text().lower()
     begin = text.find(f".subckt {cell} ")
     if begin < 0:
-        raise SimulationError(f"{netlist}: no {cell} in the sign-off's netlist")
+        return None
     return not re.search(rf"\s{child}\s", text[begin:text.find(".ends", begin)])
+
+
+def core_net(core, path):
+    """A net of tdc_core (path as in its schematic: xarray.s5, xbias.vpk, xarray.xstage_3.xarb_x1, vbn_s) as the
+    simulator names it under the instance `core` ('' where the blocks stand at the deck's top). A flat extraction
+    joins the levels below it with '_': the drawn core's (signoff/clivern_array.toml) all of them, the drawn
+    array's (signoff/clivern.toml) those below xarray."""
+    prefix = f"{core}." if core else ""
+    if core and is_flat("tdc_core", "vdl_array", absent=False):
+        return prefix + path.replace(".", "_")
+    head, _, rest = path.partition(".")
+    if head == "xarray" and is_flat("vdl_array", "vdl_stage", absent=False):
+        rest = rest.replace(".", "_")
+    return prefix + head + (f".{rest}" if rest else "")
 
 
 def inner(path):

@@ -95,9 +95,8 @@ def nodesets(trim_s, trim_p, vdd, core):
 
     The array's operating point does not converge by itself (42 bistable keepers and their floating
     clocked nodes: docs/failures.md), so it starts from the operating point of one stage with both
-    inputs low, found on a one-stage slice, copied to each stage, and from the bias's own. A stage's inner
-    net is xarray.xstage_k.net when vdl_array is the schematic and xarray.xstage_k_net when the sign-off's
-    netlist brings the drawn array's extraction (its levels joined with '_').
+    inputs low, found on a one-stage slice, copied to each stage, and from the bias's own, each named as the
+    netlist has it (spicerun.core_net).
     """
     text = f"""
 vvdda vdda 0 {vdd}
@@ -116,17 +115,17 @@ xload_1 ql1 q1 vddd 0 sg13g2_buf_1
         raise spicerun.SimulationError("the one-stage operating point printed no inner node of the stage")
     if core is None:
         return inner
-    flat, inside = spicerun.is_flat("vdl_array", "vdl_stage"), f"{core}." if core else ""
     for stage in [f"xstage_{k}" for k in range(1, STAGES + 1)] + ["xdummy_head", "xdummy_tail"]:
-        lines += [f".nodeset v({inside}xarray.{stage}_{name.replace('.', '_')})={value}" if flat else
-                  f".nodeset v({inside}xarray.{stage}.{name})={value}" for name, value in inner.items()]
+        lines += [f".nodeset v({spicerun.core_net(core, f'xarray.{stage}.{name}')})={value}"
+                  for name, value in inner.items()]
     return "\n".join(lines)
 
 
 def array_body(trim_s, trim_p, vdd, delay=slice_.TAPS, stop_ns=6):
     """tdc_core from 50 ohm sources, stop launched `delay` after start, every q loaded by the encoder's first cell."""
     launch = 0.2e-9
-    taps = " ".join(f"v(xcore.xarray.s{k}) v(xcore.xarray.p{k})" for k in range(1, STAGES + 1))
+    taps = " ".join(f"v({spicerun.core_net('xcore', f'xarray.s{k}')}) v({spicerun.core_net('xcore', f'xarray.p{k}')})"
+                    for k in range(1, STAGES + 1))
     loads = "\n".join(f"xload_{k} ql{k} q{k} vddd 0 sg13g2_buf_1" for k in range(1, STAGES + 1))
     qs = " ".join(f"q{k}" for k in range(STAGES, 0, -1))
     return f"""
@@ -152,8 +151,10 @@ def array_taps(trim_s, trim_p, vdd, delay=slice_.TAPS):
     spicerun.run(name, spicerun.deck("clivern array check", array_body(trim_s, trim_p, vdd, delay)), raw=name + ".raw")
     raw = spicerun.read_raw(spicerun.environment()[2] / (name + ".raw"))
     t = raw["time"]
-    ts = np.array([slice_.rising(t, raw[f"v(xcore.xarray.s{k})"], vdd / 2) for k in range(1, STAGES + 1)])
-    tp = np.array([slice_.rising(t, raw[f"v(xcore.xarray.p{k})"], vdd / 2) for k in range(1, STAGES + 1)])
+    ts = np.array([slice_.rising(t, raw[f"v({spicerun.core_net('xcore', f'xarray.s{k}')})"], vdd / 2)
+                   for k in range(1, STAGES + 1)])
+    tp = np.array([slice_.rising(t, raw[f"v({spicerun.core_net('xcore', f'xarray.p{k}')})"], vdd / 2)
+                   for k in range(1, STAGES + 1)])
     return ts, tp
 
 

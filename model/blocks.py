@@ -18,7 +18,8 @@ c. Arbiter offsets (arbiter_offsets): ARBITERS independent slices in one deck, e
    second stage, its q by the encoder's first cell, on ideal bias lines at the bias's operating point. Each
    transient holds four conversions a slice, as the arb bench's: a clear 0 (stop 200 ps early), the trial
    after a 0, a clear 1 (stop 200 ps late), the trial after a 1. ROUNDS transients bisect every slice's two
-   launch delays side by side from guess +- SPAN; the offset is the pin skew tp - ts at the stage's outputs
+   launch delays side by side from guess +- SPAN (a slice whose flip lies outside it, ROUNDS + 2 more from
+   guess +- WIDE); the offset is the pin skew tp - ts at the stage's outputs
    (the arbiter's D and CLK), the mean of the two trials that close each bracket (final bracket SPAN*2/2^ROUNDS).
 d. Chain gain (bias_gains): BIASES tdc_bias instances at the pair in one operating point, each instance's
    line voltages less their mean over the instances, turned into t1 and t2 errors by the slopes that the
@@ -39,6 +40,7 @@ from clivern import slice as slice_, spicerun, trim
 ARBITERS = 12                 # 12 independent arbiters: sigma known to about +-21% (one sigma); CI's budget
 ROUNDS = 6
 SPAN = 12e-12                 # first bracket about the guess (tt's setup time): final bracket 0.375 ps
+WIDE = 4 * SPAN               # the second bracket, for a slice whose flip lies outside the first: the same final bracket
 PERIOD = 4e-9                 # one slice conversion: 2 ns high (a near tie resolves within 1 ns at ss_cold)
 LAUNCH = 0.3e-9
 TAU = 8e-12                   # logistic edge: 10-90% = 4.39 tau = 35 ps, as a starved cell's output
@@ -117,17 +119,37 @@ def _decisions(raw, vdd, j):
 
 
 def arbiter_offsets(pair, vdd, guess):
-    """(after0, after1): each slice's threshold pin skew (s) after a previous 0 and after a previous 1."""
+    """(after0, after1): each slice's threshold pin skew (s) after a previous 0 and after a previous 1.
+
+    Every slice is bisected over guess +- SPAN; a slice whose flip lies outside that bracket (a slow corner's
+    setup time and a far sample) is bisected again over guess +- WIDE, in ROUNDS + 2 more transients (the same
+    final bracket). A flip outside the wide bracket too raises."""
     lines = {name: value for name, value in slice_.bias_point(*pair, vdd).items() if name in LINES}
     rest = trim.nodesets(*pair, vdd, core=None)
-    low = np.full((ARBITERS, 2), guess - SPAN)
-    high = np.full((ARBITERS, 2), guess + SPAN)
     seen = [[{}, {}] for _ in range(ARBITERS)]
-    for step in range(ROUNDS):
+    low, high = np.full((ARBITERS, 2), guess - SPAN), np.full((ARBITERS, 2), guess + SPAN)
+    _bisect(pair, vdd, lines, rest, low, high, seen, range(ROUNDS), "")
+    missed = [(j, side) for j in range(ARBITERS) for side in (0, 1) if len(seen[j][side]) < 2]
+    if missed:
+        for j, side in missed:
+            low[j, side], high[j, side], seen[j][side] = guess - WIDE, guess + WIDE, {}
+        _bisect(pair, vdd, lines, rest, low, high, seen, range(ROUNDS + 2), "wide_", only=set(missed))
+    for j in range(ARBITERS):
+        for side in (0, 1):
+            if len(seen[j][side]) < 2:
+                raise spicerun.SimulationError(f"arbiter slice {j}: no flip within +-{WIDE * 1e12:.0f} ps of the guess")
+    after = np.array([[(seen[j][side][0] + seen[j][side][1]) / 2 for side in (0, 1)] for j in range(ARBITERS)])
+    return after[:, 0], after[:, 1]
+
+
+def _bisect(pair, vdd, lines, rest, low, high, seen, rounds, tag, only=None):
+    """Bisection rounds over every slice's two brackets side by side; only the (slice, side) pairs in `only`
+    (all when None) move their brackets and record the skews they see."""
+    for step in rounds:
         trial = (low + high) / 2
         delays = [(-200e-12, trial[j, 0], 200e-12, trial[j, 1]) for j in range(ARBITERS)]
-        name = f"arbiters_{step}"
-        spicerun.run(name, spicerun.deck(f"clivern model: arbiter slices, round {step}", arbiter_deck(vdd, lines, rest, delays),
+        name = f"arbiters_{tag}{step}"
+        spicerun.run(name, spicerun.deck(f"clivern model: arbiter slices, round {tag}{step}", arbiter_deck(vdd, lines, rest, delays),
                                          levels=()), raw=name + ".raw", minutes=20)
         raw = spicerun.read_raw(spicerun.environment()[2] / (name + ".raw"))
         for j in range(ARBITERS):
@@ -135,14 +157,9 @@ def arbiter_offsets(pair, vdd, guess):
             if result[0][1] != 0 or result[2][1] != 1:
                 raise spicerun.SimulationError(f"arbiter slice {j}: the clear decisions came out wrong")
             for side, (skew, bit) in enumerate((result[1], result[3])):
-                (high if bit else low)[j, side] = trial[j, side]
-                seen[j][side][bit] = skew
-    for j in range(ARBITERS):
-        for side in (0, 1):
-            if len(seen[j][side]) < 2:
-                raise spicerun.SimulationError(f"arbiter slice {j}: no flip within +-{SPAN * 1e12:.0f} ps of the guess")
-    after = np.array([[(seen[j][side][0] + seen[j][side][1]) / 2 for side in (0, 1)] for j in range(ARBITERS)])
-    return after[:, 0], after[:, 1]
+                if only is None or (j, side) in only:
+                    (high if bit else low)[j, side] = trial[j, side]
+                    seen[j][side][bit] = skew
 
 
 def bias_gains(pair, vdd, t1, t2):
