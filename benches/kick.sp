@@ -30,6 +30,8 @@ xarray s0 p0 q40 q39 q38 q37 q36 q35 q34 q33 q32 q31 q30 q29 q28 q27 q26 q25 q24
 * operating point stopped with 'trouble with node iref' at ff, 1.08 V, 85 C (the crossings, docs/crossings.md;
 * F11 for the same at ss_cold in the command benches, which take the bias's own solution)
 .nodeset v(iref)=0.298 v(vbn_s)=0.711 v(vbp_s)=0.572 v(vbn_p)=0.700 v(vbp_p)=0.435
+* KLU: the array's rails ladder makes Sparse 1.3 about four times slower (docs/failures.md)
+.options klu
 .save v(vbn_s) v(vbp_s) v(vbn_p) v(vbp_p)
 .tran 2p 6n
 .control

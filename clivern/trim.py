@@ -140,6 +140,9 @@ rstop stop_src stop 50
 xcore start stop iref {spicerun.trim_pins()} {qs} vdda 0 tdc_core
 {loads}
 {nodesets(trim_s, trim_p, vdd, "xcore")}
+* KLU in place of Sparse 1.3: the rails' ladder (clivern.rails) couples each rail's 42 stage nodes densely, and
+* Sparse 1.3 took 300 s for this deck at tt where KLU takes 74 s, the tap times within 0.03 LSB (docs/failures.md)
+.options klu
 .save {taps} v(start) v(stop)
 .tran 200p {stop_ns}n
 """

@@ -180,7 +180,7 @@ foreach {y dir} [list $yWs -1 $yWp 1] {
 # ---------------------------------------------------------------------------------------------- supplies
 # the array's head rails (M1 at its end block's edge) carried into channel B: vdda to the vdda strap (the axis
 # rail on to the buffer's, at the same height), vss to the vss strap; the buffer's two vss rails out to the vss
-# strap. Both straps (M3) run up to the core's top edge, where vdda and vss are labelled.
+# strap. Both straps (M3) run up to the core's top edge (the bias's supplies join them there).
 lassign [at $PI vss] - yIv
 set yVssI [list [expr {$yAx - $yIv}] [expr {$yAx + $yIv}]]
 foreach y [list 0.4 $yAx [expr {$yA2 - 0.4}]] {
@@ -199,16 +199,16 @@ foreach y $yVssI {
 vw m3 $xVdd 0.1 $yTop $wS
 vw m3 $xVss [expr {[lindex $yVssI 0] - 0.3}] $yTop $wS
 
-# The array's own supply straps on the upper metals (when it has them: pins of vdda and vss on metal 5 or above,
-# at both of its ends): each strap that carries a pin at the head is carried on into channel B over its net's
-# strap there and stacked down to it (M3), clear of the bias lines' tracks; at the tail the core's vdda and vss
-# are labelled on the straps' ends, so that the array is fed from both of its ends.
-set tail {}
+# The array's own supply straps on the upper metals (when it has them: pins of vdda and vss on metal 5 or
+# above): each strap that carries a pin is carried on from its head end into channel B over its net's strap
+# there and stacked down to it (M3), clear of the bias lines' tracks; the core's vdda and vss are labelled where
+# the array's are, on the straps.
+set upper {}
 foreach {n xs ys} [list vdda $xVdd [expr {$yA2 - 1.5}] vss $xVss [expr {$yAx + 4.5}]] {
     foreach e [dict get $PA $n] {
         lassign $e m x y
         if {$m < 5} continue
-        if {$x > $xS0} {lappend tail [list $n $m $x $y]; continue}
+        lappend upper [list $n $m $x $y]
         foreach rc [rects vdl_array metal$m] {
             lassign $rc x1 y1 x2 y2
             if {$x < $x1 || $x > $x2 || $y < $y1 || $y > $y2} continue
@@ -295,12 +295,16 @@ for {set k 40} {$k >= 1} {incr k -1} {
     pin q$k m$m $x $y $i
     incr i
 }
-pin vdda m3 $xVdd [expr {$yTop - 0.1}] $i
-incr i
-pin vss m3 $xVss [expr {$yTop - 0.1}] $i
-foreach e $tail {
+# vdda and vss on the array's supply straps (TopMetal2), where the array has its pins, so that the array draws
+# from the straps and not through channel B's M3 straps (8.7 and 10.3 ohm from their top ends to the stages,
+# which put 2.4 LSB of bow into the tap times at tt: docs/failures.md F35); channel B's straps feed the buffer
+# and the bias from the head's stacks. With no upper-metal pins on the array, the M3 straps' tops.
+if {[llength $upper] == 0} {
+    set upper [list [list vdda 3 $xVdd [expr {$yTop - 0.1}]] [list vss 3 $xVss [expr {$yTop - 0.1}]]]
+}
+foreach e $upper {
     lassign $e n m x y
-    pin $n m$m $x $y [expr {$n eq "vdda" ? $i - 1 : $i}]
+    pin $n m$m $x $y [expr {$n eq "vdda" ? $i : $i + 1}]
 }
 
 gds write tdc_core.gds

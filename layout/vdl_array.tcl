@@ -547,7 +547,9 @@ set yWp  [expr {$HC - $yC}]
 # - local decoupling over the PMOS row (cmim, bottom plate M5, top plate TopMetal1):
 #   cp: vbp to vdda, bottom plate on the vbp line (via4), top plate on the vdda strip;
 #   cd: vdda to vss, bottom plate the M5 vss sheet carried up from the arbiter, top plate on the vdda strip;
-#   cn: vbn to vss, bottom plate the same sheet, top plate down to a landing on the vbn line (TopVia1, via4).
+#   cn: vbn to vss, bottom plate the same sheet, top plate down to a landing on the vbn line (TopVia1, via4),
+#   between columns B and C, where no chain node's plate lies under it: over column D, beside the out node's
+#   plate, its landing coupled 0.12 fF a stage from out into vbn and doubled the kick (docs/failures.md F37).
 # TopMetal1 strips stop 0.82 um from the stage's sides (1.64 um between stages and to the end blocks' plates).
 proc ys {y} {global HS; return [expr {$HS - $y}]}
 # paint a rectangle given in the start half's coordinates, and its mirror image in the stop half
@@ -561,7 +563,7 @@ proc e2 {layer x1 y1 x2 y2} {
         erase $layer
     }
 }
-set capPD [list cp 2.9 44.85 4.0 6.7  cd 8.9 44.1 4.4 8.2  cn 13.97 44.905 3.26 5.39]
+set capPD [list cp 2.9 44.85 4.0 6.7  cd 13.97 44.1 4.4 8.2  cn 8.9 44.905 3.26 5.39]
 proc supply {} {
     global WC capPD
     # outer vdda rail (y 50.0 to 50.8): via1-via4 arrays, an M5 strip, TopVia1 in pairs between single TopVia2
@@ -584,12 +586,12 @@ proc supply {} {
     r2 m5 0.3 40.9 5.5 48.8
     r2 via4 0.5 41.17 5.3 41.46                 ;# cp's plate onto the vbp line
     # cn's landing: the vbn line widened up to a via4, an M5 island in a hole of the sheet, TopVia1
-    e2 m5 13.09 39.79 14.91 41.61
-    r2 m4 13.75 40.0 14.25 40.8
-    r2 via4 13.855 40.455 14.145 40.745
-    r2 m5 13.69 40.39 14.31 41.01
-    r2 via5 13.69 40.39 14.31 41.01
-    r2 m6 13.2 40.07 14.84 43.0
+    e2 m5 8.02 39.79 9.84 41.61
+    r2 m4 8.68 40.0 9.18 40.8
+    r2 via4 8.785 40.455 9.075 40.745
+    r2 m5 8.62 40.39 9.24 41.01
+    r2 via5 8.62 40.39 9.24 41.01
+    r2 m6 8.13 40.07 9.77 43.0
     foreach {name xc yc w l} $capPD {
         set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
         foreach {side y} [list s $yc p [ys $yc]] {
@@ -727,15 +729,16 @@ pin vbn_s m4 -0.3 $lVbnS 43
 pin vbp_s m4 -0.3 $lVbpS 44
 pin vbn_p m4 -0.3 $lVbnP 45
 pin vbp_p m4 -0.3 $lVbpP 46
-# the supply straps (TopMetal2, drawn in each stage) carried over both end blocks to the array's ends, where
-# vdda and vss are pins at both ends (review W1: fed from both ends)
+# the supply straps (TopMetal2, drawn in each stage) carried over both end blocks to the array's ends. vdda and
+# vss are each one pin, at the straps' middle (between stages 20 and 21), where the chip's grid joins them: each
+# half of the array is then fed from its inner end, which gives the same rail spread as feeding both ends (review
+# W1). Pins at both ends were drawn first, but the extraction keeps one label of a port and leaves the other no
+# piece of its own, so the rails' ladder fed the array from one end only (docs/failures.md F32).
 set xE1 [expr {-$WE}]
 set xE2 [expr {$NS * $WC + $WE}]
 foreach {y1 y2} [list 45.0 $HS 0 [ys 45.0] 17.0 34.0] {r m7 $xE1 $y1 $xE2 $y2}
-pin vdda  m7 [expr {$xE1 + 1.0}] 48.0 47
-pin vss   m7 [expr {$xE1 + 1.0}] 31.25 48
-pin vdda  m7 [expr {$xE2 - 1.0}] 48.0 47
-pin vss   m7 [expr {$xE2 - 1.0}] 31.25 48
+pin vdda  m7 [expr {$NS * $WC / 2}] 48.0 47
+pin vss   m7 [expr {$NS * $WC / 2}] 31.25 48
 gds write vdl_array.gds
 # every cell as .mag too (the stage and array reference the cells and devices)
 writeall force

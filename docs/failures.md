@@ -534,3 +534,94 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   lower-impedance line driver; the conversions at the fast corners stay within 0.50 LSB of their lines.
   Listed in signoff/pending (crossing_bias_kick).
 - Run: the two commands above.
+
+## F32. The drawn array's rails: the ladder shows review W1's fault, and the redrawn supply mends it
+- Symptom: with the rails' and bias lines' wire resistance counted (clivern.rails: the sign-off's RC extraction
+  of the drawn array reduced to a ladder between the stages), the array drawn at dbf8a7e gave a tap-time INL of
+  0.717 LSB at the chosen pair 9/7 (LSB 12.283 ps) and 0.850 LSB at 10/9 (LSB 11.508 ps), against 0.086 LSB
+  and 11.962 ps with ideal rails at 10/9 (`signoff sim` of lsb at tt, the ladder and the capacitance-only array
+  as vdl_array's extracted netlist in two scratch configurations); review W1 read 0.93 LSB and 11.18 ps from
+  the whole RC extraction (F33 has this project's run of it: 0.974 LSB, 11.145 ps). The conversions at tt
+  then missed: conversion_tt 1.625 LSB against 1 (0.583 with ideal rails), conversion_corners' line 0.834 LSB,
+  valid_time 2.82 ns (`signoff sim` of conv at tt, the same scratch configuration with the ladder). Review W1
+  read 2.06 LSB.
+- Cause: the array took vdda and vss from its head end only, on the stages' 0.8 um M1 rails (vss 0.66 ohm a
+  stage); an edge's current through the rail moves each starver's source, more the farther the stage.
+- Fix: vdl_array redrawn (layout/vdl_array.tcl): TopMetal2 straps over the array's whole length tied to every
+  stage's rails and pinned at both ends; in each stage a vdda-vss cmim (54 fF a chain), vbp to the local vdda
+  (40 fF) and vbn to the local vss (26 fF), also in spice/vdl_stage.spice (DRC 0, LVS match). From the pin
+  that the extraction keeps (the tail end's; the ladder does not join the head end's pin, so it feeds each
+  rail from one end: pessimistic) vdda is 0.257 to 0.509 ohm from each stage, vss 0.168 to 0.812 ohm (`make
+  pex`). The rows with the ladder: array_inl 0.1401 LSB at tt (pair 10/9, LSB 12.035 ps) and 0.1378 LSB at
+  ff_cold (pair 9/0) against the project's 0.15 LSB.
+- Run: `signoff sim signoff/clivern.toml lsb --corner tt` and `--corner ff_cold` (scratch copies of the
+  configuration, so that the runs kept their folders) at fa367a6.
+
+## F33. The ladder against the whole RC extraction
+- Symptom: the check that issue 12 asks for (the ladder against a transient of the whole RC extraction at tt,
+  thresholds within 0.05 LSB) did not hold on the array drawn at dbf8a7e: at pair 10/9 the ladder gave an
+  LSB of 11.508 ps and an INL of 0.850 LSB, the whole RC extraction 11.145 ps and 0.974 LSB; the thresholds
+  differ by up to 1.31 LSB end to end (a gain: 3%) and their INL by up to 0.39 LSB.
+- Cause: the ladder keeps every net but the rails and the bias lines one node, as the sign-off's own
+  capacitance-only extraction does, so the chains' own wire resistance (their nodes' M1 to TopMetal1 runs and
+  vias) is not in it; that resistance slows every stage, and not equally.
+- Fix: RESULT_F33
+- Run: the deck `array_10_9_1000ps` of the lsb run at tt, with vdl_array replaced by `python3 -m
+  clivern.rails --full` (every net's resistors kept: 5450 s of CPU on one core at tt, against 240 s for the
+  ladder), compared by a scratch script over the 40 stages' tap times.
+
+## F34. The ladder slowed the array's decks fourfold: the clean-clone run timed out at ff_cold
+- Symptom: CI's clean-clone run at c89a85a failed: the lsb bench at ff_cold stopped with 'ngspice had not
+  finished in its time limit' (20 minutes) on the deck `array_12_12_1000ps`; at tt one array deck took 240 to
+  340 s with the ladder against 60 s with the capacitance-only array.
+- Cause: the ladder couples each rail's 42 stage nodes to one another (the Kron reduction of a network with
+  straps in parallel with the rails is dense: 4322 resistors on six nets), and Sparse 1.3's ordering fills
+  in around them. The number of time steps did not change (about 800 points either way).
+- Fix: `.options klu` in every deck that holds the array (clivern.trim's array check, which lsb, the model
+  and the array bench run, and the kick bench; conv had it): 74 s for the same deck, the tap times within
+  0.023 LSB of Sparse 1.3's. Pruning the small conductances of the ladder was tried first: dropping those
+  under 1% of a node's own moved the pin-to-stage resistances by up to 94%.
+- Run: `ngspice -b` of that deck at tt with and without the option (a scratch folder).
+
+## F35. The drawn core fed the array through channel B's M3 straps: 2.4 LSB of bow
+- Symptom: the array bench on the drawn core's extraction (signoff/clivern_array.toml, with the ladder) met
+  the row lsb at tt (11.902 ps, pair 9/3) but its tap-time INL was 2.360 LSB: the start chain's stage delay
+  rose from 75.7 ps at stage 1 to 81.0 ps at stage 40, the stop chain's stayed near 67 ps.
+- Cause: tdc_core's vdda and vss pins were the tops of channel B's 1.6 um M3 straps; from there the ladder
+  put 8.62 to 8.86 ohm (vdda) and 10.35 to 11.07 ohm (vss) in series with every stage, so the whole array's
+  current drooped its local supply while vbp_s stayed referred to the bias's own vdda.
+- Fix: the core's vdda and vss pins on the array's TopMetal2 straps at both ends (layout/tdc_core.tcl; the
+  channel-B straps feed the buffer and the bias from the head's stacks); from the pin that the extraction
+  keeps, 0.257 to 0.509 ohm (vdda) and 0.168 to 0.812 ohm (vss) to the stages. Then lsb 12.063 ps (pair 9/0)
+  and INL 0.142 LSB at tt (DRC and LVS of tdc_core: LVS match by `signoff extract layout/extract.toml
+  tdc_core`).
+- Run: `signoff sim signoff/clivern_array.toml array --corner tt`, before and after.
+
+## F36. The model's arbiter bracket missed a slice at ss_cold
+- Symptom: CI's clean-clone run at c89a85a: the model at ss_cold, sample 2, stopped with 'arbiter slice 0: no
+  flip within +-12 ps of the guess', so dnl_yield, inl_yield and inl1_yield had no figure there.
+- Cause: the bisection's one bracket is guess +- 12 ps about tt's setup time plus the model's LSB; a slice's
+  threshold at the slow corner with its sample's offset fell outside it.
+- Fix: a slice whose flip lies outside the first bracket is bisected again, over guess +- 48 ps in two more
+  rounds than the first (the same final bracket, 0.375 ps); only when it is outside that too does the run
+  fail. The other slices' figures are not touched.
+- Run: RESULT_F36
+
+## F37. The redrawn stage doubled the bias-line kick: the vbn decoupling's landing beside the out node
+- Symptom: the row bias_kick, met since the first drawn stage (0.297 mV at tt in the clean-clone run at
+  56c5f14), missed in CI's clean-clone run at c89a85a: 0.620 mV at tt, and 0.611 mV (vbn_p) at fa367a6
+  (`signoff sim signoff/clivern.toml kick --corner tt`); the vbn lines rose through the 40 stages' edges and
+  stayed up.
+- Cause, found by swapping one part at a time in the kick deck: the rails' ladder shorted gave 0.650 mV, the
+  array as the schematic of 42 extracted stages 0.651 mV, the same with the stage drawn before F32 (56c5f14)
+  0.291 mV, the new stage without its six decoupling cmim 0.705 mV. The new stage's extraction coupled 0.177
+  fF from each chain's out node into its vbn line (0.059 fF before): the vbn cmim's top-plate landing (a
+  TopMetal1 stub down to the vbn line) stood over column D, 1.7 um from the out node's cmim plate. Each
+  rising out pushed about 0.14 fC into the line, 40 times.
+- Fix: the vbn cmim and the vdda-vss cmim swapped places in the stage (layout/vdl_array.tcl), so the landing
+  stands between columns B and C, where no chain node's plate lies under it: 0.056 fF from out to vbn; the
+  chains' node capacitances moved by under 0.01 fF (DRC 0, LVS match). The kick: 0.261 mV with ideal rails,
+  0.385 mV with the ladder (vbn_p; vbp_s 0.275 mV) at tt, against 0.4 mV; the rest over the ideal-rail figure
+  is the local vss's bounce through the vbn cmim, which the starvers' sources share.
+- Run: `signoff sim signoff/clivern.toml kick --corner tt` (scratch copies of the configuration), and the
+  kick deck rerun by hand with the parts swapped (scratch folders).
