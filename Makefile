@@ -33,7 +33,7 @@ build/layout/tdc_core.gds: $(DRAWN:%=layout/%.tcl)
 	done
 	@test -s build/layout/vdl_stage.gds || { echo "magic wrote no vdl_stage.gds"; exit 1; }
 
-# The docs' pictures of the drawn stage and array (committed PNGs; not part of CI)
+# The docs' pictures of the drawn stage, array, bias and core (committed PNGs; not part of CI)
 pictures: layout
 	$${PYTHON_EXE:-python3} layout/pictures.py build/layout docs
 

@@ -1,10 +1,12 @@
-"""Pictures of the drawn stage and array for the docs: docs/layout_stage.png and docs/layout_array.png.
+"""Pictures of the drawn blocks for the docs: docs/layout_stage.png, docs/layout_array.png, docs/layout_bias.png
+and docs/layout_core.png.
 
 Run with the Python that has the klayout module, after `make layout`:
     $PYTHON_EXE layout/pictures.py build/layout docs
 Each GDS is drawn with the kit's layer colours (sg13g2.lyp), all levels shown, on a white background, and
 written as a PNG whose text chunk says that this script made it. The stage is drawn at 18 pixels a micron
-(so its devices can be told apart), the array whole at 2.2 pixels a micron.
+(so its devices can be told apart), the array whole at 2.2 pixels a micron, the bias at 3 and the whole core
+(tdc_inbuf, tdc_bias and the array) at 1.2.
 """
 
 import os
@@ -15,7 +17,8 @@ import klayout.db as db
 import klayout.lay as lay
 
 LYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-PICTURES = {"vdl_stage": ("layout_stage.png", 18.0), "vdl_array": ("layout_array.png", 2.2)}
+PICTURES = {"vdl_stage": ("layout_stage.png", 18.0), "vdl_array": ("layout_array.png", 2.2),
+            "tdc_bias": ("layout_bias.png", 3.0), "tdc_core": ("layout_core.png", 1.2)}
 
 
 def draw(gds, png, pixels_per_um):

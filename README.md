@@ -25,18 +25,25 @@ stands in signoff/pending (arbiter_tspc).
 
 LSB = t1 - t2. Blocks: `xschem/` holds the leaves (tdc_inbuf, vdl_cell, vdl_arb, tdc_bias; `xschem/rival/`
 keeps the TSPC arbiter that was tried, not netlisted), `spice/` the levels above (vdl_stage, vdl_array,
-tdc_core, clivern), `layout/` the drawn stage and its 42-stage array (one Magic Tcl script with the kit's
-device generators, `make layout`; `make pex` extracts them through the sign-off and joins each device's
-fingers, clivern/pex.py), `rtl/` the encoder, `benches/` the benches, `flow/` the encoder's OpenROAD flow,
+tdc_core, clivern), `layout/` the drawn core: the stage and its 42-stage array, the input buffer, the bias and
+the core that joins them (one short Magic Tcl script each with the kit's device generators, `make layout`;
+`make pex` extracts them through the sign-off, joins each device's fingers, clivern/pex.py, and reduces the
+array's and the core's RC extraction to a ladder on the rails and bias lines, clivern/rails.py), `rtl/` the encoder, `benches/` the benches, `flow/` the encoder's OpenROAD flow,
 `crossings/` the block benches at the crossings (outside CI, `make crossings`, docs/crossings.md),
 `clivern/` the measurements (Python, tested by pytest), `signoff/` the sign-off configurations (clivern,
-and clivern_array for the drawn array alone) and the pending list, `docs/` the failures met, the review
+and clivern_array for the drawn core) and the pending list, `docs/` the failures met, the review
 table, the crossings, the second review's cases (docs/design_review.rst) and pictures of the layout
-(docs/layout_stage.png, docs/layout_array.png).
+(docs/layout_stage.png, docs/layout_array.png, docs/layout_bias.png, docs/layout_core.png).
 
-The drawn stage is 16.8 x 51.0 um; the array 729.2 x 51.0 um (0.037 mm2), DRC clean and matched (LVS) in
-`signoff run signoff/clivern_array.toml`. Every bench of clivern that lists vdl_stage simulates its
-extraction (capacitance only); tdc_inbuf and tdc_bias are not drawn and simulate their schematics.
+The drawn stage is 16.8 x 51.0 um; the array 729.2 x 51.0 um (0.037 mm2), with TopMetal2 supply straps over
+its length (one vdda and one vss pin at their middle) and per-stage decoupling; tdc_inbuf 6.3 x 35.0 um;
+tdc_bias 248.4 x 226.9 um (0.056 mm2, most of it the bias lines' 45 pF of cmim); the core 1004.5 x 230.9 um
+(0.232 mm2 outline, over the plan's 0.08 mm2: signoff/pending, area_macro). Each is DRC clean and matched
+(LVS) in `signoff run signoff/clivern_array.toml`. Every analog block in clivern's benches is an
+extraction: the stage's, the input buffer's and the bias's capacitance only, the array's (and in
+clivern_array the whole core's) with the rails' and bias lines' wire resistance kept as a ladder between the
+stages (review W1, docs/failures.md F32). The encoder's first cell is not yet drawn in the stage, so q stops
+inside the array (review W2, signoff/pending).
 
 The datasheet, with each figure's source and run: docs/datasheet.md (plots by `python3 docs/plots.py RUNFOLDER`).
 

@@ -8,7 +8,9 @@ signoff/pending (arbiter_resolution, near_case_skew, bias_ratio_sigma); arbiter_
 (1.156 ps at ss_cold, with the arbiter's tails at 5.25 um: docs/failures.md F29). clivern_array ended
 **SIGNOFF OPEN**: its DRC, LVS, extraction and planted fault passed, and its one row, lsb, is within its
 limit in figure but is not met after extraction, since tdc_inbuf and tdc_bias, which its bench simulates
-around the drawn array, are not drawn (signoff/pending). Open rows lists them all.
+around the drawn array, are not drawn (signoff/pending). Open rows lists them all. Since run F the whole core
+has been drawn and the array's rails are counted (review W1: the README's Results give the run that
+followed); this datasheet's figures are still run F's, and its retyping is open.
 
 ## Features
 

@@ -548,14 +548,20 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
 - Cause: the array took vdda and vss from its head end only, on the stages' 0.8 um M1 rails (vss 0.66 ohm a
   stage); an edge's current through the rail moves each starver's source, more the farther the stage.
 - Fix: vdl_array redrawn (layout/vdl_array.tcl): TopMetal2 straps over the array's whole length tied to every
-  stage's rails and pinned at both ends; in each stage a vdda-vss cmim (54 fF a chain), vbp to the local vdda
-  (40 fF) and vbn to the local vss (26 fF), also in spice/vdl_stage.spice (DRC 0, LVS match). From the pin
-  that the extraction keeps (the tail end's; the ladder does not join the head end's pin, so it feeds each
-  rail from one end: pessimistic) vdda is 0.257 to 0.509 ohm from each stage, vss 0.168 to 0.812 ohm (`make
-  pex`). The rows with the ladder: array_inl 0.1401 LSB at tt (pair 10/9, LSB 12.035 ps) and 0.1378 LSB at
-  ff_cold (pair 9/0) against the project's 0.15 LSB.
-- Run: `signoff sim signoff/clivern.toml lsb --corner tt` and `--corner ff_cold` (scratch copies of the
-  configuration, so that the runs kept their folders) at fa367a6.
+  stage's rails; in each stage a vdda-vss cmim (54 fF a chain), vbp to the local vdda (40 fF) and vbn to the
+  local vss (26 fF), also in spice/vdl_stage.spice (DRC 0, LVS match). The straps were first pinned at both
+  ends, but the extraction keeps one label of a port as its node and gives the other no piece of its own, so
+  the ladder fed each rail from the tail end only: vdda 0.257 to 0.509 ohm from the pin to the stages, vss
+  0.168 to 0.812 ohm, and array_inl 0.1401 LSB at tt (pair 10/9), 0.1256 at ss_cold, 0.1378 at ff_cold, and
+  0.153 LSB at tt once tdc_inbuf and tdc_bias were their extractions, over the project's 0.15 LSB. Joining
+  the other label's piece by its position (Magic's flat.res.ext) was tried: the signoff's netlist keeps no
+  piece of the TopMetal2 strap near that label (the nearest pieces are 18 to 27 ohm from the port, on the
+  end block's devices). So vdda and vss are each one pin, at the straps' middle, where the chip's grid joins
+  them: each half of the array is fed from its inner end, as feeding both ends would give. Then vdda is 0.122
+  to 0.373 ohm from its pin to the stages, vss 0.145 to 0.456 ohm (`make pex`), and array_inl 0.076 LSB at tt
+  (pair 10/9, LSB 12.036 ps); the vbn decoupling's place was changed in the same step (F37).
+- Run: `signoff sim signoff/clivern.toml lsb --corner tt` (and ss_cold, ff_cold for the one-end figures;
+  scratch copies of the configuration, so that the runs kept their folders) at fa367a6 and at c02ae67.
 
 ## F33. The ladder against the whole RC extraction
 - Symptom: the check that issue 12 asks for (the ladder against a transient of the whole RC extraction at tt,
@@ -565,7 +571,12 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
 - Cause: the ladder keeps every net but the rails and the bias lines one node, as the sign-off's own
   capacitance-only extraction does, so the chains' own wire resistance (their nodes' M1 to TopMetal1 runs and
   vias) is not in it; that resistance slows every stage, and not equally.
-- Fix: RESULT_F33
+- Fix: none yet: on the array at fa367a6 (fed from one end) the same deck with the rails' and bias lines'
+  networks whole and every other net one node gave LSB 12.215 ps and INL 0.122 LSB against the ladder's
+  12.035 ps and 0.140 LSB (INL within 0.071 LSB, a gain of 1.5%), so joining a stage's pieces of a kept net
+  into one node moves the gain by 1.5% and the INL by up to 0.07 LSB, and the chains' own wire resistance
+  (which no capacitance-only netlist holds) does the rest. The trim takes out a gain; the INL difference
+  stays over the 0.05 LSB asked for. Listed in signoff/pending (rails_ladder_check).
 - Run: the deck `array_10_9_1000ps` of the lsb run at tt, with vdl_array replaced by `python3 -m
   clivern.rails --full` (every net's resistors kept: 5450 s of CPU on one core at tt, against 240 s for the
   ladder), compared by a scratch script over the 40 stages' tap times.
@@ -590,11 +601,11 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
 - Cause: tdc_core's vdda and vss pins were the tops of channel B's 1.6 um M3 straps; from there the ladder
   put 8.62 to 8.86 ohm (vdda) and 10.35 to 11.07 ohm (vss) in series with every stage, so the whole array's
   current drooped its local supply while vbp_s stayed referred to the bias's own vdda.
-- Fix: the core's vdda and vss pins on the array's TopMetal2 straps at both ends (layout/tdc_core.tcl; the
-  channel-B straps feed the buffer and the bias from the head's stacks); from the pin that the extraction
-  keeps, 0.257 to 0.509 ohm (vdda) and 0.168 to 0.812 ohm (vss) to the stages. Then lsb 12.063 ps (pair 9/0)
-  and INL 0.142 LSB at tt (DRC and LVS of tdc_core: LVS match by `signoff extract layout/extract.toml
-  tdc_core`).
+- Fix: the core's vdda and vss pins on the array's TopMetal2 straps, where the array has its own
+  (layout/tdc_core.tcl; the channel-B straps feed the buffer and the bias from the head's stacks). With the
+  pins at the straps' tail end (F32's first cut) lsb 12.063 ps (pair 9/0) and INL 0.142 LSB at tt; with
+  them at the straps' middle, lsb 12.082 ps (pair 10/10) and INL 0.072 LSB at tt. DRC 0, LVS match
+  (`signoff run signoff/clivern_array.toml --only drc,lvs,pex`, a scratch copy, at c02ae67).
 - Run: `signoff sim signoff/clivern_array.toml array --corner tt`, before and after.
 
 ## F36. The model's arbiter bracket missed a slice at ss_cold
@@ -605,7 +616,9 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
 - Fix: a slice whose flip lies outside the first bracket is bisected again, over guess +- 48 ps in two more
   rounds than the first (the same final bracket, 0.375 ps); only when it is outside that too does the run
   fail. The other slices' figures are not touched.
-- Run: RESULT_F36
+- Run: `signoff sim signoff/clivern.toml model --corner ss_cold --samples 2` at fa367a6 (a scratch copy of the
+  configuration): both samples ran through, dnl_yield and inl_yield 100 %; on that netlist every slice
+  flipped inside the first bracket, so the second one was not exercised by this run.
 
 ## F37. The redrawn stage doubled the bias-line kick: the vbn decoupling's landing beside the out node
 - Symptom: the row bias_kick, met since the first drawn stage (0.297 mV at tt in the clean-clone run at

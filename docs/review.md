@@ -5,8 +5,10 @@ handled, or 'open' and the part it waits for. The findings themselves are in the
 plan (clivern: design review of the plan, the table of findings); the cases of the second review
 of the plan are in docs/design_review.rst. The rows V1 to V9 are the review of the first cut (clivern: design
 review of the plan, the section Review of the first cut). Figures marked CI are from the clean-clone run
-(`bash .ci/run`) named in the README's Results; the stage is drawn and every bench that lists it simulates its
-extraction, tdc_inbuf and tdc_bias their schematics. Other figures name their design run.
+(`bash .ci/run`) named in the README's Results; every analog block is drawn and every bench simulates its
+extraction (the array's and the core's with their rails and bias lines as a ladder, clivern.rails). Other
+figures name their design run. The rows W1, W2 and W8 are the review of the drawn stage (clivern: design
+review of the plan, the section Review of the drawn stage).
 
 | id | what the plan does about it | run or test that shows it | state |
 |---|---|---|---|
@@ -18,10 +20,10 @@ extraction, tdc_inbuf and tdc_bias their schematics. Other figures name their de
 | R6 | budgets at the slow corner too; the model at every corner | model bench: dnl_yield, inl_yield at five corners, two mismatch samples each (CI) | the model is built (model/); yields in the README's Results |
 | R7 | every mismatch contributor sized: starvers 6.4 and 8.3 um2, switches 0.42 to 2.6 um2, cmim 5.3 um2; the arbiter's cross pair 0.34 um2, tails 0.68 um2 (0.46 until F29) | the model prints sigma_stage_ps and sigma_arb_ps from independent stages and arbiters of each sample, and the shares of the DNL variance | in the model's samples (clean-clone run at 56c5f14) sigma of a stage 0.70 to 1.33 ps, of an arbiter 0.38 to 0.73 ps (12 slices a sample, so each sigma known to about 21 %), the arbiters 31 to 47 % of the DNL variance, the bias none against the end-point line; the arb bench's 30 samples give 0.68 ps at tt and 1.16 ps at ss_cold |
 | R8 | tap times with the stop launched late; the LSB printed both ways at tt | lsb prints lsb_together_ps at tt; F7 showed 500 ps was not late enough for 40 stages: 1000 ps | done |
-| R9 | the model takes its parameters from block benches (a stage between two stages at each trim code, 12 arbiter slices bisected side by side, 40 bias instances) and is compared with the array of 40 extracted stages at its own trim; the array's LSB never enters it | model bench, lsb_err_pct (row model_agreement); the planted fault bias_decap_slip (a decap entered at a tenth of its side) fails it | 0.44% at tt and 0.29% at ss_cold in design runs (F26); CI in the README |
+| R9 | the model takes its parameters from block benches (a stage between two stages at each trim code, 12 arbiter slices bisected side by side, 40 bias instances) and is compared with the array of 40 extracted stages at its own trim; the array's LSB never enters it | model bench, lsb_err_pct (row model_agreement) | 0.44% at tt and 0.29% at ss_cold in design runs (F26); CI in the README |
 | R10 | trim search on a three-stage slice from a near guess, the array checked at the chosen pair; each conversion a deck of its own from the rest state, four at a time | README: the measured time of one conversion and of one conv run, core-minutes by bench | done; the whole run is over the 200 core-minutes of V6 (F28, signoff/pending) |
 | R11 | the .noise estimate counts both chains, the bias lines, the arbiter and the buffer | `signoff sim signoff/clivern.toml noise --corner tt` prints each part | estimate only, as the specification says |
-| R12 | 6.5 pF and 16 pF of cmim on the bias lines | kick bench (project row bias_kick, 0.4 mV) | met at tt |
+| R12 | 6.5 pF and 16 pF of cmim on the bias lines, and in each stage 26 fF (vbn) and 40 fF (vbp) to the local rails | kick bench (project row bias_kick, 0.4 mV); the planted fault bias_decap_slip (CDPS entered as 1 unit of 16, on the sheet and in the drawing) fails it | met at tt: 0.385 mV with the rails' ladder (design run at c02ae67), after the stage's vbn landing was moved off the out node's plate (F37) |
 | V1 | one vbp diode of three unit instances shared by both chains, the coarse trim a steered current through a kit resistor, unit DACs | bias_mismatch (30 samples at tt, row bias_ratio_sigma); the reach rows from its sigma | open: 1.26 ps against 0.4 ps, inside the trim's reach (F17, signoff/pending) |
 | V2 | the arbiter: a 22-device latching mutex that decides at the input edges, cross pair 2.6 um and output stage widened after the drawing (F25), restoring cross P against a held mid-rail q (F27) | arb, 30 samples at tt (locked row arbiter_offset) and at ss_cold (project rows) on the extracted stage | 0.68 ps at tt (budget 1.3, met); 1.16 ps at ss_cold (budget 1.6, met; 1.74 ps before the tails were widened to 5.25 um, F29, whose per-device parts put the sigma near 1.45 ps); hysteresis at most 0.38 ps in every sample (clean-clone run at 56c5f14); a latch regenerating through cross-coupled P was slower (F25); the restoring P's own mismatch moves the threshold by under 0.02 ps for 30 mV (F27) |
 | V3 | conv's end-point line and near cases from the converter's own thresholds, T_k = T - (skew_k - t_su) from the conversions' pin skews; a row on the near cases' distance | conv at every corner (rows conversion_corners, near_case_skew) | conversion_corners met at every corner (0.665 LSB worst, ss_cold); near cases 0.40 ps at ss_cold (F15, signoff/pending); the lead bench's row cell_lead_shift 0.375 ps worst against 0.5 (clean-clone run at 56c5f14) |
@@ -31,3 +33,6 @@ extraction, tdc_inbuf and tdc_bias their schematics. Other figures name their de
 | V7 | vdl_stage drawn once and stepped 42 times (layout/vdl_array.tcl), cmim decoupling at both ends; clivern.toml lists the stage with its layout, clivern_array.toml the array | `signoff run signoff/clivern_array.toml` (DRC, LVS, the array row lsb at five corners, the layout fault); every clivern bench on the extraction | DRC 0, LVS match for vdl_stage and vdl_array; the array row lsb 12.02 to 12.38 ps on the drawn array's extraction, open while tdc_inbuf and tdc_bias are not drawn (clean-clone run at 56c5f14; signoff/pending); start/stop chain-node and pin capacitance differences <= 0.02 fF; the chains' interleaving is not drawn (signoff/pending, layout_interleave) |
 | V8 | the kick bench loads the array's 42 real stages; unit DAC instances; the tdc_bias sheet notes rewritten from the netlist | kick at tt (0.297 mV, clean-clone run at 56c5f14); trim_grid row | done |
 | V9 | the noise bench estimates each switching node's time noise as its noise charge over the transition window (from .noise at eight points along the transition) over the charge the transition moves; each source printed; an estimate | `signoff sim signoff/clivern.toml noise --corner tt` (docs/noise.md) | 0.147 LSB rms at tt (stretch limit 0.3; clean-clone run at 56c5f14): cells 0.43 ps, bias lines 1.71 ps (over their 0.7 ps budget: the vbp diodes' flicker noise), arbiter 0.08 ps, buffer 0.05 ps |
+| W1 | the array's rails counted: the sign-off's RC extraction reduced to a ladder on the rails and bias lines (clivern.rails, `make pex`), vdl_array listed with it in both configurations; the supply redrawn: TopMetal2 straps over the whole array tied to every stage, one pin each at the straps' middle, per-stage cmim vdda-vss, vbp-vdda, vbn-vss (F32); KLU for the ladder's decks (F34); the core's pins on the straps (F35) | lsb prints array_inl_lsb (project row array_inl, 0.15 LSB at every corner); conv (conversion_tt, conversion_corners) and the array bench simulate the ladder | the fault reproduced first on the array at dbf8a7e: INL 0.717 LSB at tt, conversion_tt 1.625 LSB (F32); after the redrawing array_inl 0.076 LSB at tt (lsb, design run at c02ae67), 0.072 LSB in the drawn core (array bench); the check against the whole RC extraction is not within 0.05 LSB (F33, signoff/pending rails_ladder_check) |
+| W2 | the encoder's first cell drawn beside each arbiter and q brought to the array's edge | none yet | open: not built (signoff/pending, layout_q_buffers); the core's q pins stand on the arbiters' q inside the stages |
+| W8 | doc/ folded into docs/; the layout fault still caught; pictures of the drawn core | `signoff run signoff/clivern_array.toml` (fault head_dummy_bridged, LVS of vdl_array and tdc_core); docs/layout_core.png, docs/layout_bias.png, docs/layout_array.png, docs/layout_stage.png (`make pictures`) | done: docs/design_review.rst holds the second review's cases; tdc_inbuf and tdc_bias drawn (DRC 0, LVS match), the core assembled (layout/tdc_core.tcl, DRC 0, LVS match) |
