@@ -40,6 +40,7 @@ from clivern import slice as slice_, spicerun, trim
 ARBITERS = 12                 # 12 independent arbiters: sigma known to about +-21% (one sigma); CI's budget
 ROUNDS = 6
 SPAN = 12e-12                 # first bracket about the guess (tt's setup time): final bracket 0.375 ps
+STEP_LIMITS = (50e-12, 20e-12)  # the arbiter deck's step limit, and a smaller one where Newton fails ('Timestep too small')
 WIDE = 4 * SPAN               # the second bracket, for a slice whose flip lies outside the first: the same final bracket
 PERIOD = 4e-9                 # one slice conversion: 2 ns high (a near tie resolves within 1 ns at ss_cold)
 LAUNCH = 0.3e-9
@@ -81,7 +82,7 @@ def _edges(rises, falls, vdd):
     return f"{vdd / 2}*({len(rises) - len(falls)}+{up}{down})"
 
 
-def arbiter_deck(vdd, lines, rest, delays):
+def arbiter_deck(vdd, lines, rest, delays, step=50e-12):
     """ARBITERS slices, each with its four conversions' launch delays (delays[j], s)."""
     starts = [n * PERIOD + LAUNCH for n in range(4)]
     falls = [t + PERIOD / 2 for t in starts]
@@ -98,9 +99,9 @@ def arbiter_deck(vdd, lines, rest, delays):
     # the operating point of one stage with both inputs low
     parts += [f".nodeset v({stage}_{j}.{node})={value}" for j in range(len(delays)) for stage in ("xa", "xl")
               for node, value in rest.items()]
-    # a 50 ps step limit: in the quiet half-periods the step grew past 100 ps and Newton then failed at a
-    # keeper's node ('Timestep too small', as in docs/failures.md F24)
-    parts += [f".save {' '.join(saved)}", f".tran 200p {4 * PERIOD * 1e9:.6g}n 0 50p"]
+    # a 50 ps step limit (20 ps where that fails too: STEP_LIMITS): in the quiet half-periods the step grew past
+    # 100 ps and Newton then failed at a keeper's node ('Timestep too small', as in docs/failures.md F24)
+    parts += [f".save {' '.join(saved)}", f".tran 200p {4 * PERIOD * 1e9:.6g}n 0 {step * 1e12:.6g}p"]
     return "\n".join(parts)
 
 
@@ -149,8 +150,17 @@ def _bisect(pair, vdd, lines, rest, low, high, seen, rounds, tag, only=None):
         trial = (low + high) / 2
         delays = [(-200e-12, trial[j, 0], 200e-12, trial[j, 1]) for j in range(ARBITERS)]
         name = f"arbiters_{tag}{step}"
-        spicerun.run(name, spicerun.deck(f"clivern model: arbiter slices, round {tag}{step}", arbiter_deck(vdd, lines, rest, delays),
-                                         levels=()), raw=name + ".raw", minutes=20)
+        for limit in STEP_LIMITS:
+            deck = spicerun.deck(f"clivern model: arbiter slices, round {tag}{step}",
+                                 arbiter_deck(vdd, lines, rest, delays, limit), levels=())
+            try:
+                spicerun.run(name, deck, raw=name + ".raw", minutes=20)
+                break
+            except spicerun.SimulationError as error:
+                # the same deck (the same draw) with a smaller step limit; any other error, or the last
+                # limit's, stops the run
+                if "Timestep too small" not in str(error) or limit == STEP_LIMITS[-1]:
+                    raise
         raw = spicerun.read_raw(spicerun.environment()[2] / (name + ".raw"))
         for j in range(ARBITERS):
             result = _decisions(raw, vdd, j)

@@ -49,47 +49,50 @@ The datasheet, with each figure's source and run: docs/datasheet.md (plots by `p
 
 ## Results
 
-The latest clean-clone run (`CI=true bash .ci/run` at commit 56c5f14, the stage drawn and every bench of
-clivern on its extraction) ended **SIGNOFF OPEN** for clivern and for clivern_array: every locked row of
-clivern is met, every miss is on signoff/pending. It took 49.9 minutes of wall time and 352 minutes of
-user time on 8 cores. clivern_array's DRC, LVS, extraction and layout fault passed; its row lsb is met in
-figure on the drawn array's extraction but counts as open, since the array bench simulates tdc_inbuf and
-tdc_bias, not drawn yet, around it. Its rows (extracted stage unless named):
+The latest clean-clone run (`CI=true bash .ci/run` at commit 0859ecb, every analog block an extraction) ended
+**SIGNOFF FAIL** for clivern: the project's row arbiter_offset_slow, met at 56c5f14, missed on a new mismatch
+draw (1.715 ps at ss_cold over 30 samples against 1.6 ps: docs/failures.md F38, not yet mended), and the model's
+arbiter deck stopped once at ff_cold (F39, mended after the run and checked by a design run). Every locked row
+of clivern was met. make then stopped, so clivern_array was run on the same clone by `signoff run
+signoff/clivern_array.toml`: **SIGNOFF PASS** (DRC, LVS and extraction of the five drawn cells, the row lsb on
+the drawn core's extraction at five corners, the layout fault). The clivern run took 73.1 minutes of wall time
+and 457 minutes of user time on 8 cores, clivern_array's 7.0 and 35.7 more. Its rows (extractions; the array's
+and the core's with the rails' and bias lines' resistance as a ladder):
 
 | row (limit) | worst figure (where) | state |
 |---|---|---|
-| conversion_tt (<= 1 LSB) | 0.583 LSB (tt) | met |
-| conversion_corners (<= 1 LSB) | 0.665 LSB (ss_cold); 0.477 to 0.665 | met |
-| lsb (10.5 to 13.5 ps) | 11.94 to 12.01 ps | met |
-| full_scale (>= 420 ps) | 471.5 ps (ss_hot) | met |
-| valid_time (<= 6 ns) | 4.29 ns (ss_cold) | met |
-| power (<= 1.0 mW) | 0.718 mW (tt) | met |
-| arbiter_offset (sigma <= 2 ps, 30 samples at tt) | 0.684 ps | met |
-| dnl_yield (>= 99 %; model, two samples a corner) | 100 % in all 10 samples | met |
-| inl_yield (>= 99 %; model) | 100 % in all 10 samples | met |
-| model_agreement (<= 3 %; model against the array of 40 extracted stages) | 0.94 % (ff_hot); 0.007 to 0.94 | met |
+| conversion_tt (<= 1 LSB) | 0.500 LSB (tt) | met |
+| conversion_corners (<= 1 LSB) | 0.594 LSB (ss_hot); 0.488 to 0.594 | met |
+| lsb (10.5 to 13.5 ps) | 11.97 to 12.05 ps | met |
+| full_scale (>= 420 ps) | 470.4 ps (ss_hot) | met |
+| valid_time (<= 6 ns) | 4.48 ns (ss_cold) | met |
+| power (<= 1.0 mW) | 0.722 mW (tt) | met |
+| arbiter_offset (sigma <= 2 ps, 30 samples at tt) | 1.071 ps | met |
+| dnl_yield, inl_yield (>= 99 %; model, two samples a corner) | 100 % in nine samples; ff_cold sample 2 stopped (F39) | met where run |
+| model_agreement (<= 3 %; model against the array) | 1.73 % (tt); 0.27 to 1.73 | met |
 | encoder_bench, encoder_reset, encoder_routed | 0, 0, 0 | met |
 | encoder_setup, encoder_hold (>= 0 ns) | 1.504 ns, 0.107 ns | met |
-| clivern_array lsb (10.5 to 13.5 ps; the drawn array's extraction in tdc_core) | 12.02 to 12.38 ps | open: tdc_inbuf, tdc_bias not drawn (pending) |
-| arbiter_offset_slow (project, <= 1.6 ps at ss_cold) | 1.156 ps | met (1.739 ps with the 3.5 um tails; F29) |
-| arbiter_resolution (project, <= 0.5 ns) | 0.552 ns (ss_hot) | missed: pending |
-| near_case_skew (project, <= 0.1 ps) | 0.396 ps (ss_cold) | missed: pending |
-| bias_ratio_sigma (project, <= 0.4 ps) | 1.262 ps (tt) | missed: pending |
-| cell_lead_shift, arbiter_hysteresis (and in every mismatch sample), trim rows, bias_headroom, iref_headroom, bias_kick | 0.375 ps, 0.358 ps (0.375 ps), reach 21.19 / 6.63 ps, grid 0.125 ps, 0.056 V, 0.734 V, 0.297 mV | met |
+| clivern_array lsb (10.5 to 13.5 ps; the drawn core's extraction) | 12.00 to 12.28 ps | met |
+| array_inl (project, <= 0.15 LSB, rails counted) | 0.087 LSB (tt); 0.027 to 0.087 | met |
+| arbiter_offset_slow (project, <= 1.6 ps at ss_cold) | 1.715 ps | missed (F38) |
+| arbiter_resolution (project, <= 0.5 ns) | 0.542 ns (ss_hot), 0.502 (ss_cold) | missed: pending |
+| near_case_skew (project, <= 0.1 ps) | 0.208 ps (ss_hot) | missed: pending |
+| bias_ratio_sigma (project, <= 0.4 ps) | 1.072 ps (tt) | missed: pending |
+| cell_lead_shift, arbiter_hysteresis (and in every mismatch sample), trim rows, bias_headroom, iref_headroom, bias_kick | 0.362 ps, 0.278 ps (0.388 ps), reach 21.57 / 6.77 ps, grid 0.127 ps, monotonic +1.36 %, 0.056 V, 0.734 V, 0.385 mV | met |
 | faults (fine_trim_bit2_doubled, enc_top_end_one, bias_decap_slip; clivern_array: head_dummy_bridged) | 3 of 3, 1 of 1 caught | met |
 
-Stretch rows: time_noise 0.147 LSB rms at tt (noise-charge method, docs/noise.md; met); inl1_yield 96.7 %
-at ss_hot sample 1 (missed; 96.7 to 100 over the ten samples).
-
 docs/results.md holds every check, row and fault of that run as the sign-off's report gives them (written by
-docs/results.py from build/signoff/*/report.json); docs/datasheet.md is the datasheet, docs/noise.md the
-noise estimate's method, docs/review.md the review table, docs/failures.md the failures met.
+docs/results.py from build/signoff/*/report.json); docs/datasheet.md is the datasheet (its figures are still
+those of the run at 56c5f14), docs/noise.md the noise estimate's method, docs/review.md the review table,
+docs/failures.md the failures met.
 Corners: tt 1.2 V 27 C, ss_cold 1.08 V -40 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V -40 C, ff_hot 1.32 V 85 C.
-Sources: the stages are the drawn vdl_stage's extraction (capacitance only) in every bench that lists it;
-tdc_inbuf and tdc_bias are schematics; the model's figures are the model's, from block benches on the same
-netlists; clivern_array's row is the drawn array's own extraction; the encoder's rows are its RTL and its
-routed netlist. The encoder's first cells, the kit's sg13g2_buf_1, are the kit's netlist in clivern's benches and
-the sign-off's Magic extraction of the kit's layout in clivern_array's bench.
+Sources: every analog block in every bench is the sign-off's extraction of its drawn layout: vdl_stage,
+tdc_inbuf and tdc_bias capacitance only (each device's fingers joined), vdl_array in clivern and tdc_core in
+clivern_array Magic's RC extraction with the rails' and bias lines' resistance kept as a ladder between the
+stages (clivern.rails); the model's figures are the model's, from block benches on the same netlists; the
+encoder's rows are its RTL and its routed netlist. The encoder's first cells, the kit's sg13g2_buf_1, are the
+kit's netlist in clivern's benches and the sign-off's Magic extraction of the kit's layout in clivern_array's
+bench.
 
 ## Set-up, the main job, the tests
 
@@ -121,26 +124,22 @@ While designing, one bench at one corner: `signoff sim signoff/clivern.toml BENC
 ## Run times
 
 Core-minutes by bench, each from one design run on this machine (8 cores, ngspice one thread a run, user
-time of `/usr/bin/time signoff sim ...`, with other work on the machine; the drawn stage's extraction):
+time of `/usr/bin/time signoff sim ...`, with other work on the machine; every block an extraction):
 
 | bench | one run | runs in CI | core-minutes in CI |
 |---|---|---|---|
-| conv (trim search, 25 conversions, near cases; power deck at tt) | 27.5 at tt | 5 corners | about 120 |
-| arb (one arbiter, bisected to 0.1 ps) | 0.62 a sample (18.5 for 30 at tt) | 60 samples (tt, ss_cold) | about 37 |
-| model, nominal (trim curves, the array at the model's pair) | about 1.8 at tt | 5 corners | about 9 |
-| model, mismatch sample (also 12 arbiter slices in six rounds, 40 bias instances) | about 3.9 at tt | 10 samples | about 39 |
-| lsb (trim search, array check, arbiter threshold and resolution) | 3.0 to 3.4 (about 0.4 more since the trim curves run at chgtol 1e-16 C, F30) | 5 corners | about 16 |
-| array (clivern_array: the drawn array at codes 0, 8, 15 and the chosen pair) | 3.1 | 5 corners | about 16 |
-| faults: bias_decap_slip (the model's nominal runs, 5 corners), the other three | | | about 10 |
-| lead, noise, kick, bias_op, bias_mismatch, trim_dac, enc, flow, layout and extraction | under 1 each a corner; flow about 2 | | about 12 |
+| conv (trim search, 25 conversions, near cases; power deck at tt) | 52.2 at tt (38.1 before the rails' ladder) | 5 corners | about 170 to 200 |
+| arb (one arbiter, bisected to 0.1 ps) | about 0.6 a sample | 60 samples (tt, ss_cold) | about 37 |
+| model, nominal and two samples (trim curves, the array at the model's pair, 12 arbiter slices in six rounds, 40 bias instances) | 17.7 at ff_cold for all three | 5 corners | about 60 |
+| lsb (trim search, array check, arbiter threshold and resolution) | 7.2 at tt, 6.3 at ss_cold | 5 corners | about 35 |
+| array (clivern_array: the drawn core at codes 0, 8, 15 and the chosen pair) | 6.2 at tt | 5 corners | about 30 |
+| kick | 3.0 at tt | 1 | 3 |
+| faults: bias_decap_slip (kick at tt), fine_trim_bit2_doubled (trim_dac), enc_top_end_one, head_dummy_bridged; each but the last rebuilds the layout and its extraction | | | about 25 |
+| lead, noise, bias_op, bias_mismatch, trim_dac, enc, flow, layout and extraction | under 1 each a corner; flow about 2; `make layout pex` about 4.5 | | about 20 |
 
-That is about 260 core-minutes by the design runs' figures; the clean-clone run at 56c5f14 took 352
-minutes of user time in all (49.9 minutes on 8 cores, both configurations, builds and the flow included),
-over the 200 core-minutes and 30 minutes that CI may take; the same run again at 19b17bc (docs and pending
-text only changed; every figure identical) took 61.3 minutes and 435 minutes of user time on the same
-machine, so the time moves by a quarter from run to run with the host's load. With all eight cores busy this machine counts
-about 1.4 times the user time of the same deck run alone (eight copies of one conversion deck at once:
-64.5 to 73.4 s each against 48.6 s), so the same work alone is about 255 core-minutes; a 2-core machine
-would still need over two hours (about 255 / 2 and the builds), past CI's 120 minutes. Out of reach at the locked
-rows' sample counts and corners with this simulator
-(docs/failures.md F28); signoff/pending, ci_core_minutes.
+That is about 400 core-minutes by the design runs' figures; the clean-clone run at 0859ecb took 457 minutes of
+user time for clivern (73.1 minutes on 8 cores, builds and the flow included) and 35.7 for clivern_array (7.0
+minutes), against the 352 minutes and 49.9 minutes of both configurations at 56c5f14 and the plan's 200
+core-minutes and 30 minutes: over CI's budget and past what a 2-core machine could finish in 120 minutes
+(docs/failures.md F28, F34; signoff/pending, ci_core_minutes). With all eight cores busy this machine counts
+about 1.4 times the user time of the same deck run alone.

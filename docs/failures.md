@@ -638,3 +638,34 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   is the local vss's bounce through the vbn cmim, which the starvers' sources share.
 - Run: `signoff sim signoff/clivern.toml kick --corner tt` (scratch copies of the configuration), and the
   kick deck rerun by hand with the parts swapped (scratch folders).
+
+## F38. arbiter_offset_slow missed again on a new mismatch draw: 1.715 ps at ss_cold
+- Symptom: the clean-clone run at 0859ecb (`CI=true bash .ci/run`) gave the arb bench's offset sigma 1.715
+  ps at ss_cold over 30 samples against the project's 1.6 ps (1.156 ps at 56c5f14), and 1.071 ps at tt
+  (0.684 ps at 56c5f14; the locked arbiter_offset, 2 ps, and the budget row, 1.3 ps, still met). The two
+  corners' 30 thresholds move together (correlation 0.98), each about 1.5 times its old spread.
+- Cause, as far as analysed: the arbiter is the same (tails 5.25 um, cross N 2.6 um); the deck is not. Since
+  56c5f14 the stage carries six more devices (F32's cmim) and tdc_bias in the slice is its extraction, so
+  ngspice, which draws a sample's mismatch in the order of a deck's devices, gives the arbiters of the 30
+  samples other draws. F29 put the sigma near 1.45 ps at ss_cold from the devices' sensitivities and said
+  that a new set of 30 draws may land from about 1.2 to 1.7 ps: this one landed at 1.715 ps. Whether the
+  redrawn stage's vss sheet and straps over the arbiter also slowed its pins' edges (which turns the same
+  voltage offset into more time) is not measured.
+- Fix: not done in this step. The design's own sigma must sit far enough under 1.6 ps that 30 draws pass:
+  F29's variants on the sheet (tails 7 um 1.39 ps, cross N 3.9 um 1.36 ps) each cost the pins' spread of
+  delay with arrival order (cell_lead_shift, 0.362 ps of 0.5 at ss_cold now) and resolution (arbiter_
+  resolution, 0.542 ns at ss_hot, pending). A sixth round is the next step: a paired comparison of the old
+  and new stage on one draw (issue 13's W3 method), then the sensing devices' area.
+- Run: the clean-clone run above; the thresholds from build/signoff/clivern/spec/arb/*/command.log.
+
+## F39. The model's arbiter deck stopped with 'Timestep too small' at ff_cold
+- Symptom: the clean-clone run at 0859ecb: the model at ff_cold, sample 2, stopped in the first round of its
+  arbiter slices ('Timestep too small', trouble with node p_0 at 14.8 ns), so dnl_yield and inl_yield had no
+  figure there.
+- Cause: Newton failed at a stop input of a slice, in the last quiet half-period, at the 50 ps step limit
+  that F24's fix set.
+- Fix: a deck that stops with 'Timestep too small' is run again as it is, with a 20 ps step limit (the same
+  devices, so the same draw); any other error, or the same one again, still stops the run.
+- Run: `signoff sim signoff/clivern.toml model --corner ff_cold --samples 2` at 0859ecb with the fix (a
+  scratch copy of the configuration): sample 2's first round stopped at 50 ps and ran through at 20 ps;
+  dnl_yield and inl_yield 100 % in both samples, model_agreement 0.97 % (nominal).

@@ -25,7 +25,7 @@ review of the plan, the section Review of the drawn stage).
 | R11 | the .noise estimate counts both chains, the bias lines, the arbiter and the buffer | `signoff sim signoff/clivern.toml noise --corner tt` prints each part | estimate only, as the specification says |
 | R12 | 6.5 pF and 16 pF of cmim on the bias lines, and in each stage 26 fF (vbn) and 40 fF (vbp) to the local rails | kick bench (project row bias_kick, 0.4 mV); the planted fault bias_decap_slip (CDPS entered as 1 unit of 16, on the sheet and in the drawing) fails it | met at tt: 0.385 mV with the rails' ladder (design run at c02ae67), after the stage's vbn landing was moved off the out node's plate (F37) |
 | V1 | one vbp diode of three unit instances shared by both chains, the coarse trim a steered current through a kit resistor, unit DACs | bias_mismatch (30 samples at tt, row bias_ratio_sigma); the reach rows from its sigma | open: 1.26 ps against 0.4 ps, inside the trim's reach (F17, signoff/pending) |
-| V2 | the arbiter: a 22-device latching mutex that decides at the input edges, cross pair 2.6 um and output stage widened after the drawing (F25), restoring cross P against a held mid-rail q (F27) | arb, 30 samples at tt (locked row arbiter_offset) and at ss_cold (project rows) on the extracted stage | 0.68 ps at tt (budget 1.3, met); 1.16 ps at ss_cold (budget 1.6, met; 1.74 ps before the tails were widened to 5.25 um, F29, whose per-device parts put the sigma near 1.45 ps); hysteresis at most 0.38 ps in every sample (clean-clone run at 56c5f14); a latch regenerating through cross-coupled P was slower (F25); the restoring P's own mismatch moves the threshold by under 0.02 ps for 30 mV (F27) |
+| V2 | the arbiter: a 22-device latching mutex that decides at the input edges, cross pair 2.6 um and output stage widened after the drawing (F25), restoring cross P against a held mid-rail q (F27) | arb, 30 samples at tt (locked row arbiter_offset) and at ss_cold (project rows) on the extracted stage | at 0859ecb (clean-clone run, the redrawn stage, a new draw of the 30 samples) 1.071 ps at tt (budget 1.3, met) and 1.715 ps at ss_cold (budget 1.6, missed: F38); at 56c5f14 0.68 ps at tt and 1.16 ps at ss_cold (met; 1.74 ps before the tails were widened to 5.25 um, F29, whose per-device parts put the sigma near 1.45 ps); hysteresis at most 0.38 ps in every sample (clean-clone run at 56c5f14); a latch regenerating through cross-coupled P was slower (F25); the restoring P's own mismatch moves the threshold by under 0.02 ps for 30 mV (F27) |
 | V3 | conv's end-point line and near cases from the converter's own thresholds, T_k = T - (skew_k - t_su) from the conversions' pin skews; a row on the near cases' distance | conv at every corner (rows conversion_corners, near_case_skew) | conversion_corners met at every corner (0.665 LSB worst, ss_cold); near cases 0.40 ps at ss_cold (F15, signoff/pending); the lead bench's row cell_lead_shift 0.375 ps worst against 0.5 (clean-clone run at 56c5f14) |
 | V4 | the pair chosen over a dense sweep of 0 to 420 ps at tt (0.25 ps steps), the LSB nearest 12 ps elsewhere | lsb and conv print the pair | done |
 | V5 | cascodes on every DAC, mirrors left single argued on the sheet | bias_op at every corner | met (0.056 V least margin); at the crossings (docs/crossings.md, `make crossings` at 56c5f14) the headroom holds everywhere (0.056 V least, ff 1.08 V 85 C), the trim's reach loses its margin where passives cross the transistors and the kick misses at ss 1.32 V -40 C (signoff/pending) |
