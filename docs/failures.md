@@ -576,10 +576,16 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   12.035 ps and 0.140 LSB (INL within 0.071 LSB, a gain of 1.5%), so joining a stage's pieces of a kept net
   into one node moves the gain by 1.5% and the INL by up to 0.07 LSB, and the chains' own wire resistance
   (which no capacitance-only netlist holds) does the rest. The trim takes out a gain; the INL difference
-  stays over the 0.05 LSB asked for. Listed in signoff/pending (rails_ladder_check).
+  stays over the 0.05 LSB asked for. The whole RC extraction of that array (every net's resistors) gave LSB
+  11.708 ps and INL 0.178 LSB: against the ladder a gain of 2.7% and INL up to 0.103 LSB apart (the ladder's
+  0.140 LSB reads low by about 0.04 LSB there), against the kept-net networks 0.114 LSB apart: the chains'
+  own wire resistance moves the tap times about as much as the rails' ladder leaves out. Listed in
+  signoff/pending (rails_ladder_check); the array now fed from the straps' middle reads 0.027 to 0.087 LSB on
+  the ladder (clean-clone run at 0859ecb), and its whole RC extraction was not run.
 - Run: the deck `array_10_9_1000ps` of the lsb run at tt, with vdl_array replaced by `python3 -m
-  clivern.rails --full` (every net's resistors kept: 5450 s of CPU on one core at tt, against 240 s for the
-  ladder), compared by a scratch script over the 40 stages' tap times.
+  clivern.rails --full` (every net's resistors kept: 5450 s of CPU on one core at tt for dbf8a7e's array,
+  12020 s for fa367a6's on a loaded machine, against 74 to 240 s for the ladder), compared by a scratch script
+  over the 40 stages' tap times.
 
 ## F34. The ladder slowed the array's decks fourfold: the clean-clone run timed out at ff_cold
 - Symptom: CI's clean-clone run at c89a85a failed: the lsb bench at ff_cold stopped with 'ngspice had not
@@ -654,9 +660,15 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
 - Fix: not done in this step. The design's own sigma must sit far enough under 1.6 ps that 30 draws pass:
   F29's variants on the sheet (tails 7 um 1.39 ps, cross N 3.9 um 1.36 ps) each cost the pins' spread of
   delay with arrival order (cell_lead_shift, 0.362 ps of 0.5 at ss_cold now) and resolution (arbiter_
-  resolution, 0.542 ns at ss_hot, pending). A sixth round is the next step: a paired comparison of the old
-  and new stage on one draw (issue 13's W3 method), then the sensing devices' area.
-- Run: the clean-clone run above; the thresholds from build/signoff/clivern/spec/arb/*/command.log.
+  resolution, 0.542 ns at ss_hot, pending). Two paired tries on the same draw (the devices' widths changed in
+  the extracted stage's netlist and on the sheet's netlist alike, so the deck's device order, and with it
+  each sample's draw, stays; the unchanged netlist gave the same 1.715 ps): tails 7.89 um in three fingers,
+  1.523 ps (0.89 of it); cross N 3.9 um, 1.658 ps. So the tails carry most of it on this draw, as F29 found;
+  the tails at 7.9 um are the next round's candidate, once drawn and with cell_lead_shift and resolution
+  measured, since their input capacitance loads both chains' out nodes and slows their edges at the pins.
+- Run: the clean-clone run above (thresholds in build/signoff/clivern/spec/arb/*/command.log); the tries by
+  `signoff sim CONFIG arb --corner ss_cold --samples 30` with scratch configurations that name the edited
+  netlists (at a5272be).
 
 ## F39. The model's arbiter deck stopped with 'Timestep too small' at ff_cold
 - Symptom: the clean-clone run at 0859ecb: the model at ff_cold, sample 2, stopped in the first round of its
