@@ -18,7 +18,7 @@ predicted LSB at it, and array_inl_lsb (the largest |INL| of T_1..T_40 against t
 
 import numpy as np
 
-from clivern import linearity, slice as slice_, spicerun, trim
+from clivern import linearity, spicerun, trim
 
 CODES = (0, 8, 15)
 STAGES = trim.STAGES
@@ -32,13 +32,7 @@ def taps(pairs, vdd):
     spicerun.run_many(jobs, minutes=20)
     found = {}
     for (cs, cp), (name, _, raw_name) in zip(pairs, jobs):
-        raw = spicerun.read_raw(spicerun.environment()[2] / raw_name)
-        t = raw["time"]
-        ts = np.array([slice_.rising(t, raw[f"v({spicerun.core_net('xcore', f'xarray.s{k}')})"], vdd / 2)
-                       for k in range(1, STAGES + 1)])
-        tp = np.array([slice_.rising(t, raw[f"v({spicerun.core_net('xcore', f'xarray.p{k}')})"], vdd / 2)
-                       for k in range(1, STAGES + 1)])
-        found[(cs, cp)] = (ts, tp)
+        found[(cs, cp)] = trim.tap_times(spicerun.read_raw(spicerun.environment()[2] / raw_name), vdd)
     return found
 
 

@@ -152,13 +152,15 @@ def array_taps(trim_s, trim_p, vdd, delay=slice_.TAPS):
     """(ts, tp): 50% rising crossings at each stage's start and stop taps, stages 1..40, seconds."""
     name = f"array_{trim_s}_{trim_p}_{delay * 1e12:.0f}ps"
     spicerun.run(name, spicerun.deck("clivern array check", array_body(trim_s, trim_p, vdd, delay)), raw=name + ".raw")
-    raw = spicerun.read_raw(spicerun.environment()[2] / (name + ".raw"))
-    t = raw["time"]
-    ts = np.array([slice_.rising(t, raw[f"v({spicerun.core_net('xcore', f'xarray.s{k}')})"], vdd / 2)
-                   for k in range(1, STAGES + 1)])
-    tp = np.array([slice_.rising(t, raw[f"v({spicerun.core_net('xcore', f'xarray.p{k}')})"], vdd / 2)
-                   for k in range(1, STAGES + 1)])
-    return ts, tp
+    return tap_times(spicerun.read_raw(spicerun.environment()[2] / (name + ".raw")), vdd)
+
+
+def tap_times(raw, vdd):
+    """(ts, tp) of an array_body transient's raw file: 50% rising crossings at stages 1..40, seconds."""
+    def crossings(chain):
+        return np.array([slice_.rising(raw["time"], raw[f"v({spicerun.core_net('xcore', f'xarray.{chain}{k}')})"],
+                                       vdd / 2) for k in range(1, STAGES + 1)])
+    return crossings("s"), crossings("p")
 
 
 def curves(vdd, workers=1):
