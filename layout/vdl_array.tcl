@@ -731,8 +731,8 @@ pin vbn_p m4 -0.3 $lVbnP 45
 pin vbp_p m4 -0.3 $lVbpP 46
 # the supply straps (TopMetal2, drawn in each stage) carried over both end blocks to the array's ends. vdda and
 # vss are each one pin, at the straps' middle (between stages 20 and 21), where the chip's grid joins them: each
-# half of the array is then fed from its inner end, which gives the same rail spread as feeding both ends (review
-# W1). Pins at both ends were drawn first, but the extraction keeps one label of a port and leaves the other no
+# half of the array is then fed from its inner end, so the farthest stage is half the array away, as when feeding
+# both ends (review W1). Pins at both ends were drawn first, but the extraction keeps one label of a port and leaves the other no
 # piece of its own, so the rails' ladder fed the array from one end only (docs/failures.md F32).
 set xE1 [expr {-$WE}]
 set xE2 [expr {$NS * $WC + $WE}]
