@@ -557,7 +557,7 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   the other label's piece by its position (Magic's flat.res.ext) was tried: the signoff's netlist keeps no
   piece of the TopMetal2 strap near that label (the nearest pieces are 18 to 27 ohm from the port, on the
   end block's devices). So vdda and vss are each one pin, at the straps' middle, where the chip's grid joins
-  them: each half of the array is fed from its inner end, as feeding both ends would give. Then vdda is 0.122
+  them: each half of the array is fed from its inner end, half the array from its farthest stage. Then vdda is 0.122
   to 0.373 ohm from its pin to the stages, vss 0.145 to 0.456 ohm (`make pex`), and array_inl 0.076 LSB at tt
   (pair 10/9, LSB 12.036 ps); the vbn decoupling's place was changed in the same step (F37).
 - Run: `signoff sim signoff/clivern.toml lsb --corner tt` (and ss_cold, ff_cold for the one-end figures;
