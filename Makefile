@@ -6,7 +6,7 @@ LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 CONFIG     := signoff/clivern.toml
 
-.PHONY: all netlists rtl python test test-all signoff sim conv clean enc flow layout pex crossings pictures
+.PHONY: all netlists rtl python test test-all signoff sim conv clean enc flow layout pex pex-bias crossings pictures
 
 all: netlists rtl layout pex
 
@@ -53,6 +53,17 @@ build/pex/tdc_bias.spice: build/layout/tdc_core.gds $(NETLISTS) clivern/pex.py
 build/pex/vdl_array.spice build/pex/tdc_core.spice: build/pex/%.spice: build/layout/tdc_core.gds $(NETLISTS) clivern/pex.py clivern/rails.py $(wildcard spice/*.spice)
 	signoff extract layout/extract.toml $*
 	python3 -m clivern.rails build/extracted/$*.spice $@
+
+# tdc_bias alone, over everything else as built, for a planted fault that patches only its sheet and drawing
+# (signoff/clivern.toml's [[fault]] builds): its netlist (remade whatever the copy's file times say), its drawing
+# (layout/tdc_bias.tcl reads no other cell) and its extraction, about 40 s where `make netlists layout pex` redraws
+# and extracts every cell. tdc_core's drawing and extraction are left as they were: only clivern_array reads them.
+pex-bias:
+	$(MAKE) -B build/xschem/tdc_bias.spice
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tdc_bias.tcl </dev/null >tdc_bias.log 2>&1 || { tail -20 tdc_bias.log; exit 1; }
+	@test -s build/layout/tdc_bias.gds || { echo "magic wrote no tdc_bias.gds"; exit 1; }
+	signoff extract layout/extract.toml tdc_bias
+	python3 -m clivern.pex build/extracted/tdc_bias.spice build/pex/tdc_bias.spice --names build/xschem/tdc_bias.spice
 
 # The encoder compiled for Icarus; the cosim wrapper (first, for its timescale) is what d_cosim loads.
 rtl: build/rtl/tdc_enc.vvp build/rtl/tdc_enc_cosim.vvp
