@@ -41,7 +41,8 @@ pictures: layout
 # device's fingers joined (clivern.pex; the bias's devices named and sized as on its sheet, for bias_op's probes).
 # The array's and the core's netlists keep the resistance of the rails and bias lines: Magic's RC extraction
 # (parasitics = "rc" in layout/extract.toml, about 90 s and 2 minutes) reduced by clivern.rails to a ladder between
-# the stages, every other net one node (review W1); it prints each rail's resistance from its pin to the stages.
+# the stages, every other net one node (review W1), made sparse within 1 % of every effective resistance (review
+# W7); it prints the resistor count, the largest change, and each rail's resistance from its pin to the stages.
 PEX := vdl_stage tdc_inbuf tdc_bias vdl_array tdc_core
 pex: $(PEX:%=build/pex/%.spice)
 build/pex/vdl_stage.spice build/pex/tdc_inbuf.spice: build/pex/%.spice: build/layout/tdc_core.gds $(NETLISTS) clivern/pex.py spice/vdl_stage.spice
@@ -56,7 +57,7 @@ build/pex/vdl_array.spice build/pex/tdc_core.spice: build/pex/%.spice: build/lay
 
 # tdc_bias alone, over everything else as built, for a planted fault that patches only its sheet and drawing
 # (signoff/clivern.toml's [[fault]] builds): its netlist (remade whatever the copy's file times say), its drawing
-# (layout/tdc_bias.tcl reads no other cell) and its extraction, about 40 s where `make netlists layout pex` redraws
+# (layout/tdc_bias.tcl reads no other cell) and its extraction, about 10 s where `make netlists layout pex` redraws
 # and extracts every cell. tdc_core's drawing and extraction are left as they were: only clivern_array reads them.
 pex-bias:
 	$(MAKE) -B build/xschem/tdc_bias.spice
