@@ -48,7 +48,8 @@ Prints:
                    and its first, which is the single conversion from the rest state at the same T (review W8;
                    project row stream_skew)
     NAME_skew_ps   each near case's pin skew less its arbiter's threshold (after the bit it held); NAME is
-                   near_K_heldB, B the bit its deck's arbiters held; NAME_settle_ns its settle time
+                   near_K_heldB, B the bit its deck's arbiters held; NAME_settle_ns its own q_K's settle time
+                   (stop pin to q_K within 10% of its rail; valid_ns takes every q of every try)
     near_skew_ps   the largest |NAME_skew_ps| (project row near_case_skew: the worst case of R1 is run)
 and each conversion's T and code. Every analog block is its drawn extraction (signoff/clivern.toml), the
 array's with the rails' ladder; the encoder's first cells are the kit's netlist.
@@ -176,8 +177,9 @@ def mean(t, v, begin, end):
 
 
 def read_conversion(raw, n, interval, vdd):
-    """Conversion n of a deck: {T, code, settle (worst q after the stop pin's 50% crossing), skews
-    (tp_k - ts_k at each stage's arbiter pins), held (each q's bit before the conversion)}."""
+    """Conversion n of a deck: {T, code, settle (worst q after the stop pin's 50% crossing), settles (each
+    q's, stages 1..40), skews (tp_k - ts_k at each stage's arbiter pins), held (each q's bit before the
+    conversion)}."""
     t, half = raw["time"], vdd / 2
     begin = n * PERIOD + FIRST
     bits = [float(np.interp(begin + HIGH + READ, t, raw[f"v(code{bit})"])) for bit in range(6)]
@@ -194,7 +196,7 @@ def read_conversion(raw, n, interval, vdd):
              - slice_.rising(t, raw[f"v({spicerun.core_net('xtop.xcore', f'xarray.s{k}')})"], half, begin) for k in range(1, trim.STAGES + 1)]
     held = [int(np.interp(begin, t, raw[f"v(xtop.q{k})"]) > half) for k in range(1, trim.STAGES + 1)]
     return {"T": interval, "code": sum(1 << bit for bit, level in enumerate(bits) if level > half),
-            "settle": max(settle), "skews": skews, "held": held}
+            "settle": max(settle), "settles": settle, "skews": skews, "held": held}
 
 
 def convert(pair, vdd, named, rests, model, stream=None):
@@ -300,7 +302,7 @@ def main():
         print(f"{label(k, held)}_t_ps = {case['T'] * 1e12:.4f}")
         print(f"{label(k, held)}_skew_ps = {skew * 1e12:.4f}")
         print(f"{label(k, held)}_code = {case['code']}")
-        print(f"{label(k, held)}_settle_ns = {case['settle'] * 1e9:.4f}")
+        print(f"{label(k, held)}_settle_ns = {case['settles'][k - 1] * 1e9:.4f}")
         print(f"{label(k, held)}_tries = {len(tries[k, held])}")
         wrong += [f"{label(k, held)} try {n}: T = {each['T'] * 1e12:.4f} ps gave code {each['code']}"
                   for n, each in enumerate(tries[k, held]) if abs(each["code"] - each["T"] / trim.LSB) > 1]
