@@ -10,7 +10,7 @@
 #   bottom edge), right for the four bias lines (pins at the right edge, vbn_s vbp_s vbn_p vbp_p from top to
 #   bottom), wide vdda and vss trunks on both sides (vss pinned at the left edge, vdda at the top edge);
 #   the decoupling cmim arrays over the rows on Metal5/TopMetal1 (vbp to vdda at the top, vbn to vss at the
-#   bottom), landing on the trunks of their lines; the shift resistor (rppd, two 150 um bars in series) in
+#   bottom), landing on the trunks of their lines; the shift resistor (rppd, two 144 um bars in series) in
 #   the right column.
 # Rows, bottom to top:
 #   N0-N3  the NMOS mirrors on iref (L = 16 um), finger by finger on a 4 x 10 grid that is point-symmetric
@@ -376,10 +376,11 @@ set YTOPC [expr {$y + 0.5 + ($k - 1) * $TRK + 0.5}]
 # ---------------------------------------------------------------------------------------------- right side
 # (wide enough for the two top cmim arrays side by side over the rows)
 set XR0 [expr {max($XMAX + 1.0, $TX(vbp_s,L) + 2.1 + 3 * 55.3 + 3.2 + 47.7)}]
-# the shift resistor: two 150 um rppd bars, side by side, in series (bottoms joined), tops to vbp_s, vbp_p
-set res [magic::gencell_makecell sg13g2::rppd w 1 l 150 guard 0 bar 0 doports 0]
+# the shift resistor: two rppd bars of RL, side by side, in series (bottoms joined), tops to vbp_s, vbp_p
+set RL 144.0   ;# 288 um in all (xschem/tdc_bias.sch, RSHIFT)
+set res [magic::gencell_makecell sg13g2::rppd w 1 l $RL guard 0 bar 0 doports 0]
 set RTOP [expr {$YTOPC + 3.0}]
-set yRc [expr {$RTOP - 75.43}]
+set yRc [expr {$RTOP - $RL / 2 - 0.43}]
 set xRa [expr {$XR0 + 1.0}]
 set xRb [expr {$XR0 + 3.5}]
 foreach {inst xr} [list RSHIFT_0 $xRa RSHIFT_1 $xRb] {
@@ -414,7 +415,7 @@ proc extblock {file cell boxes} {
     close $f
 }
 set boxes {}
-foreach xr [list $xRa $xRb] {lappend boxes [list [expr {$xr - 0.8}] [expr {$yRc - 76.0}] [expr {$xr + 0.8}] [expr {$yRc + 76.0}]]}
+foreach xr [list $xRa $xRb] {lappend boxes [list [expr {$xr - 0.8}] [expr {$yRc - $RL / 2 - 1.0}] [expr {$xr + 0.8}] [expr {$yRc + $RL / 2 + 1.0}]]}
 extblock tdc_bias_extblock.gds tdc_bias_extblock $boxes
 if {[cellname list exists tdc_bias_extblock] ne "0"} {cellname delete tdc_bias_extblock}
 gds readonly true
@@ -423,8 +424,8 @@ load tdc_bias
 box values 0 0 0 0
 getcell tdc_bias_extblock child 0 0 parent 0 0
 identify xextblock
-set yRt [expr {$yRc + 75.2}]
-set yRb [expr {$yRc - 75.2}]
+set yRt [expr {$yRc + $RL / 2 + 0.2}]
+set yRb [expr {$yRc - $RL / 2 - 0.2}]
 r m2 [expr {$xRa - 0.43}] [expr {$yRb - 0.225}] [expr {$xRb + 0.43}] [expr {$yRb + 0.225}]
 set x [expr {$xRb + 2.0}]
 foreach n {vbp_s vbn_s vdda vss vbp_p vbn_p} {

@@ -356,8 +356,8 @@ proc v12 {x y {two 0}} {
     if {$two} {via via2 $x $y}
 }
 gdev N  sg13_lv_nmos 2.6  0.13 $xN  $yNg 0
-gdev T  sg13_lv_nmos 2.625 0.13 $xN [expr {$D(N,y2) + 0.6 + 2.625 + 0.22}] 1 0 2 ;# two fingers of 2.625 um;
-                         ;# gates' ends 0.24 apart
+gdev T  sg13_lv_nmos 2.63 0.13 $xN [expr {$D(N,y2) + 0.6 + 2.625 + 0.22}] 1 0 3 ;# three fingers of 2.63 um
+                         ;# (7.89 um: the offset at ss_cold, F38); gates' ends 0.24 apart
 gdev K  sg13_lv_pmos 0.7  0.13 $xK  $yGp 1
 gdev Ip sg13_lv_pmos 0.6  0.13 $xI  $yGp 1
 gdev In sg13_lv_nmos 0.4  0.13 $xI  $yIg 0
@@ -366,12 +366,12 @@ gdev Rt sg13_lv_pmos 0.15 0.13 $xRt $yGp 1
 gdev X  sg13_lv_pmos 0.15 0.13 $xX  $yGp 1
 # vdda: PMOS sources down to the axis rail (drawn in vdl_arb)
 foreach {m i} {K 0 Ip 0 Rt 1 X 1} {ext $m $i 0.3}
-# vss: T's source (its middle column) and In's up to a via stack onto the stage's M5 sheet
+# vss: T's sources (its columns 1 and 3) and In's up to via stacks onto the stage's M5 sheet
 set yTs [expr {($D(T,s1) + $D(T,s2)) / 2}]
-stack [col T 1] $yTs 1 5
+foreach i {1 3} {stack [col T $i] $yTs 1 5}
 ext In 0 3.8
 stack [col In 0] 3.6 1 5
-# s: T's drains (its outer columns) onto N's source, by a metal1 bar in the gap between the two devices
+# s: T's drains (its columns 0 and 2) onto N's source, by a metal1 bar in the gap between the two devices
 set yS [expr {($D(N,s2) + $D(T,s1)) / 2}]
 foreach i {0 2} {vw m1 [col T $i] [expr {$yS - 0.1}] $D(T,s1) 0.26}
 vw m1 [col N 1] $D(N,s2) [expr {$yS + 0.1}] 0.26

@@ -6,11 +6,11 @@ S {}
 E {}
 T {tdc_bias: 10 uA sunk into the iref pin sets every current; iref pin = Vgs(MR), 0.73 V or more below vdda at every corner.
 One vbp diode (MDP0-2, three 0.23u/0.13u unit instances, L = the PMOS starvers' L) makes vbp_p for the stop chain; MNV sinks 29.4 uA from it.
-vbp_s = vbp_p + I_shift * RSHIFT (rppd 1u x 300u, 77.6 kOhm): the start chain's PMOS starvers see the same diode, shifted up, so the diode's
+vbp_s = vbp_p + I_shift * RSHIFT (rppd 1u x 288u, about 74.5 kOhm): the start chain's PMOS starvers see the same diode, shifted up, so the diode's
 mismatch moves both chains alike (its LSB weight is 0.145 ps/mV, against 0.18 ps/mV on vbp_s alone).
 COARSE trim (start chain) = the shift current, a current-steering PMOS DAC: base MKB 1.25 uA always into vbp_s, bits of 1/2/4/8 unit instances
 (3.4u/4u, 0.066 uA each) go into vbp_s when their trim_s bit is 0 and straight into vbp_p when it is 1; either way the current reaches the
-diode, so the diode current and vbp_p do not move with the code. Shift 176 mV at code 0 to 98 mV at code 15 (tt); higher code = faster start.
+diode, so the diode current and vbp_p do not move with the code. Shift about 169 mV at code 0 to 94 mV at code 15 (tt); higher code = faster start.
 FINE trim (stop chain) = the vbn_p current: NMOS DAC (base 8.6 uA + 1/2/4/8 unit instances of 0.156 uA), cascoded, into the PMOS diode MPBP;
 MPCP (twice MPBP) feeds the vbn_p diode, so the line carries 17.3 + code x 0.31 uA. vbn_s is built the same way from a fixed 10 uA (MBS), 20 uA
 in its line, equal to vbn_p at code 8, so the two NMOS-starved halves track over corners. The vbn diodes are long (8.5u/21u) for matching.
@@ -471,7 +471,7 @@ C {sg13g2_pr/cap_cmim.sym} 3740 5440 0 0 {name=CDPP model=cap_cmim w=26e-6 l=26e
 C {devices/lab_pin.sym} 3740 5410 0 0 {name=l283 lab=vdda}
 C {devices/lab_pin.sym} 3740 5470 0 0 {name=l284 lab=vbp_p}
 T {CDPP vbp_p to vdda: as CDPS, 0.21 mV at tt (the diode holds it)} 3700 5485 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 5040 5440 0 0 {name=RSHIFT w=1e-6 l=300e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5040 5440 0 0 {name=RSHIFT w=1e-6 l=288e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 5040 5410 0 0 {name=l285 lab=vbp_s}
 C {devices/lab_pin.sym} 5040 5470 0 0 {name=l286 lab=vbp_p}
-T {RSHIFT shift resistor 1u x 300u (77.6 kOhm): drawn as two 150u bars in series} 5000 5485 0 0 0.15 0.15 {}
+T {RSHIFT shift resistor 1u x 288u (about 74.5 kOhm): drawn as two 144u bars in series; 300u before the arbiter's tails grew to 7.89u, whose gates slow both chains and had lifted the lowest reachable LSB at ff_hot to 7.32 ps (F40): 4% less shift lowers the trim window} 5000 5485 0 0 0.15 0.15 {}

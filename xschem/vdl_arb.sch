@@ -39,7 +39,8 @@ Mismatch rule, at ss_cold where the offset is largest: 10 mV gate-offset runs of
 its 3.5 um tails before F29) and the drawn wire give the threshold's sensitivity: tails 0.14 ps/mV, cross N 0.11, pull-ups MK 0.03, inverters and
 precharge devices under 0.002. With the kit's mismatch (sigma Vt 3.9 mV um NMOS, 2.2 mV um PMOS; dL 2 nm; beta
 0.5% um) the 3.5 um tails gave about 1.7 ps (the drawn stage's 30 samples: 1.74 ps, over the plan's 1.6 ps); the
-5.25 um tails (0.68 um2, 4.7 mV) give about 1.45 ps (the drawn stage's 30 samples: 1.16 ps). A wider cross N as well (3.9 um) would give about 1.36 ps but
+5.25 um tails (0.68 um2, 4.7 mV) give about 1.45 ps (the drawn stage's 30 samples: 1.16 ps at 56c5f14, 1.72 ps on the
+draw of 0859ecb); the 7.89 um tails (1.03 um2, 3.9 mV) gave 1.52 ps on that draw (F38). A wider cross N as well (3.9 um) would give about 1.36 ps but
 widens the pins' spread to 0.97/1.22 ps (their gates are not on the pins, their sources are the tails' drains);
 1.5 times the tail gate adds about 2 fF to each chain node at the pins (an estimate from the gate area), which
 the trim takes up.
@@ -49,18 +50,18 @@ C {devices/ipin.sym} -400 -590 0 0 {name=p2 lab=clk}
 C {devices/opin.sym} -300 -620 0 0 {name=p3 lab=q}
 C {devices/iopin.sym} -400 -560 0 0 {name=p4 lab=vdda}
 C {devices/iopin.sym} -400 -530 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MT1 l=0.13u w=5.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MT1 l=0.13u w=7.89u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 0 {name=p10 lab=s1}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=p11 lab=d}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=p12 lab=vss}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=p13 lab=vss}
-T {MT1 W=5.25u L=0.13u ng=2 m=1: d tail, two fingers: W*L = 0.68 um2 (sigma Vt 4.7 mV), the offset's largest part; wide, so it does not degenerate MN1} 60 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=MT2 l=0.13u w=5.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MT1 W=7.89u L=0.13u ng=3 m=1: d tail, three fingers of 2.63 um: W*L = 1.03 um2 (sigma Vt 3.9 mV), the offset's largest part; widened from 5.25 um when a new mismatch draw gave 1.72 ps at ss_cold (F38)} 60 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=MT2 l=0.13u w=7.89u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -310 0 0 {name=p14 lab=s2}
 C {devices/lab_pin.sym} -20 -280 0 0 {name=p15 lab=clk}
 C {devices/lab_pin.sym} 20 -250 0 0 {name=p16 lab=vss}
 C {devices/lab_pin.sym} 20 -280 0 0 {name=p17 lab=vss}
-T {MT2 W=5.25u L=0.13u ng=2 m=1: clk tail: the same device as MT1, so both pins see the same gate} 60 -300 0 0 0.2 0.2 {}
+T {MT2 W=7.89u L=0.13u ng=3 m=1: clk tail: the same device as MT1, so both pins see the same gate} 60 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=MN1 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -190 0 0 {name=p18 lab=x1}
 C {devices/lab_pin.sym} -20 -160 0 0 {name=p19 lab=x2}

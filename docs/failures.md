@@ -669,6 +669,16 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
 - Run: the clean-clone run above (thresholds in build/signoff/clivern/spec/arb/*/command.log); the tries by
   `signoff sim CONFIG arb --corner ss_cold --samples 30` with scratch configurations that name the edited
   netlists (at a5272be).
+- Fix (next round): the tails drawn in three fingers of 2.63 um (7.89 um; layout/vdl_array.tcl, xschem/
+  vdl_arb.sch), their second source column stacked to the M5 sheet like the first; DRC 0, LVS match. On the
+  stage's extraction the same draw gave 1.519 ps at ss_cold and 0.897 ps at tt (30 samples each; hysteresis
+  over the samples at most 0.288 ps), cell_lead_shift 0.395 ps at ss_cold (0.362 before), and the
+  arbiter resolved in 0.411 ns at ss_hot and 0.482 ns at ss_cold (0.542 and 0.502 in the clean-clone run;
+  the trim pair moved, 9/5 to 10/9 at ss_hot). The tails' gates slow both chains and cost trim_reach_low
+  at ff_hot (F40). Runs: `signoff sim signoff/clivern.toml arb --corner ss_cold --samples 30` and `--corner
+  tt`, `lead --corner ss_cold`, `lsb --corner ss_hot` and `--corner ss_cold`, before F40's change.
+  Thirty samples still give one draw: F29's sensitivities put the design's own sigma at ss_cold near
+  1.33 ps with these tails.
 
 ## F39. The model's arbiter deck stopped with 'Timestep too small' at ff_cold
 - Symptom: the clean-clone run at 0859ecb: the model at ff_cold, sample 2, stopped in the first round of its
@@ -681,3 +691,18 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
 - Run: `signoff sim signoff/clivern.toml model --corner ff_cold --samples 2` at 0859ecb with the fix (a
   scratch copy of the configuration): sample 2's first round stopped at 50 ps and ran through at 20 ps;
   dnl_yield and inl_yield 100 % in both samples, model_agreement 0.97 % (nominal).
+
+## F40. The wider arbiter tails lifted the lowest reachable LSB at ff_hot over its row
+- Symptom: with F38's 7.89 um tails, `signoff sim signoff/clivern.toml lsb --corner ff_hot` gave
+  trim_reach_low 7.322 ps against the project's 7.2 ps (6.771 ps in the clean-clone run at 0859ecb): the
+  slice's LSB at trim_s 15, trim_p 0 could no longer reach 12 ps - 3 sigma(bias) - 1 ps.
+- Cause: the tails' gates sit on both chains' out nodes (about 2 fF more on each). Added load slows each
+  chain by about dC V / I, more in the start chain, which runs on less current: t1 - t2 grows at every
+  code, and the low end of the window most. The window's high end had room (trim_reach_high 22.98 ps
+  against 16.8 at ff_hot).
+- Fix: the shift resistor RSHIFT (xschem/tdc_bias.sch, layout/tdc_bias.tcl) from 300 to 288 um of rppd:
+  vbp_s's shift over vbp_p is 4% smaller at every code, so the start chain is faster and the whole window
+  moves down. The output cmim (C2) could not give the load back: it is at R7's 5 um2 minimum. DRC 0 and
+  LVS match for tdc_bias and vdl_stage.
+- Run: `signoff sim signoff/clivern.toml lsb --corner ff_hot`: trim_reach_low 6.823 ps, trim_reach_high
+  21.257 ps, lsb 11.999 ps; `--corner tt`: 6.443 and 26.875 ps, lsb 12.091 ps, array_inl 0.044 LSB.
