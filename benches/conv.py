@@ -29,10 +29,14 @@ stage) settles with qb low, so in every deck of pass 1 and the stream deck all 4
 conversion past full scale. The other rest state (rest_state) holds 0, as after a conversion at T <= 0: the
 same one-stage operating point found again with qb and q set to the other rails, so the two differ in the held
 bit alone. A long conversion first in the same deck would also give the other bit, but it doubles the deck
-and brings the stream's own state (the bias's recovery and the arbiter tails' floating nodes, which the stream
-deck measures) into a case meant for the held bit.
+and brings the stream's own state (the bias's recovery, which the stream deck measures) into a case meant for
+the held bit. Both rest states hold the arbiter's tail drains by .ic where a conversion at 40 MS/s leaves
+them (trim.stream_tails): from the operating point's 1.0 V they moved stage 40's pin skew 3.8 ps from a
+stream's at tt (docs/failures.md F43).
 The near cases (review W5): stage 40 is the latest decision, valid_time's worst case, run from both rest
-states, each offset so that its arbiter must leave the bit it held; stage 18 from the deck holding 0 too.
+states, each offset 0.01 ps toward the side where its arbiter would leave the bit it held; the side a near
+case lands on is within the step noise of F15 (at tt near_40_held0 and near_18_held0 kept their 0, q settling
+at once), so valid_time takes whichever decision each made; stage 18 from the deck holding 0 too.
 Every try of every near case must give a code within 1 LSB of T / 12 ps, or the bench fails naming the case.
 Prints:
     code_err_lsb   worst |code - T / 12 ps| over the 25 intervals
@@ -70,7 +74,7 @@ EDGE = 30e-12
 RELEASE = 0.3e-9       # rst_n rises here, long before the clk edge
 # (stage k, offset from T_k, the bit every arbiter holds at the deck's start; 1 is trim.nodesets' rest state, that
 # of every other deck). Stage 40 is the latest decision (valid_time's worst case, review W5), run from both held
-# bits, each offset so that its arbiter leaves the bit it held; stage 18 from a deck holding 0, a decision in the
+# bits, each offset toward leaving the bit it held (where it lands is within F15's step noise); stage 18 from a deck holding 0, a decision in the
 # chain's middle that sets q against its keeper; 6 and 33 as before, from decks holding 1
 NEAR = ((6, -0.01e-12, 1), (18, 0.01e-12, 0), (33, -0.01e-12, 1), (40, 0.01e-12, 0), (40, -0.01e-12, 1))
 WITHIN = 0.75 * trim.LSB       # a conversion's skews give T_k for the stages this near their decision
@@ -154,8 +158,9 @@ xload_1 ql1 q1 vddd 0 sg13g2_buf_1
     if "q1" not in found or int(found["q1"] > vdd / 2) != held or qb[0] not in other or int(other[qb[0]] < vdd / 2) != held:
         raise spicerun.SimulationError(f"the one-stage rest state holding {held} did not hold it: q1 = {found.get('q1')} V")
     lines = [slice_.bias_nodesets(*pair, vdd, core)]
+    tails = trim.stream_tails(*pair, vdd, base)   # the arbiter's tail drains where a conversion leaves them, as trim.nodesets
     for stage, inner in [(f"xstage_{k}", other) for k in range(1, trim.STAGES + 1)] + [("xdummy_head", base), ("xdummy_tail", base)]:
-        lines += [f".nodeset v({spicerun.core_net(core, f'xarray.{stage}.{name}')})={value}" for name, value in inner.items()]
+        lines += trim.stage_lines(core, stage, inner, tails)
     lines += [f".nodeset v(xtop.q{k})={found['q1']}" for k in range(1, trim.STAGES + 1)]
     return "\n".join(lines), usual
 

@@ -15,6 +15,7 @@
                left the array at 11.85 ps and conversion_tt at 1.0 LSB.
 """
 
+import re
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -34,6 +35,15 @@ ARRAY_RUNS = 3
 # to 0.16 ps, one of them upward, so the pair grid (trim_grid) measured the noise, 0.17 to 0.20 ps against
 # 0.13 ps at tt (docs/failures.md F30); the model's curves use the same (F26)
 CURVES = ".options chgtol=1e-16"
+# The arbiter's tail drains (vdl_arb's s1 and s2, under MT1 and MT2) float while both inputs are low. At the
+# operating point leakage holds them near 1.0 V (tt); a conversion pulls them to 0 V, and one period later they
+# have come back only to about 0.87 V, where they stay from conversion to conversion at 40 MS/s (microseconds
+# to reach the operating point's value). Decks that start from the operating point gave pin skews up to
+# 3.8 ps away from a stream's at stage 40 (conv's stream deck at tt; docs/failures.md F43), so every deck that
+# starts from the rest state holds them, by .ic, where a conversion leaves them (stream_tails)
+TAILS = re.compile(r"xarb[._]s[12]$")
+STREAM_PERIOD, STREAM_HIGH, STREAM_FIRST = 25e-9, 12.5e-9, 0.5e-9   # 40 MS/s, as the conv bench converts
+_TAILS_FOUND = {}
 
 
 def predicted_codes(lsb, intervals=INTERVALS):
@@ -96,7 +106,9 @@ def nodesets(trim_s, trim_p, vdd, core):
     The array's operating point does not converge by itself (42 bistable keepers and their floating
     clocked nodes: docs/failures.md), so it starts from the operating point of one stage with both
     inputs low, found on a one-stage slice, copied to each stage, and from the bias's own, each named as the
-    netlist has it (spicerun.core_net).
+    netlist has it (spicerun.core_net). The arbiter's tail drains are held by .ic where a conversion at
+    40 MS/s leaves them (stream_tails), so that a deck's conversion is a stream's, not the first after
+    power-up.
     """
     text = f"""
 vvdda vdda 0 {vdd}
@@ -115,10 +127,53 @@ xload_1 ql1 q1 vddd 0 sg13g2_buf_1
         raise spicerun.SimulationError("the one-stage operating point printed no inner node of the stage")
     if core is None:
         return inner
+    tails = stream_tails(trim_s, trim_p, vdd, inner)
     for stage in [f"xstage_{k}" for k in range(1, STAGES + 1)] + ["xdummy_head", "xdummy_tail"]:
-        lines += [f".nodeset v({spicerun.core_net(core, f'xarray.{stage}.{name}')})={value}"
-                  for name, value in inner.items()]
+        lines += stage_lines(core, stage, inner, tails)
     return "\n".join(lines)
+
+
+def stage_lines(core, stage, inner, tails):
+    """A stage's rest state as deck lines: .nodeset for each inner node of the operating point `inner`, and .ic
+    for the arbiter's tail drains at their values in a stream, `tails` (stream_tails)."""
+    return ([f".nodeset v({spicerun.core_net(core, f'xarray.{stage}.{name}')})={value}"
+             for name, value in inner.items() if name not in tails]
+            + [f".ic v({spicerun.core_net(core, f'xarray.{stage}.{name}')})={value:.6g}" for name, value in tails.items()])
+
+
+def stream_tails(trim_s, trim_p, vdd, inner):
+    """{inner node: volts} of the arbiter's tail drains (TAILS) one period after a conversion at 40 MS/s: the
+    one-stage slice of nodesets from its operating point `inner`, both inputs rising STREAM_FIRST in (stop
+    20 ps after start) and falling STREAM_HIGH later, read at the next conversion's start, STREAM_PERIOD
+    after the first. Found once for each pair and supply in a run."""
+    key = (trim_s, trim_p, vdd)
+    if key in _TAILS_FOUND:
+        return _TAILS_FOUND[key]
+    names = [name for name in inner if TAILS.search(name)]
+    if len(names) != 2:
+        raise spicerun.SimulationError(f"the stage's rest state names {len(names)} arbiter tail drains, not 2: {names}")
+    first, fall, end = STREAM_FIRST, STREAM_FIRST + STREAM_HIGH, STREAM_FIRST + STREAM_PERIOD
+    text = f"""
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vdd}
+{spicerun.iref_source()}
+{spicerun.trim_sources(trim_s, trim_p, vdd)}
+xbias iref {spicerun.trim_pins()} vbn_s vbp_s vbn_p vbp_p vdda 0 tdc_bias
+vstart sin 0 pwl({spicerun.pwl_edges([first], [fall], vdd, slice_.EDGE)})
+vstop pin 0 pwl({spicerun.pwl_edges([first + 20e-12], [fall], vdd, slice_.EDGE)})
+xstage_1 sin pin s1 p1 q1 vbn_s vbp_s vbn_p vbp_p vdda 0 vdl_stage
+xload_1 ql1 q1 vddd 0 sg13g2_buf_1
+{slice_.bias_nodesets(trim_s, trim_p, vdd)}
+""" + "\n".join(f".nodeset v(xstage_1.{name})={value}" for name, value in inner.items()) + f"""
+.save {" ".join(f"v(xstage_1.{name})" for name in names)}
+.tran 100p {end * 1e9:.6g}n 0 50p
+"""
+    name = f"tails_{trim_s}_{trim_p}"
+    spicerun.run(name, spicerun.deck(f"clivern stream state of the arbiter's tails: {name}", text, levels=()), raw=name + ".raw")
+    raw = spicerun.read_raw(spicerun.environment()[2] / (name + ".raw"))
+    found = {node: float(np.interp(end, raw["time"], raw[f"v(xstage_1.{node})"])) for node in names}
+    _TAILS_FOUND[key] = found
+    return found
 
 
 def array_body(trim_s, trim_p, vdd, delay=slice_.TAPS, stop_ns=6):

@@ -256,6 +256,35 @@ and estimates the sigma at ss_cold with the 5.25 um tails at about 1.45 ps, from
 sensitivities; run F's 30 fixed-seed samples gave 1.156 ps, and docs/failures.md F29 puts another set of
 30 draws anywhere from about 1.2 to 1.7 ps (the row's limit 1.6 ps).
 
+## Deviation from the specification: the arbiter
+
+The specification names a TSPC flip-flop as each stage's arbiter; the converter carries a 22-device latching
+mutex (xschem/vdl_arb.sch): two cross-coupled inverters whose pull-ups are gated by their own inputs, a
+series precharge, and an output stage. A 22-device TSPC flip-flop was built to the same budgets and kept as a
+rival sheet (xschem/rival/vdl_arb_tspc.sch, not netlisted). The design review accepted the mutex (review W6:
+the specification's concern, matching, and every locked row are better served), so the deviation stands
+here, and signoff/pending keeps arbiter_tspc as a waived item with that reason.
+
+| figure | TSPC flip-flop (rival) | latching mutex (the converter's) |
+|---|---|---|
+| devices | 22 | 22 |
+| offset sigma at tt | 1.95 ps (8 samples) | MUTEX_TT |
+| offset sigma at ss_cold, the slowest corner | 2.88 ps (8 samples) | MUTEX_SSC |
+| resolution at threshold, slowest corner | 1.42 ns at ss_cold (0.71 ns at tt) | MUTEX_RES |
+| energy a conversion, near threshold | 103 fJ | 56.6 fJ far from the threshold (52.4 fJ before the output stage was widened) |
+| hysteresis (threshold after a 1 less after a 0) | at most 0.69 ps | MUTEX_HYST |
+| DNL yield by the plan's equation at ss_cold | 83.3 % | MUTEX_YIELD |
+| DNL yield by the model bench | not run (the rival is not netlisted) | MODEL_YIELD |
+
+Sources. TSPC: schematic with the drawn wire estimated, `signoff sim signoff/clivern.toml arb --samples 8`
+at tt and ss_cold and `python3 -m benches.arb_dev` (docs/failures.md F19); its energy from arb_dev at tt.
+Mutex: MUTEX_SOURCE; its energy from arb_dev at tt on the extracted arbiter (docs/failures.md F25).
+The plan's equation (architecture, Model) takes each of the 39 codes as independent, sigma_DNL^2 =
+sigma_stage^2 + 2 sigma_arb^2, with sigma_stage the model's 1.19 ps at ss_cold (run F, sample 1) and the
+offset sigma above as sigma_arb, and gives the chance that all 39 codes hold |DNL| < 1 LSB: with 2.88 ps,
+sigma_DNL is 0.354 LSB and the yield 83.3 %; MUTEX_EQ. These are estimates by the equation, not the model
+bench's instances.
+
 ## Noise (estimate)
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the time noise is an

@@ -706,3 +706,28 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   LVS match for tdc_bias and vdl_stage.
 - Run: `signoff sim signoff/clivern.toml lsb --corner ff_hot`: trim_reach_low 6.823 ps, trim_reach_high
   21.257 ps, lsb 11.999 ps; `--corner tt`: 6.443 and 26.875 ps, lsb 12.091 ps, array_inl 0.044 LSB.
+
+## F43. A conversion from the operating point is not a stream's: the arbiter's tail drains
+- Symptom: conv's stream deck (review W8: interval 12, 210 ps, three conversions at 40 MS/s) at tt gave
+  stream_skew_ps 3.773 against the project row's 1.2 ps: the third conversion's pin skews stood above the
+  first's by 0.5 ps at stage 5, 1.5 ps at stage 17 and 3.77 ps at stage 40, growing steadily up the array,
+  and the second conversion's within 0.08 ps of the third's; the code was 18 in all three. Every other conv
+  deck, the array check and lsb start from the operating point as that first conversion does.
+- Cause: the arbiter's tail drains (vdl_arb's s1 and s2, under MT1 and MT2, which the 7.89 um tails of F38
+  made larger) float while both inputs are low. Leakage holds them at 1.005 V at the operating point; each
+  conversion pulls them to 0 V, and 12.5 ns after the inputs fall they have come back only to 0.874 V, where
+  every later conversion finds them (microseconds to the operating point's value). The tails' gates are the
+  chains' outputs, so each stage's delay depends on where its tails' drains start. Not the bias lines: they
+  were within 0.2 mV of the operating point before the second conversion, and the second and third
+  conversions agree. A run of the same stream deck with the tails held at 0 V by .ic gave the opposite
+  sign (-1.0 ps at stage 40).
+- Fix (benches): every deck that starts from the rest state (trim.nodesets: the array check, lsb's and
+  conv's decks, the array bench) holds the tail drains by .ic where a conversion at 40 MS/s leaves them,
+  found on the one-stage slice (trim.stream_tails: 0.874 V at tt, pair 10/9). The slice's bisection decks
+  already ran four conversions a period apart, so the threshold t_su was a stream's. The model's array run
+  and the trim curves' taps decks still start from the operating point (both sides of model_agreement).
+- Run: `signoff sim signoff/clivern.toml conv --corner tt` (before: build/runs/conv_tt), the stream deck
+  rerun by hand with ngspice (one thread) saving the arbiter's and the cells' inner nodes, and with
+  `.ic` on the tail drains at 0 V; after: the same conv run with the fix (build/runs/conv_tt2): stream_skew_ps
+  0.600 (stage 40), conversion_tt 0.708 LSB, conversion_corners 0.625 LSB, valid_ns 2.804, power 0.744 mW, the
+  stream's codes 18, 18, 18.
