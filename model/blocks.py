@@ -10,10 +10,13 @@ a. Trim curves (trim_curves): the three-stage slice of clivern.slice, stop 1000 
    are one instance's curves.
 b. Stage mismatch (stage_sigma): the 40 stages of one array transient (tdc_core, the trim search's array
    check) at the model's pair, stop 1000 ps late; the stage differences d_k = (ts_k - ts_k-1) - (tp_k - tp_k-1)
-   for k = 2..40, less their straight-line fit along the array (the bias lines' drift as edges pass is the
-   same in every instance: not mismatch), give sigma_stage = their standard deviation (37 degrees of freedom).
-   The same transient gives the array's LSB (levels ts_k - tp_k, end to end) for the row model_agreement.
-c. Arbiter offsets (arbiter_offsets): ARBITERS independent slices in one deck, each a stage under test
+   for k = 2..40, less their straight-line fit along the array (BOW_ORDER: the bias lines' drift as edges pass
+   and the rails' drop are the same in every instance: not mismatch), give sigma_stage = their standard
+   deviation (37 degrees of freedom). The same transient gives the array's LSB
+   (levels ts_k - tp_k, end to end) for the row model_agreement, and the bow: the fit's running sum less its
+   end-point line, the array's own systematic tap-time INL with the rails counted (the array bench's figure).
+c. Arbiter offsets (arbiter_offsets): the sigma between the arbiters of one chip on one bias, the one that DNL
+   sees (review W3): ARBITERS independent slices in one deck at the chip's pair, each a stage under test
    driven by smooth edges (a sum of logistic steps written with tanh, 35 ps from 10 to 90%: no breakpoints) and loaded by a
    second stage, its q by the encoder's first cell, on ideal bias lines at the bias's operating point. Each
    transient holds four conversions a slice, as the arb bench's: a clear 0 (stop 200 ps early), the trial
@@ -27,7 +30,15 @@ d. Chain gain (bias_gains): BIASES tdc_bias instances at the pair in one operati
        g1 = (-0.0315 dv_vbn_s + 0.1815 dv_vbp_s) / t1(cs),   g2 = (-0.0435 dv_vbn_p + 0.0365 dv_vbp_p) / t2(cp)
    in ps and mV. A gain error moves a whole chain, so against the end-point line it shows only through the
    trim's choice.
-A nominal run (no mismatch) measures (a) and the array alone; its sigmas are zero by construction.
+e. Systematic threshold pattern (review W4): p_k = bow_k + lead_k, the same in every instance. In conversion
+   the stages below a decision run with the other chain's edge close behind, a stage m below stage k at the
+   lead tsu + m LSB (pin skew tp - ts), where the tap times saw it 1000 ps away. On the slice at the pair (the
+   lead bench's method, benches/lead.py), LEAD_DECKS decks convert at the leads tsu + m LSB, m in LEAD_STAGES,
+   and once with the stop 1000 ps late; D(L) = (t1(L) - t1_far) - (t2(L) - t2_far) of the stage under test, and
+       lead_k = sum_{m = 0..k-1} D(tsu + m LSB)       (interpolated between the measured m)
+   the shift of T_k from its tap-time value (a slower start cell moves T_k up). tsu: the arbiters' mean
+   threshold (c) in a sample run, slice.TSU in a nominal one.
+A nominal run (no mismatch) measures (a), the array and (e); its sigmas are zero by construction.
 """
 
 import json
@@ -37,7 +48,9 @@ import numpy as np
 
 from clivern import slice as slice_, spicerun, trim
 
-ARBITERS = 12                 # 12 independent arbiters: sigma known to about +-21% (one sigma); CI's budget
+ARBITERS = 48                 # independent arbiters: sigma known to +-10% (one sigma, 1/sqrt(2(n-1))), where 12 gave
+                              # +-21%; one deck, as two decks of one structure would hold the same draw. Six rounds of
+                              # this deck take about 10 core-minutes at tt (105 s each with KLU, 133 s with Sparse 1.3)
 ROUNDS = 6
 SPAN = 12e-12                 # first bracket about the guess (tt's setup time): final bracket 0.375 ps
 STEP_LIMITS = (50e-12, 20e-12)  # the arbiter deck's step limit, and a smaller one where Newton fails ('Timestep too small')
@@ -46,6 +59,12 @@ PERIOD = 4e-9                 # one slice conversion: 2 ns high (a near tie reso
 LAUNCH = 0.3e-9
 TAU = 8e-12                   # logistic edge: 10-90% = 4.39 tau = 35 ps, as a starved cell's output
 BIASES = 40
+BOW_ORDER = 1                 # the stage differences' systematic part along the array: a straight line, so the bow
+                              # is a parabola (nominal tt, 10/9: its INL 0.049 LSB against the taps' own 0.087, the rest
+                              # stage-to-stage steps of 0.16 ps sd, the simulator's; orders 2 to 4 gave 0.050 to 0.061)
+LEAD_STAGES = list(range(16)) + [17, 20, 24, 29, 34, 39]   # m: the lead tsu + m lsb of a stage m below the decision
+LEAD_DECKS = 2                # side by side, each with its own far reference
+LEAD_OPTIONS = ".options chgtol=1e-15"   # edge times within 0.05 ps deck to deck (docs/failures.md F21; lead bench)
 SLOPES = {"vbn_s": -0.0315, "vbp_s": 0.1815, "vbn_p": -0.0435, "vbp_p": 0.0365}   # ps of t1 (s lines) or t2 (p lines) per mV
 LINES = ("vbn_s", "vbp_s", "vbn_p", "vbp_p")
 # The trim curves' decks run at chgtol 1e-16 C (clivern.trim.CURVES): at the project's 1e-14 C the slice's stage
@@ -64,14 +83,72 @@ def trim_curves(vdd):
 
 
 def array_run(pair, vdd):
-    """(array LSB, sigma_stage) in s from one array transient at the pair (see the docstring, b)."""
+    """(array LSB, sigma_stage, bow, levels) from one array transient at the pair (see the docstring, b and e):
+    the LSB and sigma_stage in s, bow the 40 tap-time levels' systematic part less its end-point line (s),
+    levels the tap-time levels ts_k - tp_k themselves (s)."""
     ts, tp = trim.array_taps(*pair, vdd)
-    levels = ts - tp
+    return (*array_figures(ts - tp), ts - tp)
+
+
+def chip_pair(t1, t2, pair, levels):
+    """The pair that this run's chip takes, as the circuit's trim search does (clivern.trim.choose_pair away from
+    tt): each pair's LSB predicted from the array's levels measured at `pair` and the slice curves' differences;
+    and that predicted array LSB (s)."""
+    chosen = trim.choose_pair(t1, t2, False, levels, pair)
+    lsb = (levels[-1] - levels[0]) / (trim.STAGES - 1)
+    return (int(chosen[0]), int(chosen[1])), float(lsb + (t1[chosen[0]] - t2[chosen[1]]) - (t1[pair[0]] - t2[pair[1]]))
+
+
+def array_figures(levels):
+    """(LSB, sigma_stage, bow) of the tap-time levels ts_k - tp_k (s), k = 1..40: see array_run."""
     lsb = (levels[-1] - levels[0]) / (trim.STAGES - 1)
     d = np.diff(levels)
     k = np.arange(d.size)
-    residual = d - np.polyval(np.polyfit(k, d, 1), k)
-    return float(lsb), float(np.sqrt(np.sum(residual ** 2) / (d.size - 2)))
+    smooth = np.polyval(np.polyfit(k, d, BOW_ORDER), k)
+    residual = d - smooth
+    trend = np.concatenate([[0.0], np.cumsum(smooth)])
+    bow = trend - trend[-1] * np.arange(trim.STAGES) / (trim.STAGES - 1)
+    return float(lsb), float(np.sqrt(np.sum(residual ** 2) / (d.size - BOW_ORDER - 1))), bow
+
+
+def lead_shift(pair, vdd, tsu, lsb):
+    """The lead part of the systematic pattern (see the docstring, e): (shift, leads, dt) with shift[k-1] =
+    sum_{m < k} D(tsu + m lsb) (s, k = 1..40) and D = dt1 - dt2 measured at each lead of leads (s)."""
+    far = _lead_deck("lead_far", pair, vdd, [slice_.TAPS])[0]
+    flip = slice_.TAPS - far[0] + tsu             # the launch that puts the stage under test's pin skew at tsu
+    groups = [LEAD_STAGES[n::LEAD_DECKS] for n in range(LEAD_DECKS)]
+    jobs = []
+    for n, group in enumerate(groups):
+        delays = [flip + m * lsb for m in group] + [slice_.TAPS]
+        body = slice_.body(*pair, vdd, delays, options=LEAD_OPTIONS)
+        jobs.append((f"lead_{n}", spicerun.deck(f"clivern model: cell delays against the lead, deck {n}", body,
+                                                 levels=()), f"lead_{n}.raw"))
+    spicerun.run_many(jobs, minutes=20)
+    found = []
+    for (name, _, raw_name), group in zip(jobs, groups):
+        rows = _lead_rows(spicerun.read_raw(spicerun.environment()[2] / raw_name), vdd, len(group) + 1)
+        lead_ref, t1_ref, t2_ref = rows[-1]
+        found += [(lead, (t1 - t1_ref) - (t2 - t2_ref)) for lead, t1, t2 in rows[:-1]]
+    found.sort()
+    leads, dt = np.array([f[0] for f in found]), np.array([f[1] for f in found])
+    m = np.arange(trim.STAGES)
+    per_lead = np.interp(tsu + m * lsb, leads, dt)
+    return np.cumsum(per_lead), leads, dt
+
+
+def _lead_deck(name, pair, vdd, delays):
+    body = slice_.body(*pair, vdd, delays, options=LEAD_OPTIONS)
+    spicerun.run(name, spicerun.deck(f"clivern model: {name}", body, levels=()), raw=name + ".raw")
+    return _lead_rows(spicerun.read_raw(spicerun.environment()[2] / (name + ".raw")), vdd, len(delays))
+
+
+def _lead_rows(raw, vdd, conversions):
+    """[(lead tp_2 - ts_2, t1 = ts_2 - ts_1, t2 = tp_2 - tp_1)] of each conversion of a slice deck (s)."""
+    t, half, rows = raw["time"], vdd / 2, []
+    for n in range(conversions):
+        edge = {node: slice_.rising(t, raw[f"v({node})"], half, n * slice_.PERIOD) for node in ("s1", "s2", "p1", "p2")}
+        rows.append((edge["p2"] - edge["s2"], edge["s2"] - edge["s1"], edge["p2"] - edge["p1"]))
+    return rows
 
 
 def _edges(rises, falls, vdd):
@@ -101,7 +178,8 @@ def arbiter_deck(vdd, lines, rest, delays, step=50e-12):
               for node, value in rest.items()]
     # a 50 ps step limit (20 ps where that fails too: STEP_LIMITS): in the quiet half-periods the step grew past
     # 100 ps and Newton then failed at a keeper's node ('Timestep too small', as in docs/failures.md F24)
-    parts += [f".save {' '.join(saved)}", f".tran 200p {4 * PERIOD * 1e9:.6g}n 0 {step * 1e12:.6g}p"]
+    # KLU: 105 s for 48 slices at tt where Sparse 1.3 took 133 s, the same pin skews (to 1e-4 ps)
+    parts += [".options klu", f".save {' '.join(saved)}", f".tran 200p {4 * PERIOD * 1e9:.6g}n 0 {step * 1e12:.6g}p"]
     return "\n".join(parts)
 
 

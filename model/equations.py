@@ -4,12 +4,16 @@ is, and their DNL and INL against the end-point line (architecture, Model).
 For instance i, stage k = 1..40, at the trim pair c = (cs, cp):
 
     t1_k - t2_k = t1(cs) (1 + g1) - t2(cp) (1 + g2) + e_k           e_k ~ N(0, sigma_stage)
-    T_k         = sum_{j <= k} (t1_j - t2_j) + T0 + o_k              o_k the arbiter's offset less its mean
+    T_k         = sum_{j <= k} (t1_j - t2_j) + T0 + o_k + p_k        o_k the arbiter's offset less its mean
     LSB         = (T_40 - T_1) / 39,   DNL_k = (T_{k+1} - T_k) / LSB - 1,   INL_k = (T_k - T_1) / LSB - (k - 1)
 
 (g1, g2) is the chain gain error of the bias's mismatch, drawn with its measured covariance; T0 a constant
 that moves every threshold alike (the input buffer's lead less the mean setup time), so it touches neither
-DNL nor end-point INL. Each arbiter has two offsets, after a previous 0 and after a previous 1 (the arbiter
+DNL nor end-point INL. p_k is the converter's systematic threshold pattern, the same in every instance
+(architecture, Model; review W4): the shift that the other chain's nearby edge makes in conversion, summed over
+the stages below the decision, plus the array's own bow of its tap-time thresholds with the rails counted
+(model/blocks.py, e). It enters after the trim: the circuit trims on tap times (stop 1000 ps late), which do
+not see the lead part, and the bow has no end-point slope. Each arbiter has two offsets, after a previous 0 and after a previous 1 (the arbiter
 hysteresis case of the plan's second review): drawn as one bivariate normal with the measured means, sigmas
 and correlation of the pairs. An ascending sweep meets every threshold with its arbiter last at 0, a
 descending one with it last at 1; an instance counts as good only if both sweeps hold.
@@ -37,7 +41,7 @@ CODES = 16
 INSTANCES = 1000
 SEED = 20261223
 
-KEYS = ("t1", "t2", "sigma_stage", "offsets_after0", "offsets_after1", "gain1", "gain2")
+KEYS = ("t1", "t2", "sigma_stage", "offsets_after0", "offsets_after1", "gain1", "gain2", "pattern")
 
 
 class ParameterError(ValueError):
@@ -47,8 +51,8 @@ class ParameterError(ValueError):
 def read_parameters(path):
     """The measured parameters (model/params.py writes them): t1, t2 (16 trim codes, s), sigma_stage (s),
     offsets_after0 and offsets_after1 (the same arbiters' thresholds, s), gain1 and gain2 (the chains'
-    relative gain errors of independent bias instances). Fails on a missing file, a key, a wrong length,
-    or a value that is not a finite number."""
+    relative gain errors of independent bias instances), pattern (p_k, 40 stages, s). Fails on a missing file,
+    a key, a wrong length, or a value that is not a finite number."""
     path = Path(path)
     if not path.is_file():
         raise ParameterError(f"{path}: no parameter file")
@@ -73,6 +77,8 @@ def read_parameters(path):
     for key in ("t1", "t2"):
         if params[key].shape != (CODES,):
             raise ParameterError(f"{path}: {key} has {params[key].size} values, not one for each of {CODES} trim codes")
+    if params["pattern"].shape != (STAGES,):
+        raise ParameterError(f"{path}: pattern has {params['pattern'].size} values, not one for each of {STAGES} stages")
     if params["sigma_stage"].shape != () or params["sigma_stage"] < 0:
         raise ParameterError(f"{path}: sigma_stage is not one number >= 0")
     for first, second in (("offsets_after0", "offsets_after1"), ("gain1", "gain2")):
@@ -131,13 +137,20 @@ def linearity(T):
     return dnl, inl
 
 
-def evaluate(params, instances=INSTANCES, seed=SEED, **switches):
+def systematic_inl(pattern, lsb=LSB):
+    """Largest |INL| (LSB) of a perfect instance whose thresholds carry the pattern p_k alone."""
+    T = (np.arange(1, STAGES + 1) - 0.5) * lsb + np.asarray(pattern, dtype=float)
+    return float(np.max(np.abs(linearity(T[None, :])[1])))
+
+
+def evaluate(params, instances=INSTANCES, seed=SEED, pattern=True, **switches):
     """Instances drawn, trimmed, and judged: a dict of yields (%), the DNL and INL arrays of both sweeps,
-    the pairs and steps, and the model's mean LSB at the nominal instance's pair."""
+    the pairs and steps, and the model's mean LSB at the nominal instance's pair. pattern=False leaves p_k out."""
     parts = draw(params, instances, seed, **switches)
     pairs, steps = trim(params, parts)
-    rising = thresholds(steps, parts["e"], parts["o0"])
-    falling = thresholds(steps, parts["e"], parts["o1"])
+    p = params["pattern"][None, :] if pattern else 0.0
+    rising = thresholds(steps, parts["e"], parts["o0"]) + p
+    falling = thresholds(steps, parts["e"], parts["o1"]) + p
     dnl_up, inl_up = linearity(rising)
     dnl_down, inl_down = linearity(falling)
     worst_dnl = np.maximum(np.abs(dnl_up).max(axis=1), np.abs(dnl_down).max(axis=1))
@@ -150,10 +163,12 @@ def evaluate(params, instances=INSTANCES, seed=SEED, **switches):
 
 
 def shares(params, instances=INSTANCES, seed=SEED):
-    """Each contributor's share (%) of the variance of DNL, from instances with that contributor alone."""
+    """Each contributor's share (%) of the variance of DNL, from instances with that contributor alone (the
+    systematic pattern left out: a share of the random variance)."""
     alone = {"cells": {"arbiters": False, "bias": False}, "arbiters": {"cells": False, "bias": False},
              "bias": {"cells": False, "arbiters": False}}
-    variance = {name: evaluate(params, instances, seed, **off)["sigma_dnl"] ** 2 for name, off in alone.items()}
+    variance = {name: evaluate(params, instances, seed, pattern=False, **off)["sigma_dnl"] ** 2
+                for name, off in alone.items()}
     total = sum(variance.values())
     return {name: (100.0 * value / total if total > 0 else 0.0) for name, value in variance.items()}
 

@@ -15,7 +15,7 @@ def parameters(sigma_stage=0.0, offsets=(5.0, 5.0), gains=(0.0, 0.0)):
     codes = np.arange(16)
     return {"t1": list((80 - codes) * PS), "t2": list((68 - 0.1 * codes) * PS), "sigma_stage": sigma_stage * PS,
             "offsets_after0": [offsets[0] * PS] * 3, "offsets_after1": [offsets[1] * PS] * 3,
-            "gain1": [gains[0]] * 3, "gain2": [gains[1]] * 3}
+            "gain1": [gains[0]] * 3, "gain2": [gains[1]] * 3, "pattern": [0.0] * eq.STAGES}
 
 
 def write(tmp_path, table):
@@ -58,6 +58,19 @@ def test_hysteresis_is_seen_by_the_descending_sweep(tmp_path):
     assert np.abs(found["dnl"]).max() < 1e-9 and found["dnl_yield_pct"] < 50.0
 
 
+def test_pattern_moves_every_instance_alike(tmp_path):
+    table = parameters()
+    table["pattern"] = [min(k, 10) * 0.3 * PS for k in range(eq.STAGES)]   # builds up over 10 stages, then flat
+    params = eq.read_parameters(write(tmp_path, table))
+    found = eq.evaluate(params, instances=20)
+    lsb = 12 + 3 / 39                                                        # the end-point line's LSB, ps
+    assert np.allclose(found["inl"], found["inl"][0]) and np.allclose(found["dnl"], found["dnl"][0])
+    assert found["dnl"][0, 0] == pytest.approx((12 + 0.3) / lsb - 1)
+    assert found["inl"][0, 10] == pytest.approx((3 - 10 * 3 / 39) / lsb, rel=1e-9)
+    assert eq.systematic_inl(params["pattern"]) == pytest.approx(np.max(np.abs(found["inl"][0])))
+    assert eq.evaluate(params, instances=20, pattern=False)["sigma_dnl"] < 1e-9
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(eq.ParameterError, match="no parameter file"):
         eq.read_parameters(tmp_path / "params.json")
@@ -74,6 +87,7 @@ def test_garbled_file_fails(tmp_path):
     (lambda t: t.pop("sigma_stage"), "missing sigma_stage"),
     (lambda t: t.update(t1=t["t1"][:15]), "not one for each of 16"),
     (lambda t: t.update(gain1=[0.0]), "not two lists"),
+    (lambda t: t.update(pattern=[0.0] * 39), "not one for each of 40 stages"),
     (lambda t: t.update(sigma_stage="wide"), "not a number"),
 ])
 def test_incomplete_file_fails(tmp_path, change, message):
