@@ -9,8 +9,14 @@ review). Prints, for the stage under test:
     resolve_ns     settle time of q (CLK 50% to within 10% of a rail) at threshold +- 0.05 ps, the worse side
                    (the architecture's arb bench; the row arbiter_resolution is the lsb bench's, at +- 0.012 ps)
 The sign-off's samples give each run its own mismatch draw; the rows take the sigma of offset_ps (at tt and
-at ss_cold) and every sample's hyst_ps. A bracket of 0.1 ps puts each threshold within 0.05 ps, under a
-twentieth of the offset budget (1.3 ps), in 8 slice runs where 0.012 ps took 11.
+at ss_cold) and every sample's hyst_ps. Each sample redraws the whole slice, so that sigma is one arbiter's
+threshold from chip to chip: the arbiter-to-arbiter part that DNL sees (the model's sigma_arb_ps, one chip on
+one bias) and the part that moves a chip's 40 arbiters alike, the bias's mismatch (0.31 ps at tt, paired
+over 8 samples with the four lines held at their nominal values: review W3). The driver stage's and the
+input buffer's mismatch move it by 0.03 ps; the trim pair, the period and the edges' shape shift every
+sample alike (8/8 to 10/7: -0.57 ps), and at 13/15 (both chains faster) the spread is about 14% narrower.
+A bracket of 0.1 ps puts each threshold within 0.05 ps, under a twentieth of the offset budget (1.3 ps), in 8
+slice runs where 0.012 ps took 11.
 """
 
 from clivern import slice as slice_, spicerun
