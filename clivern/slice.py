@@ -105,10 +105,10 @@ def _run(name, trim_s, trim_p, vdd, delays, options=""):
     return spicerun.read_raw(spicerun.environment()[2] / (name + ".raw"))
 
 
-def stage_delays(trim_s, trim_p, vdd, options=""):
+def stage_delays(trim_s, trim_p, vdd, options="", tag=""):
     """(t1, t2, flip) in seconds: the stage under test's delays with stop launched TAPS late, and the
     launch delay at which its arbiter's pins would see the skew TSU (the bisection's first guess)."""
-    raw = _run(f"taps_{trim_s}_{trim_p}", trim_s, trim_p, vdd, [TAPS], options)
+    raw = _run(f"{tag}taps_{trim_s}_{trim_p}", trim_s, trim_p, vdd, [TAPS], options)
     t, half = raw["time"], vdd / 2
     times = {node: rising(t, raw[f"v({node})"], half) for node in ("s1", "s2", "p1", "p2")}
     return times["s2"] - times["s1"], times["p2"] - times["p1"], TAPS - (times["p2"] - times["s2"]) + TSU
@@ -133,29 +133,32 @@ def _decisions(raw, vdd, conversions):
     return found
 
 
-def thresholds(trim_s, trim_p, vdd, guess=0.0, tolerance=0.012e-12, spans=(8e-12, 64e-12, 256e-12)):
+def thresholds(trim_s, trim_p, vdd, guess=0.0, tolerance=0.012e-12, spans=(8e-12, 64e-12, 256e-12), options="",
+               tag=""):
     """Bisect the launch delay at which q_2 flips, after a previous 0 and after a previous 1.
 
     The bracket is guess +- span, from the first of spans that holds both flips: a near guess costs
     few steps, and a bracket that misses a flip is widened. Bisection ends when the bracket is narrower
     than tolerance (0.012 ps, as the first cut's 200 ps bracket in 14 steps: the resolution row is taken
     at the last trials, so a wider tolerance would ease it). Returns {'after0', 'after1'}: the pin skews (s) at the flip, and {'resolve0',
-    'resolve1'}: the settle time (s) of q_2 at the last trials either side of the flip.
+    'resolve1'}: the settle time (s) of q_2 at the last trials either side of the flip. options: more lines
+    for every trial deck (body's options); tag: a prefix of their names.
     """
     for span in spans:
-        found = _bisect(trim_s, trim_p, vdd, guess, span, math.ceil(math.log2(2 * span / tolerance)))
+        found = _bisect(trim_s, trim_p, vdd, guess, span, math.ceil(math.log2(2 * span / tolerance)), options, tag)
         if found:
             return found
     raise spicerun.SimulationError(f"the bisection never saw both decisions within +-{spans[-1] * 1e12:.0f} ps of its guess")
 
 
-def _bisect(trim_s, trim_p, vdd, guess, span, steps):
+def _bisect(trim_s, trim_p, vdd, guess, span, steps, options="", tag=""):
     """One bisection over guess +- span; None when the flip after a 0 or after a 1 lies outside it."""
     low, high = [guess - span] * 2, [guess + span] * 2
     skew = {0: {}, 1: {}}
     for step in range(steps):
         trial = [(lo + hi) / 2 for lo, hi in zip(low, high)]
-        raw = _run(f"bisect_{span * 1e12:.0f}ps_{step}", trim_s, trim_p, vdd, [-200e-12, trial[0], 200e-12, trial[1]])
+        raw = _run(f"{tag}bisect_{span * 1e12:.0f}ps_{step}", trim_s, trim_p, vdd, [-200e-12, trial[0], 200e-12, trial[1]],
+                   options)
         result = _decisions(raw, vdd, 4)
         if result[0][1] != 0 or result[2][1] != 1:
             raise spicerun.SimulationError("the clear decisions of the slice came out wrong: the arbiter does not work")

@@ -706,3 +706,25 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   LVS match for tdc_bias and vdl_stage.
 - Run: `signoff sim signoff/clivern.toml lsb --corner ff_hot`: trim_reach_low 6.823 ps, trim_reach_high
   21.257 ps, lsb 11.999 ps; `--corner tt`: 6.443 and 26.875 ps, lsb 12.091 ps, array_inl 0.044 LSB.
+
+## F41. The arb bench's sigma and the model's: the bias is not what differs (review W3)
+- Symptom: the arb bench's offset sigma at tt (one arbiter a sample, the whole slice redrawn: 0.897 ps over
+  30 samples in F38's run) stays above the model's arbiter-to-arbiter sigma_arb_ps (0.587 and 0.706 ps over
+  48 slices in the two tt samples of `signoff sim signoff/clivern.toml model --corner tt` at e030e8f). The
+  earlier account in benches/arb.py and in the about texts of the offset rows (the bias 0.31 ps at tt, paired
+  over 8 samples; the driver stage and input buffer 0.03 ps; trim 8/8 to 10/7 -0.57 ps; 14 % narrower at
+  13/15) came from runs whose outputs were lost and that no note recorded.
+- Cause, as far as run: the bias's mismatch moves a sample's threshold by little. The arb bench with
+  `--at hold=1` bisects each sample's draw a second time with the four bias lines held by ideal sources in
+  parallel, written after every device so that each device keeps its draw (vbn_s 0.710714, vbp_s 0.563959,
+  vbn_p 0.699768, vbp_p 0.434854 V: the nominal run's lines at 8/8, which held there moved the threshold by
+  -0.022 ps, the bench's own error). Over the same 8 samples at tt: offset sigma 0.756 ps free and 0.753 ps
+  held; the bias's part (free less held) sigma 0.210 ps, mean -0.150 ps, correlation with the held offset
+  -0.13. So the bias carries about 8 % of the variance; what else the arb bench redraws or does differently
+  (the driver stage, the 50 ohm sources' edges against the model's tanh edges, the 8 ns period) is not yet
+  run. The other figures of the earlier account were taken out, not rerun.
+- Fix: none to the circuit. benches/arb.py keeps the hold option (HELD holds tt's lines only) and says what
+  its sigma holds; the offset rows' about texts quote this run.
+- Run: `signoff sim signoff/clivern.toml arb --corner tt --samples 0 --at hold=1` (the lines and the nominal
+  check; 1.7 core-minutes) and `signoff sim signoff/clivern.toml arb --corner tt --samples 8 --at hold=1 -j 1`
+  (13.1 core-minutes), both on the stage's, the bias's and the buffer's extractions.
