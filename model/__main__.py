@@ -9,8 +9,9 @@ model_agreement, inl1_yield). `python3 -m model` from the project's root, throug
        then the chip's pair, chosen again from the array's levels as the circuit's trim search does
        (chip_trim_s, chip_trim_p, chip_lsb_ps: its predicted array LSB), where the arbiters, the bias's gains
        and the lead decks are run: the arbiters' sigma depends on the pair's edges (review W3);
-    4. the systematic threshold pattern p_k (model/blocks.py, e): the array transient's bow and the lead
-       decks' shift, printed as systematic_inl_lsb (its end-point INL on a perfect instance), bow_inl_lsb and
+    4. the systematic threshold pattern p_k (model/blocks.py, e): the array transient's bow (in the nominal
+       run only: a sample run's array is one instance, whose fit is its own mismatch) and the lead decks'
+       shift, printed as systematic_inl_lsb (its end-point INL on a perfect instance), bow_inl_lsb and
        lead_inl_lsb (each part alone), lead_shift_ps (p_40's lead part) and pattern_K_ps (p_K, K = 1..40);
     5. in a mismatch-sample run only: the arbiters' offsets and the bias's gains, then 1000 instances (seed
        fixed) trimmed as the circuit is, each carrying p_k: dnl_yield_pct, inl_yield_pct, inl1_yield_pct
@@ -47,7 +48,8 @@ def main():
     else:
         tsu = slice_.TSU          # no arbiter bisection in a nominal run: tt's setup time, as the lead bench's
     lead, leads, dt = blocks.lead_shift(chip, vdd, tsu, chip_lsb)
-    pattern = bow + lead
+    # the bow is systematic only in the nominal run; a sample's fit is its own mismatch, which e_k draws again
+    pattern = lead + (0.0 if blocks.sampled() else bow)
     print(f"systematic_inl_lsb = {equations.systematic_inl(pattern):.4f}")
     print(f"bow_inl_lsb = {equations.systematic_inl(bow):.4f}")
     print(f"lead_inl_lsb = {equations.systematic_inl(lead):.4f}")

@@ -6,8 +6,8 @@ curves and the arbiters' bisection rely on, as the arb bench's bisection does.
 
 a. Trim curves (trim_curves): the three-stage slice of clivern.slice, stop 1000 ps after start (D first),
        t1(c) = ts_2 - ts_1,   t2(c) = tp_2 - tp_1      at trim_s = trim_p = c, c = 0..15
-   one deck a code (clivern.trim.curves, at chgtol 1e-16 C), four at a time. In a sample run they
-   are one instance's curves.
+   one deck a code (clivern.trim.curves, at chgtol 1e-16 C), WORKERS at a time (four unless
+   CLIVERN_MODEL_WORKERS says). In a sample run they are one instance's curves.
 b. Stage mismatch (stage_sigma): the 40 stages of one array transient (tdc_core, the trim search's array
    check) at the model's pair, stop 1000 ps late; the stage differences d_k = (ts_k - ts_k-1) - (tp_k - tp_k-1)
    for k = 2..40, less their straight-line fit along the array (BOW_ORDER: the bias lines' drift as edges pass
@@ -30,7 +30,10 @@ d. Chain gain (bias_gains): BIASES tdc_bias instances at the pair in one operati
        g1 = (-0.0315 dv_vbn_s + 0.1815 dv_vbp_s) / t1(cs),   g2 = (-0.0435 dv_vbn_p + 0.0365 dv_vbp_p) / t2(cp)
    in ps and mV. A gain error moves a whole chain, so against the end-point line it shows only through the
    trim's choice.
-e. Systematic threshold pattern (review W4): p_k = bow_k + lead_k, the same in every instance. In conversion
+e. Systematic threshold pattern (review W4): p_k = bow_k + lead_k, the same in every instance. The bow is the
+   nominal run's alone: in a sample run the array transient is one instance, whose straight-line fit holds its own
+   mismatch's trend (about 0.25 LSB of INL at tt, as sigma_stage predicts), which the e_k draw again in every
+   instance; there p_k = lead_k, and bow_inl_lsb prints that instance's fit (docs/failures.md F42). In conversion
    the stages below a decision run with the other chain's edge close behind, a stage m below stage k at the
    lead tsu + m LSB (pin skew tp - ts), where the tap times saw it 1000 ps away. On the slice at the pair (the
    lead bench's method, benches/lead.py), LEAD_DECKS decks convert at the leads tsu + m LSB, m in LEAD_STAGES,
@@ -48,9 +51,11 @@ import numpy as np
 
 from clivern import slice as slice_, spicerun, trim
 
-ARBITERS = 48                 # independent arbiters: sigma known to +-10% (one sigma, 1/sqrt(2(n-1))), where 12 gave
-                              # +-21%; one deck, as two decks of one structure would hold the same draw. Six rounds of
-                              # this deck take about 10 core-minutes at tt (105 s each with KLU, 133 s with Sparse 1.3)
+ARBITERS = 24                 # independent arbiters: sigma known to +-15% (one sigma, 1/sqrt(2(n-1))), where 12 gave
+                              # +-21%; one deck, as two decks of one structure would hold the same draw. 48 slices
+                              # (+-10%) took 97 to 121 s a round at tt and the model 35.2 core-minutes for nominal and
+                              # two samples there, twice the 12 slices' 17.7 at ff_cold; 24 take 40 to 58 s a round and
+                              # 24.5 core-minutes for the three at tt, 23.9 at ss_cold (docs/failures.md F42)
 ROUNDS = 6
 SPAN = 12e-12                 # first bracket about the guess (tt's setup time): final bracket 0.375 ps
 STEP_LIMITS = (50e-12, 20e-12)  # the arbiter deck's step limit, and a smaller one where Newton fails ('Timestep too small')
@@ -64,6 +69,8 @@ BOW_ORDER = 1                 # the stage differences' systematic part along the
                               # stage-to-stage steps of 0.16 ps sd, the simulator's; orders 2 to 4 gave 0.050 to 0.061)
 LEAD_STAGES = list(range(16)) + [17, 20, 24, 29, 34, 39]   # m: the lead tsu + m lsb of a stage m below the decision
 LEAD_DECKS = 2                # side by side, each with its own far reference
+WORKERS = int(os.environ.get("CLIVERN_MODEL_WORKERS", "4"))   # decks at once (trim curves, lead decks); a shared
+                                                               # machine or a sign-off run at -j N may ask fewer
 LEAD_OPTIONS = ".options chgtol=1e-15"   # edge times within 0.05 ps deck to deck (docs/failures.md F21; lead bench)
 SLOPES = {"vbn_s": -0.0315, "vbp_s": 0.1815, "vbn_p": -0.0435, "vbp_p": 0.0365}   # ps of t1 (s lines) or t2 (p lines) per mV
 LINES = ("vbn_s", "vbp_s", "vbn_p", "vbp_p")
@@ -78,8 +85,8 @@ def sampled():
 
 
 def trim_curves(vdd):
-    """t1, t2 (16 codes each, s) from the slice, one deck a code, four at a time (the trim search's curves)."""
-    return trim.curves(vdd, workers=4)
+    """t1, t2 (16 codes each, s) from the slice, one deck a code, WORKERS at a time (the trim search's curves)."""
+    return trim.curves(vdd, workers=WORKERS)
 
 
 def array_run(pair, vdd):
@@ -123,7 +130,7 @@ def lead_shift(pair, vdd, tsu, lsb):
         body = slice_.body(*pair, vdd, delays, options=LEAD_OPTIONS)
         jobs.append((f"lead_{n}", spicerun.deck(f"clivern model: cell delays against the lead, deck {n}", body,
                                                  levels=()), f"lead_{n}.raw"))
-    spicerun.run_many(jobs, minutes=20)
+    spicerun.run_many(jobs, minutes=20, workers=min(WORKERS, LEAD_DECKS))
     found = []
     for (name, _, raw_name), group in zip(jobs, groups):
         rows = _lead_rows(spicerun.read_raw(spicerun.environment()[2] / raw_name), vdd, len(group) + 1)
@@ -178,7 +185,8 @@ def arbiter_deck(vdd, lines, rest, delays, step=50e-12):
               for node, value in rest.items()]
     # a 50 ps step limit (20 ps where that fails too: STEP_LIMITS): in the quiet half-periods the step grew past
     # 100 ps and Newton then failed at a keeper's node ('Timestep too small', as in docs/failures.md F24)
-    # KLU: 105 s for 48 slices at tt where Sparse 1.3 took 133 s, the same pin skews (to 1e-4 ps)
+    # KLU in place of Sparse 1.3: faster on this deck with the same pin skews in a comparison at 4ffebe4 whose
+    # outputs were lost (not rerun)
     parts += [".options klu", f".save {' '.join(saved)}", f".tran 200p {4 * PERIOD * 1e9:.6g}n 0 {step * 1e12:.6g}p"]
     return "\n".join(parts)
 

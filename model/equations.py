@@ -12,7 +12,7 @@ that moves every threshold alike (the input buffer's lead less the mean setup ti
 DNL nor end-point INL. p_k is the converter's systematic threshold pattern, the same in every instance
 (architecture, Model; review W4): the shift that the other chain's nearby edge makes in conversion, summed over
 the stages below the decision, plus the array's own bow of its tap-time thresholds with the rails counted
-(model/blocks.py, e). It enters after the trim: the circuit trims on tap times (stop 1000 ps late), which do
+where a run can tell it from mismatch, the nominal run (model/blocks.py, e). It enters after the trim: the circuit trims on tap times (stop 1000 ps late), which do
 not see the lead part, and the bow has no end-point slope. Each arbiter has two offsets, after a previous 0 and after a previous 1 (the arbiter
 hysteresis case of the plan's second review): drawn as one bivariate normal with the measured means, sigmas
 and correlation of the pairs. An ascending sweep meets every threshold with its arbiter last at 0, a

@@ -130,14 +130,14 @@ time of `/usr/bin/time signoff sim ...`, with other work on the machine; every b
 |---|---|---|---|
 | conv (trim search, 25 conversions, near cases; power deck at tt) | 52.2 at tt (38.1 before the rails' ladder) | 5 corners | about 170 to 200 |
 | arb (one arbiter, bisected to 0.1 ps) | about 0.6 a sample | 60 samples (tt, ss_cold) | about 37 |
-| model, nominal and two samples (trim curves, the array at the model's pair, 12 arbiter slices in six rounds, 40 bias instances) | 17.7 at ff_cold for all three | 5 corners | about 60 |
+| model, nominal and two samples (trim curves, the array at the model's pair, 24 arbiter slices in six rounds, the lead decks, 40 bias instances) | 24.5 at tt, 23.9 at ss_cold for all three (17.7 at ff_cold with 12 slices; F42) | 5 corners | about 120 |
 | lsb (trim search, array check, arbiter threshold and resolution) | 7.2 at tt, 6.3 at ss_cold | 5 corners | about 35 |
 | array (clivern_array: the drawn core at codes 0, 8, 15 and the chosen pair) | 6.2 at tt | 5 corners | about 30 |
 | kick | 3.0 at tt | 1 | 3 |
 | faults: bias_decap_slip (kick at tt), fine_trim_bit2_doubled (trim_dac), enc_top_end_one, head_dummy_bridged; each but the last rebuilds the layout and its extraction | | | about 25 |
 | lead, noise, bias_op, bias_mismatch, trim_dac, enc, flow, layout and extraction | under 1 each a corner; flow about 2; `make layout pex` about 4.5 | | about 20 |
 
-That is about 400 core-minutes by the design runs' figures; the clean-clone run at 0859ecb took 457 minutes of
+That is about 440 to 470 core-minutes by the design runs' figures; the clean-clone run at 0859ecb took 457 minutes of
 user time for clivern (73.1 minutes on 8 cores, builds and the flow included) and 35.7 for clivern_array (7.0
 minutes), against the 352 minutes and 49.9 minutes of both configurations at 56c5f14 and the plan's 200
 core-minutes and 30 minutes: over CI's budget and past what a 2-core machine could finish in 120 minutes

@@ -728,3 +728,26 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
 - Run: `signoff sim signoff/clivern.toml arb --corner tt --samples 0 --at hold=1` (the lines and the nominal
   check; 1.7 core-minutes) and `signoff sim signoff/clivern.toml arb --corner tt --samples 8 --at hold=1 -j 1`
   (13.1 core-minutes), both on the stage's, the bias's and the buffer's extractions.
+
+## F42. The model's 48 arbiter slices doubled its time, and a sample's bow was its own mismatch
+- Symptom: `signoff sim signoff/clivern.toml model --corner tt` at e030e8f (48 arbiter slices, the bow in p_k in
+  every run) took 35.2 core-minutes for the nominal run and two samples, twice the 17.7 that the 12 slices took
+  at ff_cold (README, Run times); each arbiter round took 97 to 121 s. In the two samples p_k's bow alone
+  had 0.240 and 0.249 LSB of end-point INL against 0.004 LSB in the nominal run, systematic_inl_lsb was 0.320
+  and 0.358 LSB against the nominal run's 0.154, and inl1_yield 93.3 % and 95.9 %.
+- Cause: (1) the arbiter deck's time grows with its slices. (2) A sample run's array transient is one
+  instance with its mismatch: the straight-line fit of its 39 stage differences holds that instance's random
+  trend (with sigma_stage 1.0 to 1.2 ps the fitted slope alone makes about 0.27 LSB of bow), not the
+  rails' bow, and the model's e_k draw that trend again in each of its 1000 instances: counted twice.
+- Fix: ARBITERS 24 (the sigma known to +-15 %, where 48 gave +-10 % and the old 12 +-21 %); the bow enters
+  p_k in the nominal run only, and in a sample run p_k is the lead part (model/blocks.py, e). The nominal
+  runs' bow is 0.004 LSB at tt and 0.025 LSB at ss_cold. Evaluating the same two tt samples' parameter files
+  again with p_k = lead_k (model.equations.evaluate, no simulation) gave inl1_yield 98.3 % and 99.6 %.
+- Run: `signoff sim signoff/clivern.toml model --corner tt -j 1` with 24 slices: 24.5 core-minutes for the
+  three (1.4 times the old 17.7), rounds 40 to 58 s; sigma_arb_ps 0.659 and 0.725 (0.630 and 0.734 on the
+  48-slice run's first 24 slices, the same draw), dnl_yield and inl_yield 100 %, inl1_yield 97.9 % and
+  99.5 %, systematic_inl_lsb 0.112 and 0.127 (nominal 0.154), model_agreement 1.43 %.
+  `signoff sim signoff/clivern.toml model --corner ss_cold --samples 2 -j 2`: 23.9 core-minutes, rounds 46
+  to 56 s; sigma_arb_ps 0.992 and 1.160, dnl_yield and inl_yield 100 %, inl1_yield 85.2 % and 93.9 %
+  (a stretch row), systematic_inl_lsb 0.162 and 0.182 (nominal 0.173), model_agreement 0.96 %.
+  Both with CLIVERN_MODEL_WORKERS=1, so that no run held more than one core.
