@@ -707,6 +707,51 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
 - Run: `signoff sim signoff/clivern.toml lsb --corner ff_hot`: trim_reach_low 6.823 ps, trim_reach_high
   21.257 ps, lsb 11.999 ps; `--corner tt`: 6.443 and 26.875 ps, lsb 12.091 ps, array_inl 0.044 LSB.
 
+## F41. The arb bench's sigma and the model's: the bias is not what differs (review W3)
+- Symptom: the arb bench's offset sigma at tt (one arbiter a sample, the whole slice redrawn: 0.897 ps over
+  30 samples in F38's run) stays above the model's arbiter-to-arbiter sigma_arb_ps (0.587 and 0.706 ps over
+  48 slices in the two tt samples of `signoff sim signoff/clivern.toml model --corner tt` at e030e8f). The
+  earlier account in benches/arb.py and in the about texts of the offset rows (the bias 0.31 ps at tt, paired
+  over 8 samples; the driver stage and input buffer 0.03 ps; trim 8/8 to 10/7 -0.57 ps; 14 % narrower at
+  13/15) came from runs whose outputs were lost and that no note recorded.
+- Cause, as far as run: the bias's mismatch moves a sample's threshold by little. The arb bench with
+  `--at hold=1` bisects each sample's draw a second time with the four bias lines held by ideal sources in
+  parallel, written after every device so that each device keeps its draw (vbn_s 0.710714, vbp_s 0.563959,
+  vbn_p 0.699768, vbp_p 0.434854 V: the nominal run's lines at 8/8, which held there moved the threshold by
+  -0.022 ps, the bench's own error). Over the same 8 samples at tt: offset sigma 0.756 ps free and 0.753 ps
+  held; the bias's part (free less held) sigma 0.210 ps, mean -0.150 ps, correlation with the held offset
+  -0.13. So the bias carries about 8 % of the variance; what else the arb bench redraws or does differently
+  (the driver stage, the 50 ohm sources' edges against the model's tanh edges, the 8 ns period) is not yet
+  run. The other figures of the earlier account were taken out, not rerun.
+- Fix: none to the circuit. benches/arb.py keeps the hold option (HELD holds tt's lines only) and says what
+  its sigma holds; the offset rows' about texts quote this run.
+- Run: `signoff sim signoff/clivern.toml arb --corner tt --samples 0 --at hold=1` (the lines and the nominal
+  check; 1.7 core-minutes) and `signoff sim signoff/clivern.toml arb --corner tt --samples 8 --at hold=1 -j 1`
+  (13.1 core-minutes), both on the stage's, the bias's and the buffer's extractions.
+
+## F42. The model's 48 arbiter slices doubled its time, and a sample's bow was its own mismatch
+- Symptom: `signoff sim signoff/clivern.toml model --corner tt` at e030e8f (48 arbiter slices, the bow in p_k in
+  every run) took 35.2 core-minutes for the nominal run and two samples, twice the 17.7 that the 12 slices took
+  at ff_cold (README, Run times); each arbiter round took 97 to 121 s. In the two samples p_k's bow alone
+  had 0.240 and 0.249 LSB of end-point INL against 0.004 LSB in the nominal run, systematic_inl_lsb was 0.320
+  and 0.358 LSB against the nominal run's 0.154, and inl1_yield 93.3 % and 95.9 %.
+- Cause: (1) the arbiter deck's time grows with its slices. (2) A sample run's array transient is one
+  instance with its mismatch: the straight-line fit of its 39 stage differences holds that instance's random
+  trend (with sigma_stage 1.0 to 1.2 ps the fitted slope alone makes about 0.27 LSB of bow), not the
+  rails' bow, and the model's e_k draw that trend again in each of its 1000 instances: counted twice.
+- Fix: ARBITERS 24 (the sigma known to +-15 %, where 48 gave +-10 % and the old 12 +-21 %); the bow enters
+  p_k in the nominal run only, and in a sample run p_k is the lead part (model/blocks.py, e). The nominal
+  runs' bow is 0.004 LSB at tt and 0.025 LSB at ss_cold. Evaluating the same two tt samples' parameter files
+  again with p_k = lead_k (model.equations.evaluate, no simulation) gave inl1_yield 98.3 % and 99.6 %.
+- Run: `signoff sim signoff/clivern.toml model --corner tt -j 1` with 24 slices: 24.5 core-minutes for the
+  three (1.4 times the old 17.7), rounds 40 to 58 s; sigma_arb_ps 0.659 and 0.725 (0.630 and 0.734 on the
+  48-slice run's first 24 slices, the same draw), dnl_yield and inl_yield 100 %, inl1_yield 97.9 % and
+  99.5 %, systematic_inl_lsb 0.112 and 0.127 (nominal 0.154), model_agreement 1.43 %.
+  `signoff sim signoff/clivern.toml model --corner ss_cold --samples 2 -j 2`: 23.9 core-minutes, rounds 46
+  to 56 s; sigma_arb_ps 0.992 and 1.160, dnl_yield and inl_yield 100 %, inl1_yield 85.2 % and 93.9 %
+  (a stretch row), systematic_inl_lsb 0.162 and 0.182 (nominal 0.173), model_agreement 0.96 %.
+  Both with CLIVERN_MODEL_WORKERS=1, so that no run held more than one core.
+
 ## F43. A conversion from the operating point is not a stream's: the arbiter's tail drains
 - Symptom: conv's stream deck (review W8: interval 12, 210 ps, three conversions at 40 MS/s) at tt gave
   stream_skew_ps 3.773 against the project row's 1.2 ps: the third conversion's pin skews stood above the
