@@ -770,7 +770,8 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   conv's decks, the array bench) holds the tail drains by .ic where a conversion at 40 MS/s leaves them,
   found on the one-stage slice (trim.stream_tails: 0.874 V at tt, pair 10/9). The slice's bisection decks
   already ran four conversions a period apart, so the threshold t_su was a stream's. The model's array run
-  and the trim curves' taps decks still start from the operating point (both sides of model_agreement).
+  goes through the array check and holds them too; the trim curves' taps decks (the three-stage slice, one
+  conversion) still start from the operating point.
 - Run: `signoff sim signoff/clivern.toml conv --corner tt` (before: build/runs/conv_tt), the stream deck
   rerun by hand with ngspice (one thread) saving the arbiter's and the cells' inner nodes, and with
   `.ic` on the tail drains at 0 V; after: the same conv run with the fix (build/runs/conv_tt2): stream_skew_ps
