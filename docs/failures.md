@@ -777,3 +777,21 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   `.ic` on the tail drains at 0 V; after: the same conv run with the fix (build/runs/conv_tt2): stream_skew_ps
   0.600 (stage 40), conversion_tt 0.708 LSB, conversion_corners 0.625 LSB, valid_ns 2.804, power 0.744 mW, the
   stream's codes 18, 18, 18.
+
+## F44. bias_ratio_sigma, fourth try: the vbp diode and its current tripled (not taken)
+- Symptom: bias_ratio_sigma 1.261 ps on tdc_bias's schematic at tt (30 samples) against the plan's 0.4 ps
+  (1.072 ps on its extraction in the clean-clone run at 0859ecb), F17's open item.
+- Cause: bias_mismatch splits the error: vbp_s and vbp_p move together with sigma 8.6 mV, the shared
+  diode's error (MDP0-2, three 0.23u/0.13u instances, and its mirror MNV), which enters the LSB at
+  0.145 ps/mV; the other lines move under 1.1 mV.
+- Try: nine diode instances where three were, and MNV three times (two more copies): the same current
+  density, 88 uA where 29.4 uA flowed (+59 uA, about +0.07 mW). On the schematic the vbp lines' sigma fell
+  to 4.3 and 4.1 mV and bias_ratio_sigma to 0.640 ps (30 samples at tt): faster than the square root of the
+  area (1.97 times less for three times the area), since MNV's share fell too.
+- Analysis: on that slope the plan's 0.4 ps needs about six times the diode and its current (+150 uA, about
+  +0.18 mW: the power row's 0.744 mW at tt to about 0.92 mW against its 1.0 mW) and a larger MNV (now
+  141 um by 16 um) in the drawn bias. Not out of reach, but a change of the drawn bias and of the power
+  budget's margin: not taken in this round; the row stays pending with this path.
+- Run: `signoff sim signoff/clivern.toml bias_mismatch --corner tt --schematic --samples 30` at 0f94cf8, once
+  as built and once in a scratch worktree whose tdc_bias netlist had the six diode and two MNV copies added
+  (the sheet unchanged).
