@@ -770,8 +770,12 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   conv's decks, the array bench) holds the tail drains by .ic where a conversion at 40 MS/s leaves them,
   found on the one-stage slice (trim.stream_tails: 0.874 V at tt, pair 10/9). The slice's bisection decks
   already ran four conversions a period apart, so the threshold t_su was a stream's. The model's array run
-  goes through the array check and holds them too; the trim curves' taps decks (the three-stage slice, one
-  conversion) still start from the operating point.
+  goes through the array check and holds them too.
+- Open: the trim curves' taps decks (the three-stage slice, one conversion) still start from the operating
+  point, and the slice's bisection decks convert 8 ns apart, not 25 ns, so their tails start elsewhere again;
+  model_agreement, which sets the slice's LSB against the array's, read 2.03 % at tt with the fix (nominal
+  runs: 0.68 to 2.03 % over the five corners, `signoff sim signoff/clivern.toml model --corner C --samples
+  0`), 1.43 % before it.
 - Run: `signoff sim signoff/clivern.toml conv --corner tt` (before: build/runs/conv_tt), the stream deck
   rerun by hand with ngspice (one thread) saving the arbiter's and the cells' inner nodes, and with
   `.ic` on the tail drains at 0 V; after: the same conv run with the fix (build/runs/conv_tt2): stream_skew_ps

@@ -7,7 +7,7 @@ of the plan are in docs/design_review.rst. The rows V1 to V9 are the review of t
 review of the plan, the section Review of the first cut). Figures marked CI are from the clean-clone run
 (`bash .ci/run`) named in the README's Results; every analog block is drawn and every bench simulates its
 extraction (the array's and the core's with their rails and bias lines as a ladder, clivern.rails). Other
-figures name their design run. The rows W1, W2 and W8 are the review of the drawn stage (clivern: design
+figures name their design run. The rows W1 to W8 are the review of the drawn stage (clivern: design
 review of the plan, the section Review of the drawn stage).
 
 | id | what the plan does about it | run or test that shows it | state |
@@ -35,4 +35,9 @@ review of the plan, the section Review of the drawn stage).
 | V9 | the noise bench estimates each switching node's time noise as its noise charge over the transition window (from .noise at eight points along the transition) over the charge the transition moves; each source printed; an estimate | `signoff sim signoff/clivern.toml noise --corner tt` (docs/noise.md) | 0.147 LSB rms at tt (stretch limit 0.3; clean-clone run at 56c5f14): cells 0.43 ps, bias lines 1.71 ps (over their 0.7 ps budget: the vbp diodes' flicker noise), arbiter 0.08 ps, buffer 0.05 ps |
 | W1 | the array's rails counted: the sign-off's RC extraction reduced to a ladder on the rails and bias lines (clivern.rails, `make pex`), vdl_array listed with it in both configurations; the supply redrawn: TopMetal2 straps over the whole array tied to every stage, one pin each at the straps' middle, per-stage cmim vdda-vss, vbp-vdda, vbn-vss (F32); KLU for the ladder's decks (F34); the core's pins on the straps (F35) | lsb prints array_inl_lsb (project row array_inl, 0.15 LSB at every corner); conv (conversion_tt, conversion_corners) and the array bench simulate the ladder | the fault reproduced first on the array at dbf8a7e: INL 0.717 LSB at tt, conversion_tt 1.625 LSB (F32); after the redrawing array_inl 0.076 LSB at tt (lsb, design run at c02ae67), 0.072 LSB in the drawn core (array bench); the check against the whole RC extraction is not within 0.05 LSB (F33, signoff/pending rails_ladder_check) |
 | W2 | the encoder's first cell drawn beside each arbiter and q brought to the array's edge | none yet | open: not built (signoff/pending, layout_q_buffers); the core's q pins stand on the arbiters' q inside the stages |
-| W8 | doc/ folded into docs/; the layout fault still caught; pictures of the drawn core | `signoff run signoff/clivern_array.toml` (fault head_dummy_bridged, LVS of vdl_array and tdc_core); docs/layout_core.png, docs/layout_bias.png, docs/layout_array.png, docs/layout_stage.png (`make pictures`) | done: docs/design_review.rst holds the second review's cases; tdc_inbuf and tdc_bias drawn (DRC 0, LVS match), the core assembled (layout/tdc_core.tcl, DRC 0, LVS match) |
+| W3 | the model takes the sigma between the arbiters of one chip on one bias: 24 independent slices in one deck at the chip's pair (the pair the trim search would choose from the model's own array run), sigma known to about 15 % (model/blocks.py); the arb bench keeps its whole-slice draw, and its rows' about texts say it holds the bias's chip-to-chip part too | `signoff sim signoff/clivern.toml arb --corner tt --samples 8 --at hold=1` (the four bias lines held by ideal sources in parallel, every device in its place: docs/failures.md F41): the bias's part 0.210 ps of 0.756 ps, about 8 % of the variance | partly open: the bias does not explain the model's smaller sigma (0.66 and 0.73 ps over 24 slices at tt against the arb bench's 0.76 ps over the same 8 samples); the driver stage, the edges' shape and the period were not paired, nor was ss_cold |
+| W4 | the model's instances carry a systematic threshold pattern p_k: the cell's delay against the lead at its arbiter (the lead bench's method on the slice at the chip's pair), summed along the array, plus the nominal array run's bow with the rails counted; it prints systematic_inl_lsb and the yields with it (docs/failures.md F42: a sample's own bow is its mismatch, not the pattern) | model at every corner (CI); the pattern against conv's own thresholds at tt, the four near stages (6, 18, 33, 40): within 0.085 LSB (model nominal at tt against `signoff sim signoff/clivern.toml conv --corner tt` at 3ea7133) | partly: checked at tt on four stages, not at ss_cold, and conv prints no other stage's threshold |
+| W5 | conv's near cases: stage 40 from decks holding 0 and holding 1 (valid_time's worst case), 18 from a deck holding 0, 6 and 33 holding 1; each near case's code must lie within 1 LSB of T/12 or the bench fails; valid_ns takes every q of every try | conv at every corner (CI); at tt near_40_held1 settled in 2.804 ns, valid_time's worst (`signoff sim signoff/clivern.toml conv --corner tt` at f74e2c3) | done; the side a near case lands on is within the step noise of F15 (near_40_held0 kept its 0 at tt), and near_case_skew stays out of reach (signoff/pending) |
+| W6 | the mutex stays (accepted at review W6); the datasheet's section 'Deviation from the specification: the arbiter' sets the TSPC cell's and the mutex's figures side by side, each with its run; arbiter_tspc stays in signoff/pending as waived; the rival sheet stays (xschem/rival/vdl_arb_tspc.sch) | docs/datasheet.md | done |
+| W7 | the rails' ladder made sparse within 1 % of every effective resistance (clivern.rails: 1335 resistors in vdl_array where 3972 were written); the two tdc_bias faults rebuild tdc_bias alone (make pex-bias); the model at 24 arbiter slices, not 48 | README, run times, from the clean-clone run | open: out of reach at the locked rows' content (signoff/pending, ci_core_minutes) |
+| W8 | doc/ folded into docs/; the layout fault still caught; pictures of the drawn core; conv's stream deck at tt (three conversions of 210 ps at 40 MS/s, project row stream_skew); every deck's rest state holds the arbiter's tail drains where a conversion leaves them (docs/failures.md F43) | `signoff run signoff/clivern_array.toml` (fault head_dummy_bridged, LVS of vdl_array and tdc_core); docs/layout_core.png, docs/layout_bias.png, docs/layout_array.png, docs/layout_stage.png (`make pictures`); `signoff sim signoff/clivern.toml conv --corner tt`: stream_skew 3.773 ps from the operating point, 0.600 ps with F43's rest state | done but for the slopes: the reach rows and the model's bias gains still take the slopes measured at tt (signoff/pending, slopes_per_corner); docs/design_review.rst holds the second review's cases; tdc_inbuf and tdc_bias drawn (DRC 0, LVS match), the core assembled (layout/tdc_core.tcl, DRC 0, LVS match) |
