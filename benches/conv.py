@@ -37,7 +37,11 @@ The near cases (review W5): stage 40 is the latest decision, valid_time's worst 
 states, each offset 0.01 ps toward the side where its arbiter would leave the bit it held; the side a near
 case lands on is within the step noise of F15 (at tt near_40_held0 and near_18_held0 kept their 0, q settling
 at once), so valid_time takes whichever decision each made; stage 18 from the deck holding 0 too.
-Every try of every near case must give a code within 1 LSB of T / 12 ps, or the bench fails naming the case.
+Every try of every near case must give a code within 1 LSB, judged as the conversion rows judge the 25 intervals
+at that corner: against T / 12 ps at tt (conversion_tt), against the corner's own end-point line elsewhere
+(conversion_corners, whose corners the specification holds to that line), or the bench fails naming the case.
+At ss_cold near_18_held0 lay 1.02 LSB from T / 12 ps (code 18 at 203.8 ps: the corner's offset and gain; conv
+at ss_cold, a design run at a1e5a1a).
 Prints:
     code_err_lsb   worst |code - T / 12 ps| over the 25 intervals
     fit_err_lsb    worst |code - ((T - T_1) / LSB_c + 1/2)| against the corner's own end-point line,
@@ -55,6 +59,8 @@ Prints:
                    near_K_heldB, B the bit its deck's arbiters held; NAME_settle_ns its own q_K's settle time
                    (stop pin to q_K within 10% of its rail; valid_ns takes every q of every try)
     near_skew_ps   the largest |NAME_skew_ps| (project row near_case_skew: the worst case of R1 is run)
+    near_code_err_lsb, near_fit_err_lsb   the worst |code - T / 12 ps| and |code - end-point line| over every
+                   try of every near case
 and each conversion's T and code. Every analog block is its drawn extraction (signoff/clivern.toml), the
 array's with the rails' ladder; the encoder's first cells are the kit's netlist.
 """
@@ -309,8 +315,6 @@ def main():
         print(f"{label(k, held)}_code = {case['code']}")
         print(f"{label(k, held)}_settle_ns = {case['settles'][k - 1] * 1e9:.4f}")
         print(f"{label(k, held)}_tries = {len(tries[k, held])}")
-        wrong += [f"{label(k, held)} try {n}: T = {each['T'] * 1e12:.4f} ps gave code {each['code']}"
-                  for n, each in enumerate(tries[k, held]) if abs(each["code"] - each["T"] / trim.LSB) > 1]
     print(f"near_skew_ps = {worst_near * 1e12:.4f}")
     t_1 = levels[1]
     t_40 = levels_of([done["probe_40"]], after).get(trim.STAGES)
@@ -321,6 +325,20 @@ def main():
     t_25 = np.array(trim.INTERVALS)
     line = (t_25 - t_1) / lsb_c + 0.5
     inside = t_25 <= t_40 + lsb_c / 2
+    # every try of every near case judged as the conversion rows judge the 25 intervals at this corner: against
+    # T / 12 ps at tt (conversion_tt), against the corner's own end-point line elsewhere (conversion_corners);
+    # both errors printed
+    near_abs, near_fit, wrong = 0.0, 0.0, []
+    for k, _, held in NEAR:
+        for n, each in enumerate(tries[k, held]):
+            absolute = abs(each["code"] - each["T"] / trim.LSB)
+            fitted = abs(each["code"] - ((each["T"] - t_1) / lsb_c + 0.5))
+            near_abs, near_fit = max(near_abs, absolute), max(near_fit, fitted)
+            if (absolute if name == "tt" else fitted) > 1:
+                wrong.append(f"{label(k, held)} try {n}: T = {each['T'] * 1e12:.4f} ps gave code {each['code']} "
+                             f"({absolute:.3f} LSB from T / 12 ps, {fitted:.3f} LSB from the end-point line)")
+    print(f"near_code_err_lsb = {near_abs:.4f}")
+    print(f"near_fit_err_lsb = {near_fit:.4f}")
     if stream:
         span = (PERIOD + FIRST, 2 * PERIOD + FIRST)
         iref = mean(stream_raw["time"], stream_raw["v(iref)"], *span)
@@ -341,7 +359,8 @@ def main():
     print(f"fit_err_lsb = {float(np.max(np.abs(codes_25[inside] - line[inside]))):.4f}")
     print(f"valid_ns = {max(case['settle'] for case in list(done.values()) + streamed) * 1e9:.4f}")
     if wrong:
-        raise spicerun.SimulationError("a near case's code is more than 1 LSB from T / 12 ps: " + "; ".join(wrong))
+        raise spicerun.SimulationError("a near case's code is more than 1 LSB from " + ("T / 12 ps: " if name == "tt" else
+                                       "the corner's end-point line: ") + "; ".join(wrong))
     return 0
 
 

@@ -110,17 +110,7 @@ def nodesets(trim_s, trim_p, vdd, core):
     40 MS/s leaves them (stream_tails), so that a deck's conversion is a stream's, not the first after
     power-up.
     """
-    text = f"""
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vdd}
-{spicerun.iref_source()}
-{spicerun.trim_sources(trim_s, trim_p, vdd)}
-xbias iref {spicerun.trim_pins()} vbn_s vbp_s vbn_p vbp_p vdda 0 tdc_bias
-xstage_1 0 0 s1 p1 q1 vbn_s vbp_s vbn_p vbp_p vdda 0 vdl_stage
-xload_1 ql1 q1 vddd 0 sg13g2_buf_1
-{slice_.bias_nodesets(trim_s, trim_p, vdd)}
-"""
-    found = spicerun.operating_point(f"nodes_{trim_s}_{trim_p}", text, levels=())
+    found = spicerun.operating_point(f"nodes_{trim_s}_{trim_p}", one_stage(trim_s, trim_p, vdd), levels=())
     lines = [slice_.bias_nodesets(trim_s, trim_p, vdd, core)]
     inner = {name.split(".", 1)[1]: value for name, value in found.items() if name.startswith("xstage_1.")}
     if not inner:
@@ -131,6 +121,21 @@ xload_1 ql1 q1 vddd 0 sg13g2_buf_1
     for stage in [f"xstage_{k}" for k in range(1, STAGES + 1)] + ["xdummy_head", "xdummy_tail"]:
         lines += stage_lines(core, stage, inner, tails)
     return "\n".join(lines)
+
+
+def one_stage(trim_s, trim_p, vdd, inputs=("0", "0")):
+    """The one-stage slice of nodesets and stream_tails: the bias and one stage, its inputs on the nets `inputs`
+    (start, stop), its q loaded by the encoder's first cell."""
+    return f"""
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vdd}
+{spicerun.iref_source()}
+{spicerun.trim_sources(trim_s, trim_p, vdd)}
+xbias iref {spicerun.trim_pins()} vbn_s vbp_s vbn_p vbp_p vdda 0 tdc_bias
+xstage_1 {inputs[0]} {inputs[1]} s1 p1 q1 vbn_s vbp_s vbn_p vbp_p vdda 0 vdl_stage
+xload_1 ql1 q1 vddd 0 sg13g2_buf_1
+{slice_.bias_nodesets(trim_s, trim_p, vdd)}
+"""
 
 
 def stage_lines(core, stage, inner, tails):
@@ -154,17 +159,9 @@ def stream_tails(trim_s, trim_p, vdd, inner):
         raise spicerun.SimulationError(f"the stage's rest state names {len(names)} arbiter tail drains, not 2: {names}")
     first, fall, end = STREAM_FIRST, STREAM_FIRST + STREAM_HIGH, STREAM_FIRST + STREAM_PERIOD
     text = f"""
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vdd}
-{spicerun.iref_source()}
-{spicerun.trim_sources(trim_s, trim_p, vdd)}
-xbias iref {spicerun.trim_pins()} vbn_s vbp_s vbn_p vbp_p vdda 0 tdc_bias
 vstart sin 0 pwl({spicerun.pwl_edges([first], [fall], vdd, slice_.EDGE)})
 vstop pin 0 pwl({spicerun.pwl_edges([first + 20e-12], [fall], vdd, slice_.EDGE)})
-xstage_1 sin pin s1 p1 q1 vbn_s vbp_s vbn_p vbp_p vdda 0 vdl_stage
-xload_1 ql1 q1 vddd 0 sg13g2_buf_1
-{slice_.bias_nodesets(trim_s, trim_p, vdd)}
-""" + "\n".join(f".nodeset v(xstage_1.{name})={value}" for name, value in inner.items()) + f"""
+""" + one_stage(trim_s, trim_p, vdd, inputs=("sin", "pin")) + "\n".join(f".nodeset v(xstage_1.{name})={value}" for name, value in inner.items()) + f"""
 .save {" ".join(f"v(xstage_1.{name})" for name in names)}
 .tran 100p {end * 1e9:.6g}n 0 50p
 """

@@ -7,8 +7,9 @@ bias with a coarse trim on the start chain and a fine trim on the stop chain, ru
 40 stages an arbiter with a static keeper records whether the start edge is still ahead; a
 bubble-correcting encoder turns the thermometer into the code. The specification names a TSPC flip-flop
 as the arbiter; the converter carries a 22-device latching mutex, which came nearer the arbiter's budgets than
-a TSPC cell of the same size (docs/failures.md F18, F19; its restoring cross P, F27): that deviation waits for a review and
-stands in signoff/pending (arbiter_tspc).
+a TSPC cell of the same size (docs/failures.md F18, F19; its restoring cross P, F27). The design review accepted
+that deviation (review W6): the datasheet's section "Deviation from the specification: the arbiter" sets both
+cells' figures side by side, and signoff/pending prints arbiter_tspc as waived.
 
 ```
             50 ohm, real edges                        vdda

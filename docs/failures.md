@@ -799,3 +799,16 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
 - Run: `signoff sim signoff/clivern.toml bias_mismatch --corner tt --schematic --samples 30` at 0f94cf8, once
   as built and once in a scratch worktree whose tdc_bias netlist had the six diode and two MNV copies added
   (the sheet unchanged).
+
+## F45. A near case at ss_cold failed the bench by its code: 1.02 LSB from T / 12 ps
+- Symptom: `signoff sim signoff/clivern.toml conv --corner ss_cold` at a1e5a1a stopped with "a near case's
+  code is more than 1 LSB from T / 12 ps": near_18_held0 at T = 203.8 ps gave code 18 (T / 12 ps = 16.98),
+  in both tries; every conv row at ss_cold then had no value.
+- Cause: the bench judged every near case against T / 12 ps at every corner (review W5's wording), while
+  the specification holds a corner other than typical to its own end-point line (conversion_corners): at
+  ss_cold the converter's threshold 18 lay 6.2 ps below 17.5 x 12 ps, an offset and gain of that corner,
+  so a case set at that threshold reads half an LSB more.
+- Fix: each try of each near case is judged as the conversion rows judge the 25 intervals at that corner:
+  against T / 12 ps at tt, against the corner's end-point line elsewhere; both errors are printed
+  (near_code_err_lsb, near_fit_err_lsb).
+- Run: RESULT_F45.
