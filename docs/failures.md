@@ -811,4 +811,7 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
 - Fix: each try of each near case is judged as the conversion rows judge the 25 intervals at that corner:
   against T / 12 ps at tt, against the corner's end-point line elsewhere; both errors are printed
   (near_code_err_lsb, near_fit_err_lsb).
-- Run: RESULT_F45.
+- Run: `signoff sim signoff/clivern.toml conv --corner ss_cold` and `--corner ss_hot` with the fix (at
+  99ec7ba's bench): near_fit_err_lsb 0.721 and 0.499, near_code_err_lsb 1.042 and 1.114; conversion_corners
+  0.711 and 0.586 LSB, valid_time 4.548 and 4.206 ns; the 25 intervals' own code_err_lsb there 1.042 and 1.125
+  (conversion_tt is judged at tt only).
