@@ -815,3 +815,14 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   99ec7ba's bench): near_fit_err_lsb 0.721 and 0.499, near_code_err_lsb 1.042 and 1.114; conversion_corners
   0.711 and 0.586 LSB, valid_time 4.548 and 4.206 ns; the 25 intervals' own code_err_lsb there 1.042 and 1.125
   (conversion_tt is judged at tt only).
+
+## F46. The clean-clone run at 5f6be23 stopped in the sign-off's judging: out_of_reach named texts
+- Symptom: `CI=true bash .ci/run` on a clean clone at 5f6be23 (69.9 minutes, 493 minutes of user time on 8
+  cores) ended SIGNOFF FAIL: "signoff itself failed (OSError(36, 'File name too long'))" in the spec check
+  after 22 rows had passed, and the three faults then "spec does not run without the fault either";
+  make stopped before clivern_array.
+- Cause: the project's row near_case_skew listed its three attempts in out_of_reach as sentences, where the
+  sign-off reads each entry as the path of a record file and compares their contents.
+- Fix: three record files, docs/attempts/near_case_skew_{1_tries,2_reltol,3_chgtol}.md, named by
+  out_of_reach (2b435f5). Every bench had run in that clone; their figures are in the README's Results.
+- Run: that clean-clone run, then the same command at 2b435f5.
