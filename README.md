@@ -50,8 +50,8 @@ The datasheet, with each figure's source and run: docs/datasheet.md (plots by `p
 
 ## Results
 
-The latest clean-clone run (`CI=true bash .ci/run` at commit CI2_COMMIT, every analog block an extraction) ended
-CI2_VERDICT. CI2_TIMES The clean-clone run before it, at 5f6be23, ran every bench and gave the same figures,
+The latest clean-clone run (`CI=true bash .ci/run` at commit 2b435f5, every analog block an extraction) ended
+**SIGNOFF OPEN** for clivern (every locked row met; what failed is on signoff/pending: near_case_skew and bias_ratio_sigma) and **SIGNOFF PASS** for clivern_array, exit 0. It took 74.2 minutes of wall time and 512 minutes of user time on 8 cores for both configurations (bash's time; the sign-off's spec check 3692 s and faults 163 s for clivern, 295 s and 42 s for clivern_array's). The clean-clone run before it, at 5f6be23, ran every bench and gave the same figures,
 but stopped in the sign-off's judging at near_case_skew, whose out_of_reach named sentences where the sign-off
 reads record files (docs/failures.md F46). Rows (extractions; the array's with the rails' and bias lines'
 resistance as a ladder; every deck's rest state holds the arbiter's tail drains where a conversion leaves
@@ -70,7 +70,7 @@ them, F43):
 | model_agreement (<= 3 %; model against the array) | 2.03 % (tt); 0.68 to 2.03 | met |
 | encoder_bench, encoder_reset, encoder_routed | 0, 0, 0 | met |
 | encoder_setup, encoder_hold (>= 0 ns) | 1.504 ns, 0.107 ns | met |
-| clivern_array lsb (10.5 to 13.5 ps; the drawn core's extraction) | CI2_ARRAY | CI2_ARRAY_STATE |
+| clivern_array lsb (10.5 to 13.5 ps; the drawn core's extraction) | 12.02 to 12.22 ps (ss_cold) | met |
 | array_inl (project, <= 0.15 LSB, rails counted) | 0.078 LSB (ss_hot); 0.018 to 0.078 | met |
 | arbiter_offset_budget, arbiter_offset_slow (project, <= 1.3 ps at tt, <= 1.6 ps at ss_cold) | 0.825 ps, 1.307 ps | met (1.715 ps at ss_cold before F38's tails) |
 | arbiter_resolution (project, <= 0.5 ns) | 0.452 ns (ss_hot); 0.171 to 0.452 | met (its pending row removed) |
@@ -80,11 +80,11 @@ them, F43):
 | cell_lead_shift, arbiter_hysteresis (and in every mismatch sample), trim rows, bias_headroom, iref_headroom, bias_kick | 0.393 ps, 0.208 ps (0.358 ps), reach 21.26 / 6.82 ps, grid 0.128 ps, monotonic +1.36 %, 0.056 V, 0.734 V, 0.387 mV | met |
 | time_noise (stretch, <= 0.3 LSB rms) | 0.145 LSB (tt), an estimate | met |
 | inl1_yield (stretch, >= 99 %) | 80.5 % (ss_hot sample 1); five of ten samples under 99 % | missed (stretch); the model now carries the systematic pattern p_k (review W4) |
-| faults (fine_trim_bit2_doubled, enc_top_end_one, bias_decap_slip; clivern_array: head_dummy_bridged) | CI2_FAULTS | CI2_FAULTS_STATE |
+| faults (fine_trim_bit2_doubled, enc_top_end_one, bias_decap_slip; clivern_array: head_dummy_bridged) | 3 of 3, 1 of 1 caught (bias_kick 1.032 mV, trim_monotonic -5.87 %, 650 failed checks; LVS) | met |
 
 docs/results.md holds every check, row and fault of that run as the sign-off's report gives them (written by
 docs/results.py from build/signoff/*/report.json); docs/datasheet.md is the datasheet (retyped from the
-run at 5f6be23, whose figures the run at CI2_COMMIT gave again), docs/noise.md the noise estimate's method, docs/review.md the review table,
+run at 5f6be23, whose figures the run at 2b435f5 gave again), docs/noise.md the noise estimate's method, docs/review.md the review table,
 docs/failures.md the failures met.
 Corners: tt 1.2 V 27 C, ss_cold 1.08 V -40 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V -40 C, ff_hot 1.32 V 85 C.
 Sources: every analog block in every bench is the sign-off's extraction of its drawn layout: vdl_stage,
@@ -138,7 +138,7 @@ time of `/usr/bin/time signoff sim ...`, with other work on the machine; every b
 | faults: bias_decap_slip (kick at tt) and fine_trim_bit2_doubled (trim_dac) rebuild tdc_bias alone (`make pex-bias`, about 10 s); enc_top_end_one; head_dummy_bridged (clivern_array) | | | about 10 |
 | lead, noise, bias_op, bias_mismatch, trim_dac, enc, flow, layout and extraction | under 1 each a corner; flow about 2; `make layout pex` about 4 | | about 20 |
 
-CI2_RUNTIMES The plan allows 200 core-minutes and 30 minutes: CI stays over its budget and past what a
+That is about 470 to 520 core-minutes by the design runs' figures; the clean-clone run at 2b435f5 took 512 minutes of user time and 74.2 minutes of wall time on 8 cores for both configurations, builds and the flow included (457 and 73.1 for clivern alone at 0859ecb; 352 and 49.9 at 56c5f14). The plan allows 200 core-minutes and 30 minutes: CI stays over its budget and past what a
 2-core machine could finish in 120 minutes (docs/failures.md F28, F34; signoff/pending, ci_core_minutes).
 With all eight cores busy this machine counts about 1.4 times the user time of the same deck run alone.
 

@@ -6,7 +6,11 @@ that made it. In run G every analog block is drawn and every bench simulates its
 with the rails' and bias lines' resistance as a ladder). Run G ended **SIGNOFF FAIL** for clivern, and
 clivern_array did not run (make stopped; the CI run exited 2): the sign-off's spec check wrote its table and
 then stopped with an error of its own while reading near_case_skew's out_of_reach entries, which it takes
-as file paths, and its faults check then ran no fault. By the figures: every locked row of the
+as file paths, and its faults check then ran no fault (docs/failures.md F46). The next clean-clone run, at
+2b435f5 with those entries as record files, gave the same table to the digit and ended **SIGNOFF OPEN** for
+clivern (what failed is on signoff/pending; its three faults caught) and **SIGNOFF PASS** for clivern_array
+(DRC, LVS and extraction of the five drawn cells; lsb 12.02 to 12.22 ps on the drawn core; the layout fault
+caught), exit 0, 74.2 minutes on 8 cores (README, Results; docs/results.md). By the figures: every locked row of the
 specification was met; its stretch row inl1_yield was missed (80.5 % at ss_hot sample 1); of the project's
 own rows, bias_ratio_sigma (1.172 ps) and near_case_skew (0.401 ps) were missed, both on signoff/pending;
 arbiter_offset_slow, missed in the clean-clone run at 0859ecb (docs/failures.md F38), was met (1.307 ps at
@@ -200,7 +204,7 @@ is the clean-clone sign-off run at 5f6be23 (Sources and runs).
 | encoder_setup: worst setup slack, slow and fast Liberty, 5% derate | >= 0 ns | 1.504 ns (slow) | 4.226 fast | L (routed) | G, flow | met |
 | encoder_hold: worst hold slack, the same | >= 0 ns | 0.107 ns (fast) | 0.439 slow | L (routed) | G, flow | met |
 | encoder_routed: routing, DRC and antenna violations | 0 | 0 | | L (routed) | G, flow | met |
-| clivern_array lsb: the drawn core's extraction (tdc_core, rails and bias lines a ladder) | 10.5 to 13.5 ps | 12.28 ps (ss_cold) in the clean-clone run at 0859ecb | 12.00 to 12.28 ps over the five corners there | X (tdc_core's own extraction) | not run in run G (make stopped at clivern's failed sign-off); the run at 0859ecb, array, every corner (docs/results.md) | met at 0859ecb; no figure in run G |
+| clivern_array lsb: the drawn core's extraction (tdc_core, rails and bias lines a ladder) | 10.5 to 13.5 ps | 12.22 ps (ss_cold) | 12.02 to 12.22 ps over the five corners | X (tdc_core's own extraction) | the clean-clone run at 2b435f5 (run G's code with out_of_reach's record files), array, every corner (docs/results.md) | met |
 
 The states. The sign-off's spec check of run G wrote its table (spec/table.md, spec/values.csv) with every
 row's figure and state, and then stopped with an error while judging near_case_skew: that row's
@@ -372,7 +376,8 @@ docs/layout_array.png: the drawn array whole (top) and its head end magnified (b
 layout/pictures.py (`make pictures`); it was last committed in 0859ecb, before the tails were widened (F38)
 and RSHIFT shortened (F40), and it is not a file of run G (nor of run F). docs/layout_stage.png, docs/layout_bias.png and docs/layout_core.png date from the same
 commit. Run G did not check the drawn layouts: `signoff run signoff/clivern_array.toml`, which holds DRC,
-LVS and the layout fault, did not run, since make stopped at clivern's failed sign-off (Sources and runs).
+LVS and the layout fault, did not run, since make stopped at clivern's failed sign-off (Sources and runs);
+the clean-clone run at 2b435f5 ran it on the same drawings: SIGNOFF PASS (docs/results.md).
 The last clean-clone run that ran it, at 0859ecb (docs/results.md; the README's Results), gave DRC no
 violation for tdc_core, vdl_array, vdl_stage, tdc_inbuf and tdc_bias, LVS matched (2109 devices and 53
 ports for tdc_core, 2026 and 48 for vdl_array, 48 and 11 for vdl_stage, 74 and 15 for tdc_bias, 9 and 6 for
@@ -427,8 +432,8 @@ In run G (signoff/pending in the clone at 5f6be23 holds each pending row's reaso
 - met in run G and missed before: arbiter_offset_slow (1.307 ps at ss_cold over 30 samples; 1.715 ps in
   the clean-clone run at 0859ecb with the 5.25 um tails, F38), arbiter_resolution (0.452 ns at ss_hot;
   0.552 ns in run F, 0.542 ns at 0859ecb).
-- clivern_array's lsb: no figure in run G; met in the clean-clone run at 0859ecb (12.00 to 12.28 ps on the
-  drawn core's extraction), before the tails and RSHIFT were redrawn.
+- clivern_array's lsb: no figure in run G; met in the clean-clone run at 2b435f5 (12.02 to 12.22 ps on the
+  drawn core's extraction, DRC 0 and LVS match for the five drawn cells, the layout fault caught).
 - parts of the specification not built or not met (the project's keys in signoff/pending): the arbiter
   is not a TSPC flip-flop (arbiter_tspc, waived at review W6: Deviation from the specification); the
   stage's interleaving (layout_interleave); the encoder's first cell beside each arbiter (layout_q_buffers,
