@@ -148,16 +148,7 @@ def rest_state(pair, vdd, held):
     if held == usual:
         return trim.nodesets(*pair, vdd, core), usual
     guess = dict(base, **{qb[0]: vdd * (1 - held)})
-    text = f"""
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vdd}
-{spicerun.iref_source()}
-{spicerun.trim_sources(*pair, vdd)}
-xbias iref {spicerun.trim_pins()} vbn_s vbp_s vbn_p vbp_p vdda 0 tdc_bias
-xstage_1 0 0 s1 p1 q1 vbn_s vbp_s vbn_p vbp_p vdda 0 vdl_stage
-xload_1 ql1 q1 vddd 0 sg13g2_buf_1
-{slice_.bias_nodesets(*pair, vdd)}
-.nodeset v(q1)={vdd * held}
+    text = trim.one_stage(*pair, vdd) + f""".nodeset v(q1)={vdd * held}
 """ + "\n".join(f".nodeset v(xstage_1.{name})={value}" for name, value in guess.items())
     found = spicerun.operating_point(f"nodes_{pair[0]}_{pair[1]}_held{held}", text, levels=())
     other = {name.split(".", 1)[1]: value for name, value in found.items() if name.startswith("xstage_1.")}
