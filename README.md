@@ -115,6 +115,10 @@ each interval and its code):
 
     signoff sim signoff/clivern.toml conv --corner tt
 
+The benches drive start and stop alike, 30 ps edges from 50 ohm on both, and the conversion figures hold
+only for edges of the same rate on the two pins: with 30 ps on one and 150 ps on the other the transfer's
+offset moves by more than 1 LSB and conversion_tt fails (the datasheet, Pins).
+
 The tests (pytest, then `signoff run` whole on each configuration in signoff/; this is what CI runs):
 
     make test-all
@@ -141,53 +145,3 @@ time of `/usr/bin/time signoff sim ...`, with other work on the machine; every b
 That is about 470 to 520 core-minutes by the design runs' figures; the clean-clone run at 2b435f5 took 512 minutes of user time and 74.2 minutes of wall time on 8 cores for both configurations, builds and the flow included (457 and 73.1 for clivern alone at 0859ecb; 352 and 49.9 at 56c5f14). The plan allows 200 core-minutes and 30 minutes: CI stays over its budget and past what a
 2-core machine could finish in 120 minutes (docs/failures.md F28, F34; signoff/pending, ci_core_minutes).
 With all eight cores busy this machine counts about 1.4 times the user time of the same deck run alone.
-
-## Set-up, the main job, the tests
-
-This project needs `signoff`, the project's sign-off tool, on the PATH, with ngspice 45, xschem, Icarus
-Verilog, Yosys, OpenROAD with the stock flow scripts under /opt/orfs, and the IHP SG13G2 kit under
-$PDK_ROOT (the `chip` machine has them all). Only a last line
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every miss is on the list signoff/pending.
-
-Set-up, two commands (the benches run as modules from the project's root, `python3 -m benches.NAME`):
-
-    python3 -m pip install -e . pytest
-    make netlists rtl layout pex
-
-The docs' plots (docs/plots.py, from a run folder) need matplotlib as well (`python3 -m pip install
-matplotlib`); `make pictures` redraws the layout pictures with the klayout module ($PYTHON_EXE). CI runs neither.
-
-The main job, the whole circuit at typical (trim search, then 25 conversions from 0 to 420 ps; prints
-each interval and its code):
-
-    signoff sim signoff/clivern.toml conv --corner tt
-
-The tests (pytest, then `signoff run` whole on each configuration in signoff/; this is what CI runs):
-
-    make test-all
-
-`.ci/run` installs the Python packages, builds the netlists and the encoder from source and runs that.
-While designing, one bench at one corner: `signoff sim signoff/clivern.toml BENCH --corner tt`.
-
-## Run times
-
-Core-minutes by bench, each from one design run on this machine (8 cores, ngspice one thread a run, user
-time of `/usr/bin/time signoff sim ...`, with other work on the machine; every block an extraction):
-
-| bench | one run | runs in CI | core-minutes in CI |
-|---|---|---|---|
-| conv (trim search, 25 conversions, near cases; power deck at tt) | 52.2 at tt (38.1 before the rails' ladder) | 5 corners | about 170 to 200 |
-| arb (one arbiter, bisected to 0.1 ps) | about 0.6 a sample | 60 samples (tt, ss_cold) | about 37 |
-| model, nominal and two samples (trim curves, the array at the model's pair, 24 arbiter slices in six rounds, the lead decks, 40 bias instances) | 24.5 at tt, 23.9 at ss_cold for all three (17.7 at ff_cold with 12 slices; F42) | 5 corners | about 120 |
-| lsb (trim search, array check, arbiter threshold and resolution) | 7.2 at tt, 6.3 at ss_cold | 5 corners | about 35 |
-| array (clivern_array: the drawn core at codes 0, 8, 15 and the chosen pair) | 6.2 at tt | 5 corners | about 30 |
-| kick | 3.0 at tt | 1 | 3 |
-| faults: bias_decap_slip (kick at tt), fine_trim_bit2_doubled (trim_dac), enc_top_end_one, head_dummy_bridged; each but the last rebuilds the layout and its extraction | | | about 25 |
-| lead, noise, bias_op, bias_mismatch, trim_dac, enc, flow, layout and extraction | under 1 each a corner; flow about 2; `make layout pex` about 4.5 | | about 20 |
-
-That is about 440 to 470 core-minutes by the design runs' figures; the clean-clone run at 0859ecb took 457 minutes of
-user time for clivern (73.1 minutes on 8 cores, builds and the flow included) and 35.7 for clivern_array (7.0
-minutes), against the 352 minutes and 49.9 minutes of both configurations at 56c5f14 and the plan's 200
-core-minutes and 30 minutes: over CI's budget and past what a 2-core machine could finish in 120 minutes
-(docs/failures.md F28, F34; signoff/pending, ci_core_minutes). With all eight cores busy this machine counts
-about 1.4 times the user time of the same deck run alone.

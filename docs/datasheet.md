@@ -44,8 +44,9 @@ all-digital PLL of a 2.4 GHz low-power radio.
 ```
 
 LSB = t1 - t2. Stage k compares the start edge, delayed k*t1, with the stop edge, delayed k*t2; with the
-input buffer's lead L = LSB/2 + t_su the transfer is mid-tread: q_k = 1 when T > (k - 1/2)*LSB, and
-code = round(T / LSB) clipped to 0..40; T <= 0 gives 0. The arbiter is a 22-device latching mutex with a
+input buffer's lead L = LSB/2 + t_su, and edges of the same rate on start and stop (Pins), the transfer is
+mid-tread: q_k = 1 when T > (k - 1/2)*LSB, and code = round(T / LSB) clipped to 0..40; T <= 0 gives 0.
+The arbiter is a 22-device latching mutex with a
 restoring cross-coupled PMOS pair (MX1/MX2, against a dead state that held q at mid-rail: docs/failures.md
 F27), not the TSPC flip-flop that the specification names (signoff/pending, arbiter_tspc; docs/failures.md
 F18, F19). Its inputs are the tails MT1 (d, the start tap) and MT2 (clk, the stop tap), 7.89 um by 0.13 um
@@ -63,8 +64,8 @@ cell_lead_shift measures what it does to a cell's delay (0.393 ps worst in run G
 
 | pin | direction | level | meaning |
 |---|---|---|---|
-| start | input | CMOS, 0 to vdda | reference edge: a conversion starts on its rising edge; 50% duty at 40 MHz (high 12.5 ns) |
-| stop | input | CMOS, 0 to vdda | the next DCO edge, gated outside the IP: rises T after start, falls with start; T < 0 is legal and gives code 0 |
+| start | input | CMOS, 0 to vdda; edges of the same rate as stop's: every figure in this datasheet holds for 30 ps edges (0 to 100 %) from 50 ohm on both pins, and with unequal edges (30 ps on one pin and 150 ps on the other) the transfer's offset moves by more than 1 LSB, so conversion_tt fails (Edges of start and stop, under this table) | reference edge: a conversion starts on its rising edge; 50% duty at 40 MHz (high 12.5 ns) |
+| stop | input | CMOS, 0 to vdda; edges of the same rate as start's (start's row) | the next DCO edge, gated outside the IP: rises T after start, falls with start; T < 0 is legal and gives code 0 |
 | iref | input, current | 10 uA sunk into the pin, from a source with about 1 pF of its own and of wire to ground (as every bench feeds it) | the bias's reference; the pin sits at 0.298 V at tt, and at least 0.73 V below vdda at every corner, so a real current source can feed it |
 | trim_s[3:0] | input, static | CMOS, 0 or vdda | coarse trim of the start chain: a higher code gives more current, a shorter t1 and a smaller LSB |
 | trim_p[3:0] | input, static | CMOS, 0 or vdda | fine trim of the stop chain: a higher code gives a shorter t2 and a larger LSB |
@@ -74,6 +75,17 @@ cell_lead_shift measures what it does to a cell's delay (0.393 ps worst in run G
 | vdda | supply | 1.08 to 1.32 V | analog macro: input buffer, both chains, arbiters, bias |
 | vddd | supply | 1.08 to 1.32 V | encoder and its 40 input buffers (sg13g2_buf_1) |
 | vss | ground | 0 V | common ground |
+
+Edges of start and stop. The input buffer's delay from a pin's 50 % point depends on that pin's edge rate,
+so a difference between the edges of start and stop becomes an offset of the whole transfer. The benches of
+this project that drive the two pins drive them alike, 30 ps edges (0 to 100 % of the source) through 50 ohm
+(benches/conv.py, clivern/slice.py, clivern/trim.py); none drives them with edges of different rates, so
+this project's runs give no figure for any other edge rate or pair of rates. The shift of more than 1 LSB
+for 30 ps on one pin and 150 ps on the other was found outside this project's benches (the drawn stage's
+extraction driven by the extracted tdc_inbuf and tdc_bias, tt, a trim pair near 12 ps). An offset of that
+size alone takes conversion_tt, each code within 1 LSB of T / 12 ps, past its limit; conversion_corners is
+judged against each corner's own end-point line, which takes out an offset common to every threshold; no run
+of this project has that row with unequal edges either.
 
 Sources of the pin figures: iref pin voltage 0.298 V from the conv bench's power deck (extraction, run G,
 tt); iref headroom 0.734 V least (ss_cold), from bias_op (tdc_bias's extraction, run G, every corner).
