@@ -158,11 +158,13 @@ foreach m {M4 M8} {foreach i {0 2 4 6 8} {vw m1 [col $m $i] 0.7 $D($m,s1) 0.26}}
 # vbn (it also covers x), vdda under vbp, so that an edge's charge returns to a rail and not to a bias line
 # (with the chain in the gap each line took ~1.3 fF from its chain per stage). Holes for the bias via stacks
 # (drawn next); the vdda one joins the strap, the vss one reaches the cmim bottom plates (M5) beside each cap.
+# Both shields are wider than 0.39 um, so the kit's rule M3.e asks 0.24 um beside them wherever they run
+# side by side over more than 1 um: between the two, and between the vss one's end and the vdda strap.
 set yShn1 4.79 ;# clear of the x/out buses at yBn2 (M3, 0.24 for a long run)
-set yShn2 6.25
-set yShp1 6.46
+set yShn2 6.235 ;# over the x wire (M2, top at 6.195) with 0.04 to spare
+set yShp1 6.475 ;# 0.24 over the vss shield (M3.e)
 set yShp2 7.6  ;# clear of the x/out buses at yBp2 (M3)
-r m3 0.96 $yShn1 $WC $yShn2
+r m3 0.99 $yShn1 $WC $yShn2  ;# 0.24 from the vdda strap (x 0.25 to 0.75, M3.e)
 r m3 0.25 $yShp1 $WC $yShp2
 foreach x [list $xA $xD] {
     box values [s [expr {$x - 0.36}]] 4.6 [s [expr {$x + 0.36}]] 5.84
