@@ -50,6 +50,12 @@ The datasheet, with each figure's source and run: docs/datasheet.md (plots by `p
 
 ## Results
 
+At da9b5ee the stage's bias-line shields were moved to meet the kit's rule M3.e (0.24 um beside an M3 line
+wider than 0.39 um). In the clean-clone run at that commit the lsb bench gave arbiter_resolution 0.5428 ns at
+ss_hot against 0.5 ns, a row met before, so clivern's sign-off fails on it (docs/failures.md F47: the settle
+time at the bisection's last trials, not a slower arbiter); in that run conv also stopped at its 60-minute
+time-out, now 90 (signoff/clivern.toml). The figures below are those of the run at 2b435f5.
+
 The latest clean-clone run (`CI=true bash .ci/run` at commit 2b435f5, every analog block an extraction) ended
 **SIGNOFF OPEN** for clivern (every locked row met; what failed is on signoff/pending: near_case_skew and bias_ratio_sigma) and **SIGNOFF PASS** for clivern_array, exit 0. It took 74.2 minutes of wall time and 512 minutes of user time on 8 cores for both configurations (bash's time; the sign-off's spec check 3692 s and faults 163 s for clivern, 295 s and 42 s for clivern_array's). The clean-clone run before it, at 5f6be23, ran every bench and gave the same figures,
 but stopped in the sign-off's judging at near_case_skew, whose out_of_reach named sentences where the sign-off
@@ -73,7 +79,7 @@ them, F43):
 | clivern_array lsb (10.5 to 13.5 ps; the drawn core's extraction) | 12.02 to 12.22 ps (ss_cold) | met |
 | array_inl (project, <= 0.15 LSB, rails counted) | 0.078 LSB (ss_hot); 0.018 to 0.078 | met |
 | arbiter_offset_budget, arbiter_offset_slow (project, <= 1.3 ps at tt, <= 1.6 ps at ss_cold) | 0.825 ps, 1.307 ps | met (1.715 ps at ss_cold before F38's tails) |
-| arbiter_resolution (project, <= 0.5 ns) | 0.452 ns (ss_hot); 0.171 to 0.452 | met (its pending row removed) |
+| arbiter_resolution (project, <= 0.5 ns) | 0.452 ns (ss_hot); 0.171 to 0.452 | met (its pending row removed); missed at da9b5ee: 0.5428 ns at ss_hot (F47) |
 | stream_skew (project, <= 1.2 ps at tt) | 0.600 ps (stage 40) | met (3.773 ps before F43) |
 | near_case_skew (project, <= 0.1 ps) | 0.401 ps (ss_hot); 0.138 to 0.401 | missed: pending, out of reach (three records) |
 | bias_ratio_sigma (project, <= 0.4 ps) | 1.172 ps (tt, 30 samples) | missed: pending |

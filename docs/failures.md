@@ -826,3 +826,21 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
 - Fix: three record files, docs/attempts/near_case_skew_{1_tries,2_reltol,3_chgtol}.md, named by
   out_of_reach (2b435f5). Every bench had run in that clone; their figures are in the README's Results.
 - Run: that clean-clone run, then the same command at 2b435f5.
+
+## F47. arbiter_resolution missed at ss_hot once the stage's shields met the kit's rule M3.e
+- Symptom: with the bias-line shields 0.24 um apart and 0.24 um from the vdda strap (layout/vdl_array.tcl,
+  da9b5ee), the lsb bench at ss_hot gave resolve_ns 0.5428 ns against the row's 0.5 ns (0.452 ns at 91954ba,
+  the same trim pair 8/0); in the clean-clone run at da9b5ee it was the one row off signoff/pending that
+  failed on a figure (six others had none: conv's time-out).
+- Cause: not a slower arbiter. The re-extraction moved the chain nodes by under 0.002 fF and the arbiter's
+  by less; what moved is where the bisection's last trials fall in its final bracket (0.0078 ps of launch
+  delay), and so how near a tie the slowest of them lies. The row takes the settle time at the last trials
+  (F20). In the final brackets of these two runs the trials settled in 0.317 to 0.543 ns: at 91954ba the
+  slowest was the low end of the bracket after a 1 (decided 0, 0.452 ns); at da9b5ee the low end of the
+  bracket after a 1 too (decided 0, 0.5428 ns), while its trials 0 to 0.008 and 0.016 to 0.023 ps above the
+  flip after a 0 settled in 0.406 and 0.367 ns. The clean-clone runs gave 0.552 (run F), 0.542 (0859ecb) and
+  0.452 ns (2b435f5) at ss_hot before this.
+- Fix: not done. A faster latch (more regeneration current for its node capacitance) would lower every
+  trial's settle time; the row's reading near a tie stays a draw of where the last trial falls.
+- Run: `signoff sim signoff/clivern.toml lsb --corner ss_hot` at 91954ba and at da9b5ee, side by side; the
+  trials' launch delays read from each bisect deck, their decisions and settle times from its raw file.
