@@ -54,9 +54,12 @@ At da9b5ee the stage's bias-line shields were moved to meet the kit's rule M3.e 
 wider than 0.39 um). In the clean-clone run at that commit the lsb bench gave arbiter_resolution 0.5428 ns at
 ss_hot against 0.5 ns, a row met before, so clivern's sign-off fails on it (docs/failures.md F47: the settle
 time at the bisection's last trials, not a slower arbiter); in that run conv also stopped at its 60-minute
-time-out, now 90 (signoff/clivern.toml). The figures below are those of the run at 2b435f5.
+time-out, now 90 (signoff/clivern.toml). The clean-clone run at a76ce94 (conv at 90 minutes) ran every bench
+of clivern and failed on that row alone (0.5428 ns; near_case_skew 0.6246 ps at ss_cold and bias_ratio_sigma
+1.172 ps, both pending), so make stopped before clivern_array: exit 2, 118.4 minutes of wall time and 815 of
+user time on 8 cores. The figures below are those of the run at 2b435f5.
 
-The latest clean-clone run (`CI=true bash .ci/run` at commit 2b435f5, every analog block an extraction) ended
+The last clean-clone run that passed (`CI=true bash .ci/run` at commit 2b435f5, every analog block an extraction) ended
 **SIGNOFF OPEN** for clivern (every locked row met; what failed is on signoff/pending: near_case_skew and bias_ratio_sigma) and **SIGNOFF PASS** for clivern_array, exit 0. It took 74.2 minutes of wall time and 512 minutes of user time on 8 cores for both configurations (bash's time; the sign-off's spec check 3692 s and faults 163 s for clivern, 295 s and 42 s for clivern_array's). The clean-clone run before it, at 5f6be23, ran every bench and gave the same figures,
 but stopped in the sign-off's judging at near_case_skew, whose out_of_reach named sentences where the sign-off
 reads record files (docs/failures.md F46). Rows (extractions; the array's with the rails' and bias lines'
