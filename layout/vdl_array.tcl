@@ -361,8 +361,8 @@ gdev N  sg13_lv_nmos 2.6  0.13 $xN  $yNg 0
 gdev T  sg13_lv_nmos 2.63 0.13 $xN [expr {$D(N,y2) + 0.6 + 2.625 + 0.22}] 1 0 3 ;# three fingers of 2.63 um
                          ;# (7.89 um: the offset at ss_cold, F38); gates' ends 0.24 apart
 gdev K  sg13_lv_pmos 0.7  0.13 $xK  $yGp 1
-gdev Ip sg13_lv_pmos 0.6  0.13 $xI  $yGp 1
-gdev In sg13_lv_nmos 0.4  0.13 $xI  $yIg 0
+gdev Ip sg13_lv_pmos 1.1  0.13 $xI  $yGp 1   ;# down to 0.25 above the axis rail (metal1 of its strips)
+gdev In sg13_lv_nmos 0.75 0.13 $xI  $yIg 0   ;# up from its gate contact, under its vss stack
 gdev Rs sg13_lv_pmos 0.15 0.13 $xR  $yGp 1
 gdev Rt sg13_lv_pmos 0.15 0.13 $xRt $yGp 1
 gdev X  sg13_lv_pmos 0.15 0.13 $xX  $yGp 1

@@ -111,30 +111,34 @@ C {devices/lab_pin.sym} 1380 -40 0 0 {name=p47 lab=clk}
 C {devices/lab_pin.sym} 1420 -10 0 0 {name=p48 lab=x2}
 C {devices/lab_pin.sym} 1420 -40 0 0 {name=p49 lab=vdda}
 T {MR4 W=0.15u L=0.13u ng=1 m=1: precharge of x2, clk half: as MR2} 1460 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 80 0 0 {name=MI1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 80 0 0 {name=MI1 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 50 0 0 {name=p50 lab=vdda}
 C {devices/lab_pin.sym} 1380 80 0 0 {name=p51 lab=x1}
 C {devices/lab_pin.sym} 1420 110 0 0 {name=p52 lab=g1}
 C {devices/lab_pin.sym} 1420 80 0 0 {name=p53 lab=vdda}
-T {MI1 W=0.6u L=0.13u ng=1 m=1: g1 = !x1: trip below the 0.8 V tie level, so a tie keeps MK1 on} 1460 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MI2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MI1 W=1.1u L=0.13u ng=1 m=1: g1 = !x1: trip below the tie level (near 0.8 V at ss_cold, 0.65 V at ss_hot), so a tie keeps
+MK1 on; 1.1u with MI2 0.75u, not 0.6u with 0.4u (the same ratio, so about the same trip): g2 drives MW2, and with 0.6u it rose
+about 100 ps after x2 crossed half the supply at ss_hot, so q fell about 75 ps later than it rose 4 ps from a tie and set the
+row arbiter_resolution (docs/failures.md F47); a higher trip (1.2u over 0.4u) let both g rise in a tie at ff_hot; 1.1u is
+the widest that the band holds above the axis rail} 1460 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MI2 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 170 0 0 {name=p54 lab=g1}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=p55 lab=x1}
 C {devices/lab_pin.sym} 1420 230 0 0 {name=p56 lab=vss}
 C {devices/lab_pin.sym} 1420 200 0 0 {name=p57 lab=vss}
-T {MI2 W=0.4u L=0.13u ng=1 m=1: g1 = !x1, N} 1460 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=MI3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MI2 W=0.75u L=0.13u ng=1 m=1: g1 = !x1, N: sized with MI1} 1460 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=MI3 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -430 0 0 {name=p58 lab=vdda}
 C {devices/lab_pin.sym} 2780 -400 0 0 {name=p59 lab=x2}
 C {devices/lab_pin.sym} 2820 -370 0 0 {name=p60 lab=g2}
 C {devices/lab_pin.sym} 2820 -400 0 0 {name=p61 lab=vdda}
-T {MI3 W=0.6u L=0.13u ng=1 m=1: g2 = !x2: as MI1} 2860 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -280 0 0 {name=MI4 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MI3 W=1.1u L=0.13u ng=1 m=1: g2 = !x2: as MI1} 2860 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -280 0 0 {name=MI4 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -310 0 0 {name=p62 lab=g2}
 C {devices/lab_pin.sym} 2780 -280 0 0 {name=p63 lab=x2}
 C {devices/lab_pin.sym} 2820 -250 0 0 {name=p64 lab=vss}
 C {devices/lab_pin.sym} 2820 -280 0 0 {name=p65 lab=vss}
-T {MI4 W=0.4u L=0.13u ng=1 m=1: g2 = !x2, N: as MI2} 2860 -300 0 0 0.2 0.2 {}
+T {MI4 W=0.75u L=0.13u ng=1 m=1: g2 = !x2, N: as MI2} 2860 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -160 0 0 {name=MW1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -190 0 0 {name=p66 lab=vdda}
 C {devices/lab_pin.sym} 2780 -160 0 0 {name=p67 lab=x1}

@@ -840,7 +840,26 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   bracket after a 1 too (decided 0, 0.5428 ns), while its trials 0 to 0.008 and 0.016 to 0.023 ps above the
   flip after a 0 settled in 0.406 and 0.367 ns. The clean-clone runs gave 0.552 (run F), 0.542 (0859ecb) and
   0.452 ns (2b435f5) at ss_hot before this.
-- Fix: not done. A faster latch (more regeneration current for its node capacitance) would lower every
-  trial's settle time; the row's reading near a tie stays a draw of where the last trial falls.
+- Cause, further: the reading is a draw whose tail passed 0.5 ns at ss_hot. Trials whose launch delays
+  differ by under 0.01 ps gave pin skews about 0.1 ps apart (each deck's own step noise, F15), so the last
+  trials lie at a random distance from the tie. Near a tie the two nodes sit at 0.65 V at ss_hot; once they
+  part, q rises through MW1 (gate x1) but falls through MW2, whose gate g2 the inverter MI3/MI4 raised about
+  100 ps after x2 crossed half the supply: 4 ps from a tie q rose in 195 ps and fell in 255 to 271 ps. In the
+  bench's own statistic (an 11-step bisection over +-8 ps, run from guesses moved by -0.83 to +1.03 ps) 2 of 5
+  bisections passed 0.5 ns at ss_hot (0.403 to 0.572 ns), both on q's fall; the clean-clone runs had given
+  0.552, 0.542, 0.452 and 0.5428 ns.
+- Fix: the inverters MI1-MI4 widened at the same ratio, 0.6/0.4 um to 1.1/0.75 um (the same trip, so a tie
+  keeps its pull-ups on), as wide as the nwell band holds above the axis rail. 4 ps from a tie at ss_hot q
+  now falls in 221 ps; the bench's statistic gave 0.406 to 0.452 ns over 8 bisections at ss_hot, and at
+  ss_cold 0.406 to 0.546 ns over 11 (one over 0.5 ns, on q's rise, which the inverters do not speed), against
+  0.395 to 0.478 ns over 11 before. Tried and not taken, in the same statistic: a higher trip (1.2 um over
+  0.4 um), with which both g rose in a tie at ff_hot and q rose to 0.5 V and back; MK 1.0 um, MN 3.2 um, MX
+  0.3 um, MW2 2.0 um and MW1 2.2 um, none clearly faster and some slower. The row stays a draw near a tie:
+  a latch with more regeneration current for its node capacitance would be needed to take its tail well
+  under 0.5 ns at both slow corners.
 - Run: `signoff sim signoff/clivern.toml lsb --corner ss_hot` at 91954ba and at da9b5ee, side by side; the
-  trials' launch delays read from each bisect deck, their decisions and settle times from its raw file.
+  trials' launch delays read from each bisect deck, their decisions and settle times from its raw file. The
+  design runs: the slice's decks of the clean-clone run at a76ce94 (the drawn stage's extraction, ss_hot and
+  ss_cold, trim pairs 8/0 and 10/5) with the arbiter's widths edited in that netlist, one ngspice thread a
+  run, outside the project. After the fix, on the redrawn stage's extraction: `signoff sim
+  signoff/clivern.toml lsb --corner ss_hot` gave resolve_ns 0.4642 ns.
