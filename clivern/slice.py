@@ -60,9 +60,13 @@ def bias_nodesets(trim_s, trim_p, vdd, core=""):
                      for name, value in bias_point(trim_s, trim_p, vdd).items())
 
 
-def body(trim_s, trim_p, vdd, delays, stop_ns=None, options=""):
+STEP = 50e-12          # the transient's step limit (F24)
+STEP_AGAIN = 25e-12    # the limit of a second run of a deck that stopped with 'Timestep too small' (F48)
+
+
+def body(trim_s, trim_p, vdd, delays, stop_ns=None, options="", step=STEP):
     """The slice's circuit and sources; one conversion per entry of delays (stop after start, seconds);
-    options: more .options lines for this deck alone."""
+    options: more .options lines for this deck alone; step: the transient's step limit (s)."""
     starts = [n * PERIOD + LAUNCH for n in range(len(delays))]
     stops = [t + d for t, d in zip(starts, delays)]
     falls = [n * PERIOD + LAUNCH + PERIOD / 2 for n in range(len(delays))]
@@ -87,9 +91,9 @@ xload_2 ql2 q2 vddd 0 sg13g2_buf_1
 xload_3 ql3 q3 vddd 0 sg13g2_buf_1
 .save v(s1) v(s2) v(p1) v(p2) v(q2)
 {options}
-* a 50 ps step limit: in the quiet half-periods the step grew past 60 ps and Newton then failed ("Timestep
+* a step limit, 50 ps: in the quiet half-periods the step grew past 60 ps and Newton then failed ("Timestep
 * too small" at iref or stop, docs/failures.md F24); the two decks that failed so finish with it
-.tran 200p {stop_ns:.6g}n 0 50p
+.tran 200p {stop_ns:.6g}n 0 {step * 1e12:.6g}p
 """
 
 
@@ -100,8 +104,20 @@ def rising(t, v, level, after=0.0):
 
 
 def _run(name, trim_s, trim_p, vdd, delays, options=""):
-    spicerun.run(name, spicerun.deck(f"clivern slice: {name}", body(trim_s, trim_p, vdd, delays, options=options),
-                                     levels=()), raw=name + ".raw")
+    """Run one slice deck and read its raw file. A deck that stops with 'Timestep too small' is run once more,
+    the same deck with the step limit STEP_AGAIN, and says so on standard output (F48); any other error, or a
+    second stop, raises."""
+    def run(step):
+        text = body(trim_s, trim_p, vdd, delays, options=options, step=step)
+        spicerun.run(name, spicerun.deck(f"clivern slice: {name}", text, levels=()), raw=name + ".raw")
+    try:
+        run(STEP)
+    except spicerun.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        print(f"note: {name} stopped on ngspice's time-step floor at a {STEP * 1e12:.0f} ps step limit; "
+              f"run again at {STEP_AGAIN * 1e12:.0f} ps", flush=True)
+        run(STEP_AGAIN)
     return spicerun.read_raw(spicerun.environment()[2] / (name + ".raw"))
 
 

@@ -51,13 +51,26 @@ The datasheet, with each figure's source and run: docs/datasheet.md (plots by `p
 ## Results
 
 At da9b5ee the stage's bias-line shields were moved to meet the kit's rule M3.e (0.24 um beside an M3 line
-wider than 0.39 um). In the clean-clone run at that commit the lsb bench gave arbiter_resolution 0.5428 ns at
-ss_hot against 0.5 ns, a row met before, so clivern's sign-off fails on it (docs/failures.md F47: the settle
-time at the bisection's last trials, not a slower arbiter); in that run conv also stopped at its 60-minute
-time-out, now 90 (signoff/clivern.toml). The clean-clone run at a76ce94 (conv at 90 minutes) ran every bench
-of clivern and failed on that row alone (0.5428 ns; near_case_skew 0.6246 ps at ss_cold and bias_ratio_sigma
-1.172 ps, both pending), so make stopped before clivern_array: exit 2, 118.4 minutes of wall time and 815 of
-user time on 8 cores. The figures below are those of the run at 2b435f5.
+wider than 0.39 um). The clean-clone run at a76ce94 then failed on arbiter_resolution alone: 0.5428 ns at
+ss_hot against 0.5 ns, a row met before (near_case_skew 0.6246 ps at ss_cold and bias_ratio_sigma 1.172 ps
+were missed too, both pending). That run took 118.4 minutes of wall time and 815 of user time on 8 cores,
+and make stopped before clivern_array. The row's reading is the settle time at the bisection's last
+trials, a draw near a tie. At 9017b05 the arbiter's g inverters were widened so that q falls sooner
+(docs/failures.md F47).
+
+The clean-clone run at 9017b05 gave arbiter_resolution 0.4642 ns at ss_hot, 0.4017 at ss_cold, 0.2241 at
+tt and 0.1510 at ff_cold. At ff_hot the lsb and conv benches stopped on one deck with 'Timestep too small'
+(F48), so the ten rows that take a figure from them at ff_hot had none. The run **failed** (exit 2) after
+121 minutes of wall time, with two design runs on the machine beside it. The spec check passed 21 of
+32 items; besides those ten, only bias_ratio_sigma (1.172 ps, pending) was missed. On the redrawn stage's
+extraction: arbiter_offset_budget 0.570 ps, arbiter_offset_slow 0.974 ps, arbiter_hysteresis_mismatch
+0.355 ps, power 0.747 mW. Its three faults were caught; make stopped before clivern_array.
+
+The commit after it runs such a deck once more at a 25 ps step limit (clivern.slice, F48). With that,
+`signoff sim signoff/clivern.toml lsb --corner ff_hot` ran the deck again and met every row that it
+prints (arbiter_resolution 0.169 ns, the same extractions), and `signoff sim signoff/clivern.toml conv
+--corner ff_hot` did too (conversion_corners 0.514 LSB, valid_time 2.000 ns; near_case_skew 0.225 ps, pending).
+No clean-clone run has been made since. The figures below are those of the run at 2b435f5.
 
 The last clean-clone run that passed (`CI=true bash .ci/run` at commit 2b435f5, every analog block an extraction) ended
 **SIGNOFF OPEN** for clivern (every locked row met; what failed is on signoff/pending: near_case_skew and bias_ratio_sigma) and **SIGNOFF PASS** for clivern_array, exit 0. It took 74.2 minutes of wall time and 512 minutes of user time on 8 cores for both configurations (bash's time; the sign-off's spec check 3692 s and faults 163 s for clivern, 295 s and 42 s for clivern_array's). The clean-clone run before it, at 5f6be23, ran every bench and gave the same figures,
@@ -82,7 +95,7 @@ them, F43):
 | clivern_array lsb (10.5 to 13.5 ps; the drawn core's extraction) | 12.02 to 12.22 ps (ss_cold) | met |
 | array_inl (project, <= 0.15 LSB, rails counted) | 0.078 LSB (ss_hot); 0.018 to 0.078 | met |
 | arbiter_offset_budget, arbiter_offset_slow (project, <= 1.3 ps at tt, <= 1.6 ps at ss_cold) | 0.825 ps, 1.307 ps | met (1.715 ps at ss_cold before F38's tails) |
-| arbiter_resolution (project, <= 0.5 ns) | 0.452 ns (ss_hot); 0.171 to 0.452 | met (its pending row removed); missed at da9b5ee: 0.5428 ns at ss_hot (F47) |
+| arbiter_resolution (project, <= 0.5 ns) | 0.452 ns (ss_hot); 0.171 to 0.452 | met (its pending row removed); missed at da9b5ee and a76ce94: 0.5428 ns at ss_hot; 0.4642 ns at ss_hot at 9017b05, with no figure at ff_hot in that run (F47, F48) |
 | stream_skew (project, <= 1.2 ps at tt) | 0.600 ps (stage 40) | met (3.773 ps before F43) |
 | near_case_skew (project, <= 0.1 ps) | 0.401 ps (ss_hot); 0.138 to 0.401 | missed: pending, out of reach (three records) |
 | bias_ratio_sigma (project, <= 0.4 ps) | 1.172 ps (tt, 30 samples) | missed: pending |

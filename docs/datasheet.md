@@ -237,7 +237,7 @@ not run without the fault either"), so run G shows no planted fault caught.
 | arbiter_hysteresis_mismatch: the same in each sample, tt and ss_cold | <= 1 ps | 0.358 ps (ss_cold sample 11) | at most 0.142 ps at tt (sample 12); 60 samples | X | G, arb | met |
 | arbiter_offset_budget: offset sigma at tt | <= 1.3 ps | 0.825 ps (tt, 30 samples) | | X | G, arb, tt | met |
 | arbiter_offset_slow: offset sigma at ss_cold | <= 1.6 ps | 1.307 ps (ss_cold, 30 samples) | | X | G, arb, ss_cold | met |
-| arbiter_resolution: settle at threshold +-0.012 ps | <= 0.5 ns | 0.452 ns (ss_hot) | 0.397 ss_cold, 0.235 tt, 0.222 ff_hot, 0.171 ff_cold | X | G, lsb | met in run G; missed since da9b5ee (stage shields redrawn for the kit's rule M3.e): 0.5428 ns at ss_hot, `signoff sim signoff/clivern.toml lsb --corner ss_hot` (docs/failures.md F47) |
+| arbiter_resolution: settle at threshold +-0.012 ps | <= 0.5 ns | 0.452 ns (ss_hot) | 0.397 ss_cold, 0.235 tt, 0.222 ff_hot, 0.171 ff_cold | X | G, lsb | met in run G; missed at da9b5ee and a76ce94 (stage shields redrawn for the kit's rule M3.e): 0.5428 ns at ss_hot; at 9017b05 (the g inverters widened, docs/failures.md F47) 0.4642 ns at ss_hot, 0.4017 ss_cold, 0.2241 tt, 0.1510 ff_cold in that commit's clean-clone run, and 0.169 ns at ff_hot by `signoff sim signoff/clivern.toml lsb --corner ff_hot` after F48 |
 | near_case_skew: near cases' distance from their threshold | <= 0.1 ps | 0.401 ps (ss_hot, near_33_held1) | 0.260 ss_cold, 0.208 tt, 0.167 ff_cold, 0.138 ff_hot | X | G, conv | missed (spec/table.md): pending, out_of_reach with three recorded attempts; the check stopped here (above) |
 | stream_skew: a stage's pin skew in a stream's third conversion less from rest (T = 210 ps) | <= 1.2 ps | 0.600 ps (tt, stage 40; codes 18, 18) | | X | G, conv (stream deck), tt | met |
 | array_inl: \|INL\| of the array's tap-time thresholds, rails counted | <= 0.15 LSB | 0.078 LSB (ss_hot) | 0.060 tt, 0.053 ss_cold, 0.038 ff_hot, 0.018 ff_cold | X | G, lsb | met |

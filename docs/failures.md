@@ -863,3 +863,20 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   ss_cold, trim pairs 8/0 and 10/5) with the arbiter's widths edited in that netlist, one ngspice thread a
   run, outside the project. After the fix, on the redrawn stage's extraction: `signoff sim
   signoff/clivern.toml lsb --corner ss_hot` gave resolve_ns 0.4642 ns.
+
+## F48. A slice deck stops with 'Timestep too small' at ff_hot once the g inverters were widened
+- Symptom: in the clean-clone run at 9017b05 (the g inverters 1.1/0.75 um, F47) the lsb and conv benches at
+  ff_hot both stopped on the same deck, the trim search's last bisection step (bisect_8ps_10): 'Timestep too
+  small; time = 13.24 ns ... trouble with node "iref"', so neither bench printed a figure at ff_hot.
+- Cause: numerical, as in F24: at 13.24 ns the second conversion's falling edges are on their way down the
+  chains, and with the 50 ps step limit Newton failed; the node it names is iref, where nothing moves (0.25069
+  V all through). The same deck, rerun alone, stops the same way; with a 40 ps or a 25 ps limit it finishes.
+  The deck took 12.2 s at 50 ps and 17.2 s at 25 ps: that limit on every slice deck would make the lsb,
+  conv and arb benches' bisections about 40% longer.
+- Fix: clivern.slice runs a deck that stops with 'Timestep too small' once more, the same deck at a 25 ps step
+  limit, and prints a note that says so; any other error, or a second stop, still fails the bench. Decks that
+  finish at 50 ps are unchanged.
+- Run: the failing deck from that run's lsb folder at ff_hot, with ngspice at 50, 40 and 25 ps; then
+  `signoff sim signoff/clivern.toml lsb --corner ff_hot` and `... conv --corner ff_hot`, each of which ran
+  that deck again at 25 ps and printed every figure (arbiter_resolution 0.169 ns, conversion_corners 0.514
+  LSB).
