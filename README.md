@@ -70,7 +70,9 @@ The commit after it runs such a deck once more at a 25 ps step limit (clivern.sl
 `signoff sim signoff/clivern.toml lsb --corner ff_hot` ran the deck again and met every row that it
 prints (arbiter_resolution 0.169 ns, the same extractions), and `signoff sim signoff/clivern.toml conv
 --corner ff_hot` did too (conversion_corners 0.514 LSB, valid_time 2.000 ns; near_case_skew 0.225 ps, pending).
-No clean-clone run has been made since. The figures below are those of the run at 2b435f5.
+`signoff run signoff/clivern_array.toml` at d82e039 ended SIGNOFF PASS: DRC, LVS and extraction of the five
+drawn cells, lsb 12.018 to 12.235 ps on the drawn core's extraction, its fault caught. No clean-clone run
+has been made since. The figures below are those of the run at 2b435f5.
 
 The last clean-clone run that passed (`CI=true bash .ci/run` at commit 2b435f5, every analog block an extraction) ended
 **SIGNOFF OPEN** for clivern (every locked row met; what failed is on signoff/pending: near_case_skew and bias_ratio_sigma) and **SIGNOFF PASS** for clivern_array, exit 0. It took 74.2 minutes of wall time and 512 minutes of user time on 8 cores for both configurations (bash's time; the sign-off's spec check 3692 s and faults 163 s for clivern, 295 s and 42 s for clivern_array's). The clean-clone run before it, at 5f6be23, ran every bench and gave the same figures,
