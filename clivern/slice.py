@@ -91,8 +91,9 @@ xload_2 ql2 q2 vddd 0 sg13g2_buf_1
 xload_3 ql3 q3 vddd 0 sg13g2_buf_1
 .save v(s1) v(s2) v(p1) v(p2) v(q2)
 {options}
-* a step limit, 50 ps: in the quiet half-periods the step grew past 60 ps and Newton then failed ("Timestep
-* too small" at iref or stop, docs/failures.md F24); the two decks that failed so finish with it
+* a step limit of {step * 1e12:.6g} ps: {STEP * 1e12:.6g} ps, as in the quiet half-periods the step grew past 60 ps and
+* Newton then failed ("Timestep too small" at iref or stop, docs/failures.md F24); {STEP_AGAIN * 1e12:.6g} ps in the
+* second run of a deck that stopped so all the same (F48)
 .tran 200p {stop_ns:.6g}n 0 {step * 1e12:.6g}p
 """
 
