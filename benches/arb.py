@@ -18,8 +18,10 @@ nominal values (HELD) and prints
     offset_bias_ps offset_ps - offset_held_ps, the bias's part of this sample's offset
 At tt over 8 samples the bias's part has a sigma of 0.21 ps, and the held offsets 0.753 ps against 0.756 ps
 free (docs/failures.md F41): the bias does not explain why the model's sigma_arb_ps is lower.
-A bracket of 0.1 ps puts each threshold within 0.05 ps, under a twentieth of the offset budget (1.3 ps), in 8
-slice runs where 0.012 ps took 11.
+A bracket of 0.1 ps puts each threshold within 0.05 ps, under a twentieth of the offset budget (1.3 ps). At tt and
+ss_cold, the corners where the rows take samples, the first bracket is +-3 ps about that corner's mean threshold
+(CENTRE): 6 slice runs, where +-8 ps about tt's took 8 (docs/failures.md F49); a sample whose flip lies outside it
+is bisected again over +-8 ps, then wider (slice.thresholds' spans), so a far draw costs time, never its figure.
 """
 
 import os
@@ -33,6 +35,10 @@ LINES = ("vbn_s", "vbp_s", "vbn_p", "vbp_p")
 # `signoff sim signoff/clivern.toml arb --corner tt --at hold=1`): the values that a held sample run forces
 HELD = {"tt": {"vbn_s": 0.710714, "vbp_s": 0.563959, "vbn_p": 0.699768, "vbp_p": 0.434854}}
 HELD_SPANS = (1e-12, 8e-12, 64e-12)   # the held bisection starts about the free one's threshold
+# The mean of the 60 thresholds (30 samples, after a 0 and after a 1) at tt and at ss_cold in the clean-clone run at
+# 9017b05 (3.04 to 5.26 ps at tt, 5.15 to 8.84 ps at ss_cold): the first bracket's middle, nothing more
+CENTRE = {"tt": 4.0e-12, "ss_cold": 6.9e-12}
+SPANS = (3e-12, 8e-12, 64e-12, 256e-12)   # +-3 ps about CENTRE first, then as slice.thresholds widens
 
 
 def held_lines(vdd, lines):
@@ -44,8 +50,12 @@ def held_lines(vdd, lines):
 
 def main():
     name, vdd, _ = spicerun.corner()
-    guess = slice_.stage_delays(MID, MID, vdd)[2]
-    found = slice_.thresholds(MID, MID, vdd, guess=guess, tolerance=TOLERANCE)
+    guess = slice_.stage_delays(MID, MID, vdd)[2]        # the launch for the pin skew slice_.TSU
+    if name in CENTRE:
+        found = slice_.thresholds(MID, MID, vdd, guess=guess + CENTRE[name] - slice_.TSU, tolerance=TOLERANCE,
+                                  spans=SPANS)
+    else:
+        found = slice_.thresholds(MID, MID, vdd, guess=guess, tolerance=TOLERANCE)
     offset = (found['after0'] + found['after1']) / 2
     print(f"offset_ps = {offset * 1e12:.4f}")
     print(f"tsu_after0_ps = {found['after0'] * 1e12:.4f}")

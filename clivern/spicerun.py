@@ -7,7 +7,9 @@ SimulationError: a figure is never taken from a run that did not finish cleanly.
 """
 
 import functools
+import hashlib
 import os
+import shutil
 import sys
 import re
 import subprocess
@@ -110,50 +112,200 @@ def _finish(name, process, log, folder, minutes):
         raise SimulationError(f"{folder / name}.sp: ngspice had not finished in its time limit") from None
     finally:
         log.close()
+    return _read(name, folder, process.returncode)
+
+
+def _read(name, folder, returncode):
+    """(printed values, log text) from a finished deck's log in the folder; an error line, a non-zero exit or a
+    failed measure raises."""
     text = (folder / f"{name}.log").read_text(errors="replace")
     where = folder / f"{name}.log"
-    if process.returncode != 0 or (error := _ERROR.search(text)):
+    if returncode != 0 or (error := _ERROR.search(text)):
         found = _ERROR.search(text)
         raise SimulationError(f"{folder / name}.sp: ngspice " + (f"said: {found.group(0).strip()}" if found else
-                                                                   f"exited with {process.returncode}") + f"; see {where}")
+                                                                   f"exited with {returncode}") + f"; see {where}")
     if failed := [a or b for a, b in _FAILED.findall(text)]:
         raise SimulationError(f"{folder / name}.sp: the measure {failed[0]} found nothing; see {where}")
     return {key.lower(): float(value) for key, value in _VALUE.findall(text)}, text
+
+
+# --- Decks shared between the benches of one sign-off run (docs/failures.md F49) -----------------------------
+# conv and lsb both run the trim search at each corner, and the model's nominal run the same trim curves and often
+# the same array check: the same decks on the same netlists. The first bench to reach such a deck runs it; any
+# other bench of the same sign-off run that asks for it waits while it runs, then takes copies of its log and raw
+# file. The key is the deck's text less its title line, with each included file's content (less its comment
+# lines) in place of its name, so two run folders' copies of one corner's header and netlist match, and no two
+# mismatch samples match (each header holds its own seed). The store lies in the sign-off's own run tree, which
+# every sign-off run empties first: nothing is taken from an earlier run. Only a run that finished cleanly is
+# stored; one that failed leaves nothing, and the next bench to ask runs the deck itself.
+
+
+def _store(folder):
+    """The shared store of a run folder (build/signoff/NAME/spec/BENCH/RUN): build/signoff/NAME/spec/shared_decks."""
+    return Path(folder).resolve().parent.parent / "shared_decks"
+
+
+@functools.lru_cache(maxsize=None)
+def _content(path):
+    """sha256 of a file's lines less its comment lines ('*' first): what the simulator reads of it."""
+    lines = [line for line in Path(path).read_text(errors="replace").splitlines() if not line.lstrip().startswith("*")]
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
+
+
+def _key(text, raw, folder):
+    """The store's key of a deck (see above); a deck run for its raw file and one run for its log differ. A file
+    that a d_cosim model loads from the run folder (sim_args) counts by its content too."""
+    digest = hashlib.sha256(b"raw\n" if raw else b"log\n")
+    for line in text.splitlines()[1:]:
+        found = re.match(r'\s*\.include\s+"([^"]+)"\s*$', line, re.I)
+        if found and Path(found[1]).is_file():
+            line = f".include {_content(str(Path(found[1]).resolve()))}"
+        for loaded in re.findall(r'sim_args\s*=\s*\[\s*"([^"]+)"', line):
+            path = Path(folder) / loaded
+            line += f" {hashlib.sha256(path.read_bytes()).hexdigest() if path.is_file() else 'absent'}"
+        digest.update(line.encode() + b"\n")
+    return digest.hexdigest()[:40]
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _claim(store, key):
+    """'done' when the store holds the deck's clean run, 'busy' while another live process runs it, 'mine' when
+    this process has taken it to run (its lock file holds this process's id)."""
+    store.mkdir(parents=True, exist_ok=True)
+    if (store / f"{key}.log").exists():
+        return "done"
+    lock = store / f"{key}.lock"
+    try:
+        handle = os.open(lock, os.O_CREAT | os.O_EXCL | os.O_WRONLY)
+    except FileExistsError:
+        try:
+            owner = int(lock.read_text().strip() or "0")
+        except (OSError, ValueError):
+            return "busy"
+        if owner and not _alive(owner):        # its owner ended without finishing it: a stale lock
+            lock.unlink(missing_ok=True)
+            return _claim(store, key)
+        return "busy"
+    os.write(handle, str(os.getpid()).encode())
+    os.close(handle)
+    if (store / f"{key}.log").exists():        # stored between the look and the lock
+        lock.unlink(missing_ok=True)
+        return "done"
+    return "mine"
+
+
+def _publish(store, key, name, folder, raw, clean):
+    """After this process's run of a deck it claimed: store its log and raw file when it finished cleanly, then
+    release the lock either way."""
+    try:
+        if clean:
+            if raw:
+                shutil.copyfile(folder / raw, store / f"{key}.raw.part")
+                os.replace(store / f"{key}.raw.part", store / f"{key}.raw")
+            (store / f"{key}.from").write_text(f"{folder / name}.sp\n")
+            shutil.copyfile(folder / f"{name}.log", store / f"{key}.log.part")
+            os.replace(store / f"{key}.log.part", store / f"{key}.log")   # the log last: its presence means done
+    finally:
+        (store / f"{key}.lock").unlink(missing_ok=True)
+
+
+def _take(store, key, name, text, folder, raw):
+    """The stored run of the same deck, copied into the folder under this deck's own names: (values, log)."""
+    (folder / f"{name}.sp").write_text(text)
+    if raw:
+        shutil.copyfile(store / f"{key}.raw", folder / raw)
+    shutil.copyfile(store / f"{key}.log", folder / f"{name}.log")
+    owner = (store / f"{key}.from").read_text().strip()
+    (folder / f"{name}.shared").write_text(f"{name}.log and its raw file are copies of the run of the same deck, "
+                                           f"{owner}, in this sign-off run (clivern.spicerun, F49)\n")
+    print(f"note: {name}: the same deck ran as {owner} in this sign-off run; its log and raw file are taken", flush=True)
+    return _read(name, folder, 0)
 
 
 def run(name, text, folder=None, minutes=20, raw=None):
     """Run one deck in batch mode in the folder; returns (printed values {name: float}, log text).
 
     raw names a binary raw file for the saved vectors (ngspice -r). Any error line, a non-zero exit, a
-    measure that failed or a time-out raises SimulationError.
+    measure that failed or a time-out raises SimulationError. A deck that another bench of the same sign-off
+    run has run is taken from it, and one that it is running is waited for (the shared store above).
     """
     folder = Path(folder or environment()[2])
-    return _finish(name, *_start(name, text, folder, raw), folder, minutes)
+    store, key, begun = _store(folder), _key(text, raw, folder), time.monotonic()
+    while (state := _claim(store, key)) == "busy":
+        if time.monotonic() - begun > minutes * 60:
+            raise SimulationError(f"{folder / name}.sp: the same deck, run by another bench, had not finished in "
+                                  f"this deck's time limit")
+        time.sleep(1.0)
+    if state == "done":
+        return _take(store, key, name, text, folder, raw)
+    clean = False
+    try:
+        found = _finish(name, *_start(name, text, folder, raw), folder, minutes)
+        clean = True
+        return found
+    finally:
+        _publish(store, key, name, folder, raw, clean)
 
 
 def run_many(jobs, folder=None, minutes=20, workers=None):
     """Run several decks side by side, one ngspice process (one thread) each: jobs is [(name, text, raw)].
-    At most `workers` run at once (all of them when None); the next starts as one ends. Returns their
-    (values, log) in order; the first failure raises once all that were started have ended."""
+    At most `workers` run at once (all of them when None); the next starts as one ends. A deck that another
+    bench of the same sign-off run has run is taken from it, and one that it is running waits for it (the
+    shared store above). Returns their (values, log) in order; the first failure raises once all that were
+    started have ended."""
     folder = Path(folder or environment()[2])
+    store = _store(folder)
     workers = workers or len(jobs)
-    waiting, running, results, failure = list(enumerate(jobs)), [], [None] * len(jobs), None
+    waiting = [(number, name, text, raw, _key(text, raw, folder)) for number, (name, text, raw) in enumerate(jobs)]
+    running, results, failure, begun = [], [None] * len(jobs), None, time.monotonic()
     while waiting or running:
-        while waiting and len(running) < workers and not failure:
-            number, (name, text, raw) = waiting.pop(0)
-            running.append((number, name, *_start(name, text, folder, raw), time.monotonic()))
+        for entry in list(waiting):
+            if failure or len(running) >= workers:
+                break
+            number, name, text, raw, key = entry
+            state = _claim(store, key)
+            if state == "busy":
+                if time.monotonic() - begun > minutes * 60:
+                    failure = SimulationError(f"{folder / name}.sp: the same deck, run by another bench, had not "
+                                              f"finished in this deck's time limit")
+                continue
+            waiting.remove(entry)
+            if state == "done":
+                try:
+                    results[number] = _take(store, key, name, text, folder, raw)
+                except SimulationError as error:
+                    failure = failure or error
+                continue
+            try:
+                running.append((number, name, raw, key, *_start(name, text, folder, raw), time.monotonic()))
+            except BaseException:
+                _publish(store, key, name, folder, raw, False)
+                raise
         if failure:
             waiting = []
         time.sleep(0.2)
-        for entry in [entry for entry in running if entry[2].poll() is not None
-                      or time.monotonic() - entry[4] > minutes * 60]:
+        for entry in [entry for entry in running if entry[4].poll() is not None
+                      or time.monotonic() - entry[6] > minutes * 60]:
             running.remove(entry)
-            number, name, process, log, begun = entry
-            left = max(0.01, minutes - (time.monotonic() - begun) / 60)
+            number, name, raw, key, process, log, started = entry
+            left = max(0.01, minutes - (time.monotonic() - started) / 60)
+            clean = False
             try:
                 results[number] = _finish(name, process, log, folder, left)
+                clean = True
             except SimulationError as error:
                 failure = failure or error
+            finally:
+                _publish(store, key, name, folder, raw, clean)
     if failure:
         raise failure
     return results

@@ -21,8 +21,8 @@ c. Arbiter offsets (arbiter_offsets): the sigma between the arbiters of one chip
    second stage, its q by the encoder's first cell, on ideal bias lines at the bias's operating point. Each
    transient holds four conversions a slice, as the arb bench's: a clear 0 (stop 200 ps early), the trial
    after a 0, a clear 1 (stop 200 ps late), the trial after a 1. ROUNDS transients bisect every slice's two
-   launch delays side by side from guess +- SPAN (a slice whose flip lies outside it, ROUNDS + 2 more from
-   guess +- WIDE); the offset is the pin skew tp - ts at the stage's outputs
+   launch delays side by side from guess + SHIFT +- SPAN (a slice whose flip lies outside it, ROUNDS + 2 more
+   from guess + SHIFT +- WIDE); the offset is the pin skew tp - ts at the stage's outputs
    (the arbiter's D and CLK), the mean of the two trials that close each bracket (final bracket SPAN*2/2^ROUNDS).
 d. Chain gain (bias_gains): BIASES tdc_bias instances at the pair in one operating point, each instance's
    line voltages less their mean over the instances, turned into t1 and t2 errors by the slopes that the
@@ -60,6 +60,10 @@ ROUNDS = 6
 SPAN = 12e-12                 # first bracket about the guess (tt's setup time): final bracket 0.375 ps
 STEP_LIMITS = (50e-12, 20e-12)  # the arbiter deck's step limit, and a smaller one where Newton fails ('Timestep too small')
 WIDE = 4 * SPAN               # the second bracket, for a slice whose flip lies outside the first: the same final bracket
+SHIFT = -6.5e-12              # the brackets' middle from the guess: in the ten sample runs of the clean-clone run at
+                              # 9017b05 the 24 slices' flips lay 4.7 to 8.7 ps below the guess on average, down to 11.6
+                              # ps below it, so two runs spent 8 wide rounds on a flip outside guess +- SPAN (F49; why
+                              # the guess sits high was not looked into: it sets where the bisection starts, no figure)
 PERIOD = 4e-9                 # one slice conversion: 2 ns high (a near tie resolves within 1 ns at ss_cold)
 LAUNCH = 0.3e-9
 TAU = 8e-12                   # logistic edge: 10-90% = 4.39 tau = 35 ps, as a starved cell's output
@@ -208,11 +212,12 @@ def _decisions(raw, vdd, j):
 def arbiter_offsets(pair, vdd, guess):
     """(after0, after1): each slice's threshold pin skew (s) after a previous 0 and after a previous 1.
 
-    Every slice is bisected over guess +- SPAN; a slice whose flip lies outside that bracket (a slow corner's
-    setup time and a far sample) is bisected again over guess +- WIDE, in ROUNDS + 2 more transients (the same
-    final bracket). A flip outside the wide bracket too raises."""
+    Every slice is bisected over guess + SHIFT +- SPAN; a slice whose flip lies outside that bracket (a far
+    sample) is bisected again over guess + SHIFT +- WIDE, in ROUNDS + 2 more transients (the same final
+    bracket). A flip outside the wide bracket too raises."""
     lines = {name: value for name, value in slice_.bias_point(*pair, vdd).items() if name in LINES}
     rest = trim.nodesets(*pair, vdd, core=None)
+    guess = guess + SHIFT
     seen = [[{}, {}] for _ in range(ARBITERS)]
     low, high = np.full((ARBITERS, 2), guess - SPAN), np.full((ARBITERS, 2), guess + SPAN)
     _bisect(pair, vdd, lines, rest, low, high, seen, range(ROUNDS), "")
@@ -224,7 +229,7 @@ def arbiter_offsets(pair, vdd, guess):
     for j in range(ARBITERS):
         for side in (0, 1):
             if len(seen[j][side]) < 2:
-                raise spicerun.SimulationError(f"arbiter slice {j}: no flip within +-{WIDE * 1e12:.0f} ps of the guess")
+                raise spicerun.SimulationError(f"arbiter slice {j}: no flip within +-{WIDE * 1e12:.0f} ps of the bracket's middle")
     after = np.array([[(seen[j][side][0] + seen[j][side][1]) / 2 for side in (0, 1)] for j in range(ARBITERS)])
     return after[:, 0], after[:, 1]
 

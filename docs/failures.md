@@ -880,3 +880,40 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   `signoff sim signoff/clivern.toml lsb --corner ff_hot` and `... conv --corner ff_hot`, each of which ran
   that deck again at 25 ps and printed every figure (arbiter_resolution 0.169 ns, conversion_corners 0.514
   LSB).
+
+## F49. CI did not finish in its 120 minutes: benches ran the same decks twice, and bisections began far off
+- Symptom: the project's CI of 25a1850 stopped at its 7200 s limit in clivern_array's sign-off, after
+  clivern's spec check (the official run of 22b17e2 took 7162 s; that of the commit landed at stop 19, 5375 s).
+  In the clean-clone run at 9017b05 on this machine (8 cores) clivern's spec check took 6568 s.
+- Cause, read from that run's folders (each deck's 'Total elapsed time' in its log, and the folders' times):
+  - conv and lsb both run the trim search at each corner, and the model's nominal run the same trim curves and
+    at times the same array check: 97 of the 1374 deck-minutes (elapsed, eight cores shared) were decks that
+    another bench of the same run had run before, the same text on the same netlists.
+  - arb bisected every sample from +-8 ps about tt's threshold (8 slice decks, about 16 s each alone); the
+    60 samples' thresholds lay within 3.04 to 5.26 ps at tt and 5.15 to 8.84 ps at ss_cold.
+  - The model's 24 arbiter slices were bisected about a guess that lay 4.7 to 8.7 ps above the slices' mean
+    flip; in two of the ten sample runs a slice's flip fell outside guess +- 12 ps and 8 wide rounds followed
+    (16 of the model's 76 arbiter decks).
+  - The sign-off started the bench runs in the order of the rows that first name them: kick came after arb's
+    30 samples at ss_cold and ran alone for the run's last 4 minutes.
+  - A whole-circuit deck (conv) takes 120 s alone at tt, 86 s of it in the devices' model code; its encoder in
+    d_cosim costs nothing measurable (the same deck without it, 129 s), and the stage as redrawn at da9b5ee
+    costs no more than before it (the same deck on 91954ba's extraction, 139 s): neither explains the growth.
+- Fix:
+  - clivern.spicerun keeps a store of the decks run in one sign-off run (in the sign-off's own run tree,
+    emptied by every sign-off run): a deck whose text and included files' contents match one already run is
+    not run again; its log and raw file are copied into the asking bench's folder, with a NAME.shared file and
+    a printed note naming the run they came from. A deck still running is waited for; a run that failed is not
+    stored. tests/test_shared_decks.py runs the store on small RC decks.
+  - arb starts at +-3 ps about the corner's mean threshold (CENTRE, from the run at 9017b05) at tt and ss_cold:
+    6 slice decks to a 0.094 ps bracket where 8 gave 0.0625 ps, both within the bench's 0.1 ps; a flip outside
+    it is bisected again over +-8 ps and wider, as before.
+  - The model's arbiter brackets are centred 6.5 ps below the guess (blocks.SHIFT), the same +-12 ps and 6
+    rounds; the wide bracket stays for a far draw.
+  - arb's three rows come last in signoff/clivern.toml, so its samples at ss_cold fill the run's end.
+  No limit, sample count, corner, tolerance or simulator setting changed; a bisection's final bracket is within
+  its bench's stated tolerance as before.
+- Runs: `signoff sim signoff/clivern.toml arb --corner ss_cold --out build/t_arb -j 4` (30 samples, each 6
+  bisection decks; offsets within 0.07 ps of the run at 9017b05 in the samples compared);
+  `signoff sim signoff/clivern.toml lsb model --corner tt --samples 0 --out build/t_share -j 4` (the trim
+  curves run once for both benches).
