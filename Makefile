@@ -93,11 +93,21 @@ signoff: all
 	signoff run $(CONFIG)
 
 # The README's test command: pytest, then the sign-off, whole, on each configuration in signoff/;
-# the pending list is printed first. Only a last line SIGNOFF PASS is signed off.
+# the pending list is printed first. Only a last line SIGNOFF PASS is signed off. clivern's sign-off (about
+# 90 minutes) prints as it runs; the other configurations run beside it (clivern_array about 10 minutes, most of it
+# single-thread DRC, LVS and extraction), each into build/test-all/NAME.log, printed whole after clivern's, in
+# turn. Every configuration is run to its end, and any that fails fails the command (docs/failures.md F49).
+OTHERS := $(filter-out signoff/clivern.toml %.limits.toml,$(wildcard signoff/*.toml))
 test-all: all
 	python3 -m pytest -q tests
 	@echo "== signoff/pending: rows, cells and faults not met or not built yet =="; cat signoff/pending
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+	@rm -rf build/test-all && mkdir -p build/test-all; pids=(); \
+	for config in $(OTHERS); do signoff run $$config > build/test-all/$$(basename $$config .toml).log 2>&1 & pids+=($$!); done; \
+	status=0; signoff run $(CONFIG) || status=1; \
+	for config in $(OTHERS); do wait $${pids[0]} || status=1; pids=("$${pids[@]:1}"); \
+	  echo "== signoff run $$config (run beside clivern's; its log, build/test-all/$$(basename $$config .toml).log) =="; \
+	  cat build/test-all/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # One bench at typical while designing: make sim BENCH=lsb
 sim: all

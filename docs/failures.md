@@ -911,9 +911,16 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   - The model's arbiter brackets are centred 6.5 ps below the guess (blocks.SHIFT), the same +-12 ps and 6
     rounds; the wide bracket stays for a far draw.
   - arb's three rows come last in signoff/clivern.toml, so its samples at ss_cold fill the run's end.
+  - `make test-all` runs clivern_array's sign-off (about 10 minutes alone, most of it single-thread DRC, LVS
+    and extraction) beside clivern's, not after it; its log is printed whole after clivern's, and either
+    failing fails the command.
   No limit, sample count, corner, tolerance or simulator setting changed; a bisection's final bracket is within
   its bench's stated tolerance as before.
 - Runs: `signoff sim signoff/clivern.toml arb --corner ss_cold --out build/t_arb -j 4` (30 samples, each 6
   bisection decks; offsets within 0.07 ps of the run at 9017b05 in the samples compared);
   `signoff sim signoff/clivern.toml lsb model --corner tt --samples 0 --out build/t_share -j 4` (the trim
-  curves run once for both benches).
+  curves and an array check run once for both benches; lsb's figures the same as in the run at 9017b05:
+  lsb 12.079 ps, arbiter_resolution 0.2241 ns); `signoff sim signoff/clivern.toml model --corner ss_cold
+  --out build/t_model -j 3` (two samples, 6 arbiter rounds each, no wide round; sigma_arb_ps 0.839 and 0.792
+  against 0.819 and 0.782 at 9017b05); `signoff run signoff/clivern_array.toml` beside another sign-off and
+  that model run: SIGNOFF PASS in 13.9 minutes.
