@@ -148,8 +148,7 @@ The tests (pytest, then `signoff run` whole on each configuration in signoff/; t
     make test-all
 
 clivern's sign-off prints as it runs; clivern_array's runs beside it, into build/test-all/clivern_array.log, which
-is printed whole after clivern's. Both run to their end, and either failing fails the command. `signoff` is a
-tool the project needs (on the machine's PATH); only a last line SIGNOFF PASS is signed off.
+is printed whole after clivern's. Both run to their end, and either failing fails the command.
 
 `.ci/run` installs the Python packages, builds the netlists and the encoder from source and runs that.
 While designing, one bench at one corner: `signoff sim signoff/clivern.toml BENCH --corner tt`.
