@@ -266,15 +266,15 @@ def run_many(jobs, folder=None, minutes=20, workers=None):
     store = _store(folder)
     workers = workers or len(jobs)
     waiting = [(number, name, text, raw, _key(text, raw, folder)) for number, (name, text, raw) in enumerate(jobs)]
-    running, results, failure, begun = [], [None] * len(jobs), None, time.monotonic()
+    running, results, failure, busy = [], [None] * len(jobs), None, {}
     while waiting or running:
         for entry in list(waiting):
             if failure or len(running) >= workers:
                 break
             number, name, text, raw, key = entry
             state = _claim(store, key)
-            if state == "busy":
-                if time.monotonic() - begun > minutes * 60:
+            if state == "busy":                    # another bench runs it: this deck's time limit runs from now
+                if time.monotonic() - busy.setdefault(number, time.monotonic()) > minutes * 60:
                     failure = SimulationError(f"{folder / name}.sp: the same deck, run by another bench, had not "
                                               f"finished in this deck's time limit")
                 continue
