@@ -914,6 +914,12 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   - `make test-all` runs clivern_array's sign-off (about 10 minutes alone, most of it single-thread DRC, LVS
     and extraction) beside clivern's, not after it; its log is printed whole after clivern's, and either
     failing fails the command.
+  - The clean-clone run at a7fd74d (the changes above) was stopped at 81 minutes of clivern's spec check: the
+    sign-off, one bench run a slot and a slot a core, held five slots for conv (four decks each) and three
+    for arb's tt samples until 60 minutes (lsb held its slots while it waited on conv's shared decks), so the
+    model's 15 runs, each a serial chain of about 20 minutes, started at 60 to 76 minutes, and at 79 minutes
+    eight of them ran one deck each on eight cores with seven more to come. `make test-all` now gives clivern's
+    sign-off 1.5 bench runs a core (-j 12 here), so arb's samples and the model's runs start while conv runs.
   No limit, sample count, corner, tolerance or simulator setting changed; a bisection's final bracket is within
   its bench's stated tolerance as before.
 - Runs: `signoff sim signoff/clivern.toml arb --corner ss_cold --out build/t_arb -j 4` (30 samples, each 6
