@@ -98,17 +98,12 @@ signoff: all
 # single-thread DRC, LVS and extraction), each into build/test-all/NAME.log, printed whole after clivern's, in
 # turn. Every configuration is run to its end, and any that fails fails the command (docs/failures.md F49).
 OTHERS := $(filter-out signoff/clivern.toml %.limits.toml,$(wildcard signoff/*.toml))
-# clivern's sign-off starts 1.5 bench runs a core. A sign-off slot holds one bench run, and these use the cores
-# unevenly: conv runs four decks at once, arb one, and lsb none while it waits on conv's shared decks; with one
-# slot a core the model's 15 runs (each a serial chain of about 20 minutes) started only when conv's five slots
-# came free, at 60 to 76 minutes, with the machine underused at the start and the end (docs/failures.md F49).
-JOBS := $(shell echo $$(( $$(nproc) * 3 / 2 )))
 test-all: all
 	python3 -m pytest -q tests
 	@echo "== signoff/pending: rows, cells and faults not met or not built yet =="; cat signoff/pending
 	@rm -rf build/test-all && mkdir -p build/test-all; pids=(); \
 	for config in $(OTHERS); do signoff run $$config > build/test-all/$$(basename $$config .toml).log 2>&1 & pids+=($$!); done; \
-	status=0; signoff run -j $(JOBS) $(CONFIG) || status=1; \
+	status=0; signoff run $(CONFIG) || status=1; \
 	for config in $(OTHERS); do wait $${pids[0]} || status=1; pids=("$${pids[@]:1}"); \
 	  echo "== signoff run $$config (run beside clivern's; its log, build/test-all/$$(basename $$config .toml).log) =="; \
 	  cat build/test-all/$$(basename $$config .toml).log; done; \

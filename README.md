@@ -50,6 +50,15 @@ The datasheet, with each figure's source and run: docs/datasheet.md (plots by `p
 
 ## Results
 
+**CI time (docs/failures.md F49).** The project's CI of 25a1850 did not finish in its 120 minutes. Since then
+the benches take a deck that another bench of the same sign-off run has run (clivern.spicerun's shared store:
+conv's and lsb's trim searches, the model's nominal trim curves), arb's and the model's bisections start nearer
+the flip, and clivern_array's sign-off runs beside clivern's. No limit, sample, corner or tolerance changed.
+Two clean-clone runs of these changes (at a7fd74d and 1efbd1e) were stopped unfinished at about 80 and 72
+minutes of clivern's spec check: the session's time ended first. Neither shows CI within 120 minutes, and
+the spec check's length is still about the machine's whole simulation time (signoff/pending, ci_core_minutes).
+The figures below are from the runs they name; none is from those two runs.
+
 At da9b5ee the stage's bias-line shields were moved to meet the kit's rule M3.e (0.24 um beside an M3 line
 wider than 0.39 um). The clean-clone run at a76ce94 then failed on arbiter_resolution alone: 0.5428 ns at
 ss_hot against 0.5 ns, a row met before (near_case_skew 0.6246 ps at ss_cold and bias_ratio_sigma 1.172 ps

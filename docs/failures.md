@@ -914,12 +914,22 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
   - `make test-all` runs clivern_array's sign-off (about 10 minutes alone, most of it single-thread DRC, LVS
     and extraction) beside clivern's, not after it; its log is printed whole after clivern's, and either
     failing fails the command.
-  - The clean-clone run at a7fd74d (the changes above) was stopped at 81 minutes of clivern's spec check: the
+  - The clean-clone run at a7fd74d (the changes above) was stopped at about 80 minutes of clivern's spec check: the
     sign-off, one bench run a slot and a slot a core, held five slots for conv (four decks each) and three
     for arb's tt samples until 60 minutes (lsb held its slots while it waited on conv's shared decks), so the
     model's 15 runs, each a serial chain of about 20 minutes, started at 60 to 76 minutes, and at 79 minutes
-    eight of them ran one deck each on eight cores with seven more to come. `make test-all` now gives clivern's
-    sign-off 1.5 bench runs a core (-j 12 here), so arb's samples and the model's runs start while conv runs.
+    eight of them ran one deck each on eight cores with seven more to come.
+  - Tried and taken back: `signoff run -j 12` (1.5 bench runs a core) in `make test-all`, so that arb's samples
+    and the model's runs start while conv runs. In the clean-clone run at 1efbd1e the model's runs started at
+    33 to 45 minutes, but conv, sharing the cores with them, slowed: at 71 minutes conv at tt had 12 of its 24
+    single conversions done (its stream deck took 30 minutes), where at a7fd74d every corner's conv had ended
+    by 76 minutes. Both runs were stopped unfinished: the session's time ended before either could.
+- Not fixed: the machine is busy for the whole spec check, so its length is the simulation's total, and these
+  changes take off only a part of it: about 7 % (the shared decks) and a quarter of arb's decks. conv's
+  whole-circuit decks are about half of the total (the locked 25 intervals at five corners, the probe, the
+  near cases and their second tries, the stream deck): 120 s each alone at tt, with no setting left that the
+  earlier rounds (F12, F16, F28) did not try. CI within 120 minutes needs a review of what runs, not a
+  setting (signoff/pending, ci_core_minutes).
   No limit, sample count, corner, tolerance or simulator setting changed; a bisection's final bracket is within
   its bench's stated tolerance as before.
 - Runs: `signoff sim signoff/clivern.toml arb --corner ss_cold --out build/t_arb -j 4` (30 samples, each 6
