@@ -93,10 +93,10 @@ signoff: all
 	signoff run $(CONFIG)
 
 # The README's test command: pytest, then the sign-off, whole, on each configuration in signoff/;
-# the pending list is printed first. Only a last line SIGNOFF PASS is signed off. clivern's sign-off (about
-# 90 minutes) prints as it runs; the other configurations run beside it (clivern_array about 10 minutes, most of it
-# single-thread DRC, LVS and extraction), each into build/test-all/NAME.log, printed whole after clivern's, in
-# turn. Every configuration is run to its end, and any that fails fails the command (docs/failures.md F49).
+# the pending list is printed first. Only a last line SIGNOFF PASS is signed off. clivern's sign-off (the
+# longest: over 100 minutes of wall time on 8 cores, docs/failures.md F49) prints as it runs; the other
+# configurations run beside it (clivern_array about 10 minutes, most of it single-thread DRC, LVS and extraction),
+# each into build/test-all/NAME.log, printed whole after clivern's, in turn. Every configuration is run to its end, and any that fails fails the command (docs/failures.md F49).
 OTHERS := $(filter-out signoff/clivern.toml %.limits.toml,$(wildcard signoff/*.toml))
 test-all: all
 	python3 -m pytest -q tests
