@@ -935,8 +935,8 @@ from schematic simulations (no block is drawn yet) unless a line says otherwise.
 - Runs: `signoff sim signoff/clivern.toml arb --corner ss_cold --out build/t_arb -j 4` (30 samples, each 6
   bisection decks; offsets within 0.07 ps of the run at 9017b05 in the samples compared);
   `signoff sim signoff/clivern.toml lsb model --corner tt --samples 0 --out build/t_share -j 4` (the trim
-  curves and an array check run once for both benches; lsb's figures the same as in the run at 9017b05:
-  lsb 12.079 ps, arbiter_resolution 0.2241 ns); `signoff sim signoff/clivern.toml model --corner ss_cold
+  curves and an array check run once for both benches; lsb 12.079 ps, with the arbiter's threshold 3.7692 ps
+  and arbiter_resolution 0.2241 ns the same as in the run at 9017b05, whose lsb figure was not kept); `signoff sim signoff/clivern.toml model --corner ss_cold
   --out build/t_model -j 3` (two samples, 6 arbiter rounds each, no wide round; sigma_arb_ps 0.839 and 0.792
   against 0.819 and 0.782 at 9017b05); `signoff run signoff/clivern_array.toml` beside another sign-off and
   that model run: SIGNOFF PASS in 13.9 minutes.
