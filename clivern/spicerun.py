@@ -141,8 +141,11 @@ def _read(name, folder, returncode):
 
 
 def _store(folder):
-    """The shared store of a run folder (build/signoff/NAME/spec/BENCH/RUN): build/signoff/NAME/spec/shared_decks."""
-    return Path(folder).resolve().parent.parent / "shared_decks"
+    """The shared store of a run folder (build/signoff/NAME/spec/BENCH/RUN): build/signoff/NAME/spec/shared_decks,
+    made if it is not there yet."""
+    store = Path(folder).resolve().parent.parent / "shared_decks"
+    store.mkdir(parents=True, exist_ok=True)
+    return store
 
 
 @functools.lru_cache(maxsize=None)
@@ -180,7 +183,6 @@ def _alive(pid):
 def _claim(store, key):
     """'done' when the store holds the deck's clean run, 'busy' while another live process runs it, 'mine' when
     this process has taken it to run (its lock file holds this process's id)."""
-    store.mkdir(parents=True, exist_ok=True)
     if (store / f"{key}.log").exists():
         return "done"
     lock = store / f"{key}.lock"
@@ -236,24 +238,9 @@ def run(name, text, folder=None, minutes=20, raw=None):
 
     raw names a binary raw file for the saved vectors (ngspice -r). Any error line, a non-zero exit, a
     measure that failed or a time-out raises SimulationError. A deck that another bench of the same sign-off
-    run has run is taken from it, and one that it is running is waited for (the shared store above).
+    run has run is taken from it, and one that it is running is waited for (run_many's, the shared store above).
     """
-    folder = Path(folder or environment()[2])
-    store, key, begun = _store(folder), _key(text, raw, folder), time.monotonic()
-    while (state := _claim(store, key)) == "busy":
-        if time.monotonic() - begun > minutes * 60:
-            raise SimulationError(f"{folder / name}.sp: the same deck, run by another bench, had not finished in "
-                                  f"this deck's time limit")
-        time.sleep(1.0)
-    if state == "done":
-        return _take(store, key, name, text, folder, raw)
-    clean = False
-    try:
-        found = _finish(name, *_start(name, text, folder, raw), folder, minutes)
-        clean = True
-        return found
-    finally:
-        _publish(store, key, name, folder, raw, clean)
+    return run_many([(name, text, raw)], folder, minutes, workers=1)[0]
 
 
 def run_many(jobs, folder=None, minutes=20, workers=None):
